@@ -1,0 +1,50 @@
+PYTHON_BASE ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup rtl gmid slice test check signoff pending clean
+
+all: setup rtl
+
+# python environment
+$(VENV)/done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --requirement requirements.txt
+	touch $@
+
+setup: $(VENV)/done
+
+# sequencer for d_cosim
+build/rtl/ravdrive_seq.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s ravdrive_seq_cosim -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
+
+build/rtl/ravdrive_seq_x3.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s ravdrive_seq_cosim -P ravdrive_seq_cosim.COPIES=3 -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
+
+rtl: build/rtl/ravdrive_seq.vvp build/rtl/ravdrive_seq_x3.vvp
+
+gmid:
+	$(PYTHON_BASE) gmid/generate.py
+
+# the slice at one corner: gain, dc error and power
+slice: all
+	signoff sim signoff/ravdrive.toml slice --corner $(CORNER) --samples 0 -j 1
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(RUNS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+.param flo=915meg
+.param tlo={1/flo}
+.param tedge=62.5p
+
+* bias reference, a kit pmos mirror on its own supply
+.subckt bench_reference ibias
+vsupply supply 0 1.8
+iset diode 0 20u
+xdiode diode diode supply supply sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource ibias diode supply supply sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+* four lo phases, rail to rail, 25% duty, 100 ohm
+* Phase 0 is high at t = 0 so that the operating point has a closed path through the mixer.
+.subckt bench_lo lo_0 lo_90 lo_180 lo_270
+v0 s0 0 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} {3*tlo/4-tedge} {tlo})
+v90 s90 0 pulse(0 {vdd} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+v180 s180 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+v270 s270 0 pulse(0 {vdd} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+r0 s0 lo_0 100
+r90 s90 lo_90 100
+r180 s180 lo_180 100
+r270 s270 lo_270 100
+.ends
+
+* baseband sources, 500 ohm each
+.subckt bench_baseband bb_ip bb_in bb_qp bb_qn srcp srcn level=0.1 common=0.6
+vip srcp 0 {common+level/2}
+vin srcn 0 {common-level/2}
+vqp srcqp 0 {common}
+vqn srcqn 0 {common}
+rip srcp bb_ip 500
+rin srcn bb_in 500
+rqp srcqp bb_qp 500
+rqn srcqn bb_qn 500
+.ends
+
+* rf load, 0.5 pF of mim on each side
+.subckt bench_load rf_p rf_n
+xcp rf_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcn rf_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+.ends

@@ -1,0 +1,62 @@
+`timescale 1ns / 1ps
+
+module ravdrive_seq #(
+    parameter int RELEASE_CLOCKS = 5,
+    parameter int FLOOR = 8
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic [3:0] wake_count,
+    output logic       bias_en,
+    output logic       precharge,
+    output logic       ready
+);
+
+    logic [1:0] synchronizer;
+    logic       enabled;
+    logic       gate_open;
+    logic       gated_clk;
+    logic [3:0] count;
+    logic       released;
+    logic [3:0] target;
+
+    // enable synchroniser
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) synchronizer <= 2'b00;
+        else synchronizer <= {synchronizer[0], 1'b1};
+    end
+    assign enabled = synchronizer[1];
+
+    // counter clock gate
+    // The latch is transparent while clk is low, so the gate opens and closes only between pulses.
+    always_latch begin
+        if (!clk) gate_open = enabled;
+    end
+    assign gated_clk = clk & gate_open;
+
+    assign target = (wake_count < 4'(FLOOR)) ? 4'(FLOOR) : wake_count;
+
+    // precharge release, then the wake count
+    always_ff @(posedge gated_clk or negedge en) begin
+        if (!en) begin
+            count <= '0;
+            released <= 1'b0;
+            ready <= 1'b0;
+        end else if (!released) begin
+            if (count == 4'(RELEASE_CLOCKS - 1)) begin
+                released <= 1'b1;
+                count <= '0;
+            end else begin
+                count <= count + 4'd1;
+            end
+        end else if (!ready) begin
+            if (count == target - 4'd1) ready <= 1'b1;
+            else count <= count + 4'd1;
+        end
+    end
+
+    // bias and precharge follow en without the clock
+    assign bias_en = en;
+    assign precharge = en & ~released;
+
+endmodule

@@ -1,0 +1,175 @@
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from ravdrive import measure, rawfile
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = measure.LO_HZ
+PERIOD = 1 / FREQUENCY
+
+
+def uneven_time(stop, points, seed=1):
+    generator = numpy.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, points)
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    return time / time[-1] * stop
+
+
+def ideal_mixer(time, i_level, q_level):
+    """Output of an ideal 25% mixer: +I, +Q, -I, -Q in the four quarters of each LO period."""
+    quarter = numpy.floor((time / PERIOD % 1) * 4).astype(int) % 4
+    return numpy.choose(quarter, [i_level, q_level, -i_level, -q_level])
+
+
+@pytest.fixture(scope="module")
+def carrier_raw(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed to write the carrier case")
+    folder = tmp_path_factory.mktemp("carrier")
+    shutil.copy(CASES / "carrier.sp", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "carrier.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "carrier.raw"
+
+
+def test_carrier_amplitude_and_phase():
+    time = uneven_time(40 * PERIOD, 20000)
+    values = 0.55 + 0.3 * numpy.cos(2 * math.pi * FREQUENCY * time + 0.7) + 0.04 * numpy.cos(6 * math.pi * FREQUENCY * time)
+    amplitude, phase = measure.fundamental(time, values, 5 * PERIOD, 32)
+    assert amplitude == pytest.approx(0.3, rel=2e-3)
+    assert phase == pytest.approx(0.7, abs=2e-3)
+
+
+def test_gain_of_known_carrier_catches_a_factor_of_two():
+    time = uneven_time(40 * PERIOD, 20000)
+    values = 0.3 * numpy.sin(2 * math.pi * FREQUENCY * time)
+    gain = measure.gain_db(time, values, 0.1, 2 * PERIOD, 32)
+    assert gain == pytest.approx(20 * math.log10(3), abs=0.02)
+    assert measure.gain_db(time, values, -0.1, 2 * PERIOD, 32) == pytest.approx(gain)
+
+
+def test_ideal_mixer_fundamental_is_two_root_two_over_pi():
+    time = numpy.linspace(0, 20 * PERIOD, 80001)
+    amplitude, _ = measure.fundamental(time, ideal_mixer(time, 0.15, 0.0), 2 * PERIOD, 16)
+    assert amplitude == pytest.approx(2 * math.sqrt(2) / math.pi * 0.15, rel=2e-3)
+
+
+def test_swapped_i_sign_flips_the_phase():
+    time = numpy.linspace(0, 20 * PERIOD, 80001)
+    _, positive = measure.fundamental(time, ideal_mixer(time, 0.1, 0.0), 2 * PERIOD, 16)
+    _, negative = measure.fundamental(time, ideal_mixer(time, -0.1, 0.0), 2 * PERIOD, 16)
+    assert abs(math.remainder(positive - negative, 2 * math.pi)) == pytest.approx(math.pi, abs=1e-2)
+
+
+def test_q_lags_i_by_a_quarter_period_and_its_sign_flips():
+    time = numpy.linspace(0, 20 * PERIOD, 80001)
+    _, in_phase = measure.fundamental(time, ideal_mixer(time, 0.1, 0.0), 2 * PERIOD, 16)
+    _, quadrature = measure.fundamental(time, ideal_mixer(time, 0.0, 0.1), 2 * PERIOD, 16)
+    _, swapped = measure.fundamental(time, ideal_mixer(time, 0.0, -0.1), 2 * PERIOD, 16)
+    assert math.remainder(in_phase - quadrature, 2 * math.pi) == pytest.approx(math.pi / 2, abs=1e-2)
+    assert math.remainder(swapped - quadrature, 2 * math.pi) == pytest.approx(math.pi, abs=1e-2) or \
+        math.remainder(swapped - quadrature, 2 * math.pi) == pytest.approx(-math.pi, abs=1e-2)
+
+
+@pytest.mark.parametrize("gains", [[0.1, -0.7, 0.3], [0.3, -0.7, 0.1], [-0.7, 0.3, 0.1], [0.1, 0.3, -0.7]])
+def test_worst_deviation_in_any_order(gains):
+    assert measure.worst_deviation(gains, 0.0) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("gains", [[6.2, 7.9], [7.9, 6.2]])
+def test_worst_deviation_above_and_below_the_reference(gains):
+    assert measure.worst_deviation(gains, 7.5) == pytest.approx(1.3)
+
+
+def test_worst_deviation_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_deviation([], 0.0)
+
+
+def test_window_outside_the_run_fails():
+    time = numpy.linspace(0, 10 * PERIOD, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(time, numpy.zeros_like(time), 2 * PERIOD, 16)
+
+
+def test_ngspice_raw_file_gives_the_carrier(carrier_raw):
+    vectors = rawfile.read(carrier_raw)
+    time = vectors["time"]
+    gain = measure.gain_db(time, vectors["rfp"] - vectors["rfn"], 0.1, 4 * PERIOD, 16)
+    assert time[-1] == pytest.approx(25e-9)
+    assert gain == pytest.approx(20 * math.log10(2.5), abs=0.02)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(tmp_path / "absent.raw")
+    assert measure.main(["slice", str(tmp_path / "absent.raw")]) == 1
+
+
+def test_truncated_raw_file_fails(carrier_raw, tmp_path):
+    data = carrier_raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) // 2])
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(cut)
+
+
+def test_garbled_header_fails(carrier_raw, tmp_path):
+    data = carrier_raw.read_bytes().replace(b"No. Points:", b"No. Points: many", 1)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(data)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(garbled)
+    assert measure.main(["slice", str(garbled)]) == 1
+
+
+def test_raw_file_without_the_needed_vectors_fails(carrier_raw):
+    assert measure.main(["slice", str(carrier_raw)]) == 1
+
+
+def synthetic_slice(gain, level=0.1, common=0.55, vm=0.54, current=6e-3, supply=1.8):
+    time = uneven_time(300 * PERIOD, 60000)
+    amplitude = 10 ** (gain / 20) * level
+    rf = amplitude * numpy.cos(2 * math.pi * FREQUENCY * time)
+    flat = numpy.ones_like(time)
+    mixer = ideal_mixer(time, 0.15, 0.0)
+    return {"time": time, "rfp": common + rf / 2, "rfn": common - rf / 2, "vm": vm * flat, "srcp": (0.6 + level / 2) * flat,
+            "srcn": (0.6 - level / 2) * flat, "vdd": supply * flat, "ivdd": -current * flat, "ip": (0.55 + 0.075) * flat,
+            "in": (0.55 - 0.075) * flat, "mxp": 0.55 + mixer / 2, "mxn": 0.55 - mixer / 2}
+
+
+def test_slice_figures_of_a_known_slice():
+    figures = measure.slice_figures(synthetic_slice(8.0), 128)
+    assert figures["gain_db"] == pytest.approx(8.0, abs=0.02)
+    assert figures["dc_error_mv"] == pytest.approx(10.0, abs=0.1)
+    assert figures["supply_mw"] == pytest.approx(10.8, rel=1e-3)
+    assert figures["mixer_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_dc_error_is_absolute_in_both_directions():
+    assert measure.slice_figures(synthetic_slice(8.0, vm=0.56), 128)["dc_error_mv"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_wake_figures_of_a_known_wake_up():
+    time = numpy.linspace(0, 1200e-9, 240001)
+    enable = numpy.where(time > 10e-9, 1.8, 0.0)
+    ready = numpy.where(time > 310e-9, 1.8, 0.0)
+    settled = 10 ** (8 / 20) * 0.1
+    envelope = settled * (1 + 0.5 * numpy.exp(-time / 40e-9))
+    rf = envelope * numpy.cos(2 * math.pi * FREQUENCY * time)
+    flat = numpy.ones_like(time)
+    vectors = {"time": time, "en": enable, "vdd": 1.8 * flat, "rfp1": rf / 2, "rfn1": -rf / 2, "ready1": ready,
+               "srcp1": 0.65 * flat, "srcn1": 0.55 * flat}
+    figures = measure.wake_figures(vectors, 1, 16, 128)
+    assert figures["ready_ns"] == [pytest.approx(300.0, abs=0.5)]
+    expected = 20 * math.log10(1 + 0.5 * math.exp(-310e-9 / 40e-9))
+    assert figures["gain_error_db"][0] == pytest.approx(expected, rel=0.3, abs=0.01)
+    assert figures["gain_error_db"][0] < 0.1
