@@ -22,11 +22,12 @@ build/rtl/ravdrive_seq.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ravdrive_seq_cosim -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
 
-build/rtl/ravdrive_seq_x3.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
+# copies of the sequencer in one d_cosim instance, for decks with several slices
+build/rtl/ravdrive_seq_x%.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s ravdrive_seq_cosim -P ravdrive_seq_cosim.COPIES=3 -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
+	iverilog -g2012 -s ravdrive_seq_cosim -P ravdrive_seq_cosim.COPIES=$* -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
 
-rtl: build/rtl/ravdrive_seq.vvp build/rtl/ravdrive_seq_x3.vvp
+rtl: build/rtl/ravdrive_seq.vvp build/rtl/ravdrive_seq_x2.vvp build/rtl/ravdrive_seq_x3.vvp
 
 gmid:
 	$(PYTHON_BASE) gmid/generate.py
@@ -44,7 +45,13 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test signoff pending
+# tests, then sign-off of every configuration, then what is still open
+check: all
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(RUNS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

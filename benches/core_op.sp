@@ -84,11 +84,11 @@ end
 let margin_mv = 1000*smallest
 
 * mirror errors
-* the diode current is the bias line's, and each side and the replica are compared with 32.5 and 7.5 times it
+* the diode current is the bias line's, and each side and the replica are compared with 11.5 and 2.5 times it
 let diode = -i(vdiode)
 let side = (-i(vdd_driver) - diode)/2
-let side_error = abs(side/(32.5*diode) - 1)
-let replica_error = abs(-i(vdd_replica)/(7.5*diode) - 1)
+let side_error = abs(side/(11.5*diode) - 1)
+let replica_error = abs(-i(vdd_replica)/(2.5*diode) - 1)
 let largest = side_error
 if replica_error > largest
   let largest = replica_error

@@ -11,7 +11,6 @@ mixer and lo driver into the driver, 25% double-balanced, at the replica's vm
 .param level=0.15
 .csparam supply={vdd}
 .csparam frequency={flo}
-.csparam differential={level}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -79,7 +78,7 @@ vprobe_gate probe_drop probe_gate_out 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vm) v(lo0) v(lo0b) v(lo90) v(lo90b) v(lo180) v(lo180b) v(lo270) v(lo270b) i(vsupply_lo) i(vprobe_n) i(vprobe_p) i(vprobe_gate) i(vcin)
+save v(outp) v(outn) v(ip) v(in) v(vm) v(lo0) v(lo0b) v(lo90) v(lo90b) v(lo180) v(lo180b) v(lo270) v(lo270b) i(vsupply_lo) i(vprobe_n) i(vprobe_p) i(vprobe_gate) i(vcin)
 
 * switch turn-on level, 1% of full conduction at vm
 dc vgate 0 $&supply 5m
@@ -114,7 +113,10 @@ let product_sin = diff * sin(2*pi*$&frequency*time)
 meas tran integral_cos integ product_cos from=$&tstart to=$&tstop
 meas tran integral_sin integ product_sin from=$&tstart to=$&tstop
 let amplitude = 2/(8*per) * sqrt(integral_cos^2 + integral_sin^2)
-let ideal = 2*sqrt(2)/pi * $&differential
+* reference is the held level between ip and in
+let held = v(ip) - v(in)
+meas tran held_level avg held from=$&tstart to=$&tstop
+let ideal = 2*sqrt(2)/pi * abs(held_level)
 let fundamental_ratio = amplitude / ideal
 
 * lo driver supply

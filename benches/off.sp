@@ -23,6 +23,7 @@ cready ready 0 10f
 
 .control
 set num_threads=1
+option klu
 save i(vdd)
 tran 5p 1.422u 0 20p
 meas tran off_current avg i(vdd) from=1.4001u to=1.4219u

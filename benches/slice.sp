@@ -18,8 +18,9 @@ xslice vdd 0 bb_ip bb_in bb_qp bb_qn lo_0 lo_90 lo_180 lo_270 ibias rf_p rf_n se
 
 .control
 set num_threads=1
+option klu
 save v(rf_p) v(rf_n) v(xslice.vm) v(srcp) v(srcn) v(vdd) i(vdd) v(xslice.ip) v(xslice.in) v(xslice.mx_p) v(xslice.mx_n)
-tran 2p 800n 0 10p
+tran 5p 600n 0 20p
 let rfp = v(rf_p)
 let rfn = v(rf_n)
 let vm = v(xslice.vm)

@@ -49,9 +49,9 @@ aout [dready3 dprecharge3 dbias3 dready2 dprecharge2 dbias2 dready1 dprecharge1 
 
 .control
 set num_threads=1
+option klu
 save v(en) v(vdd) v(rfp1) v(rfn1) v(ready1) v(srcp1) v(srcn1) v(rfp2) v(rfn2) v(ready2) v(srcp2) v(srcn2) v(rfp3) v(rfn3) v(ready3) v(srcp3) v(srcn3)
-tran 2p 1.3u 0 10p
+tran 5p 800n 0 20p
 write wake.raw en vdd rfp1 rfn1 ready1 srcp1 srcn1 rfp2 rfn2 ready2 srcp2 srcn2 rfp3 rfn3 ready3 srcp3 srcn3
-rusage time accept
 .endc
 .end

@@ -2,10 +2,48 @@
 
 * input and feedback resistors
 * 750 ohm unit, rin 8 units and rf 13 units, so rf/(rin+500) = 1.5
-xrin_p inp sa vss ravdrive_buffer_rin
-xrin_n inn sb vss ravdrive_buffer_rin
-xrf_p sa sensen vss ravdrive_buffer_rf
-xrf_n sb sensep vss ravdrive_buffer_rf
+xrin_p1 inp rin_p_1 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_p2 rin_p_1 rin_p_2 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_p3 rin_p_2 rin_p_3 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_p4 rin_p_3 rin_p_4 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_p5 rin_p_4 rin_p_5 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_p6 rin_p_5 rin_p_6 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_p7 rin_p_6 rin_p_7 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_p8 rin_p_7 sa vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n1 inn rin_n_1 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n2 rin_n_1 rin_n_2 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n3 rin_n_2 rin_n_3 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n4 rin_n_3 rin_n_4 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n5 rin_n_4 rin_n_5 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n6 rin_n_5 rin_n_6 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n7 rin_n_6 rin_n_7 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrin_n8 rin_n_7 sb vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p1 sa rf_p_1 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p2 rf_p_1 rf_p_2 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p3 rf_p_2 rf_p_3 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p4 rf_p_3 rf_p_4 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p5 rf_p_4 rf_p_5 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p6 rf_p_5 rf_p_6 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p7 rf_p_6 rf_p_7 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p8 rf_p_7 rf_p_8 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p9 rf_p_8 rf_p_9 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p10 rf_p_9 rf_p_10 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p11 rf_p_10 rf_p_11 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p12 rf_p_11 rf_p_12 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_p13 rf_p_12 sensen vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n1 sb rf_n_1 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n2 rf_n_1 rf_n_2 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n3 rf_n_2 rf_n_3 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n4 rf_n_3 rf_n_4 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n5 rf_n_4 rf_n_5 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n6 rf_n_5 rf_n_6 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n7 rf_n_6 rf_n_7 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n8 rf_n_7 rf_n_8 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n9 rf_n_8 rf_n_9 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n10 rf_n_9 rf_n_10 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n11 rf_n_10 rf_n_11 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n12 rf_n_11 rf_n_12 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xrf_n13 rf_n_12 sensep vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 
 * bias mirrors
 * 20 uA unit at w 14 l 0.5, gm/ID about 10, pfet_01v8_lvt tt table
@@ -62,31 +100,4 @@ xcorrect_p dump fb_p tail_correct tail_correct sky130_fd_pr__pfet_01v8_lvt w=20 
 xcmfb_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xdump_diode dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 xsubtract cmfb dump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-.ends
-
-.subckt ravdrive_buffer_rin a b sub
-xunit1 a n1 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit2 n1 n2 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit3 n2 n3 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit4 n3 n4 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit5 n4 n5 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit6 n5 n6 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit7 n6 n7 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit8 n7 b sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-.ends
-
-.subckt ravdrive_buffer_rf a b sub
-xunit1 a n1 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit2 n1 n2 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit3 n2 n3 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit4 n3 n4 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit5 n4 n5 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit6 n5 n6 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit7 n6 n7 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit8 n7 n8 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit9 n8 n9 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit10 n9 n10 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit11 n10 n11 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit12 n11 n12 sub sky130_fd_pr__res_high_po w=1.41 l=2.05
-xunit13 n12 b sub sky130_fd_pr__res_high_po w=1.41 l=2.05
 .ends

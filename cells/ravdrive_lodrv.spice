@@ -3,29 +3,40 @@ xphase0 vdd vss lo_0 bias_en lo0 lo0b ravdrive_lodrv_phase
 xphase90 vdd vss lo_90 bias_en lo90 lo90b ravdrive_lodrv_phase
 xphase180 vdd vss lo_180 bias_en lo180 lo180b ravdrive_lodrv_phase
 xphase270 vdd vss lo_270 bias_en lo270 lo270b ravdrive_lodrv_phase
-.ends
 
 .subckt ravdrive_lodrv_phase vdd vss lo enable out outb
 
 * gate with enable
-* lo pmos twice the inverters' ratio to the series pull-down, so the gate adds no duty error
-xnand_lo gated lo stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnand_en stack enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpand_lo gated lo vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xpand_en gated enable vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* pmos at twice the series nmos so that the gate adds no duty error
+xn_nand_lo gated lo stack vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xn_nand_en stack enable vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xp_nand_lo gated lo vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xp_nand_en gated enable vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* true chain
-* fan-out about 2.5 a stage into two 14 um switch gates, p to n about 2, from 452 and 150 uA/um at vgs 1.8 in the tt tables
-xn1 true1 gated vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xp1 true1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xn2 true2 true1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.87 as=0.87 pd=4.16 ps=7.16
-xp2 true2 true1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=13.2
-xn3 out true2 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=2.03 as=2.03 pd=8.16 ps=15.2
-* last pmos at 2.6 times the nmos keeps the rising edge under 50 ps at ss_cold
-xp3 out true2 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=6 ad=5.22 as=5.22 pd=24.5 ps=29.5
+* phase split
+* the true rail inverts where the complement rail passes through an always-on transmission gate, so both rails keep three stages
+xn_true1 true1 gated vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xp_true1 true1 gated vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_split complement1 vdd gated vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp_split complement1 vss gated vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* complement from the same node as the last stage
-* an always-on transmission gate stands in for the last inverter, so both outputs leave true2 together
-xnpass outb vdd true2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xppass outb vss true2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* second stage
+xn_true2 true2 true1 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xp_true2 true2 true1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.86 pd=6.98 ps=13.96
+xn_complement2 complement2 complement1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_complement2 complement2 complement1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* weak cross-coupled pair, a quarter of the true stage, pulls the two rails into step
+xn_hold2_true true2 complement2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_hold2_true true2 complement2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xn_hold2_complement complement2 true2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp_hold2_complement complement2 true2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* output stage
+* fan-out about 3 into two 44 um switch gates, p to n about 2, from the tt tables at vgs 1.8
+xn_out out true2 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.88 as=2.83 pd=14.16 ps=21.24
+xp_out out true2 vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=7 ad=4.47 as=4.47 pd=33.18 ps=33.18
+* complement stage scaled to the two 1 um pmos switch gates, trimmed for equal crossing times at tt and ss_cold
+xn_outb outb complement2 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.246 as=0.246 pd=2.28 ps=2.28
+xp_outb outb complement2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42
+.ends
 .ends

@@ -13,16 +13,16 @@ xgate180n ip outn lo180 lo180b vdd vss ravdrive_mixer_gate
 xgate270n qp outn lo270 lo270b vdd vss ravdrive_mixer_gate
 
 * hold capacitors
-* 2 pF each keeps the charge kick of a switched output under 20 mV
-xhold_ip ip vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xhold_in in vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xhold_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xhold_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-.ends
+* 6 pF each, ten times the driver input, keeps the charge shared at each switching near 10%
+xhold_ip ip vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xhold_in in vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xhold_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xhold_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 .subckt ravdrive_mixer_gate in out gate gateb vdd vss
-* low-threshold nmos carries the conduction at vm, 2480 ohm um at 0.65 V and ss_cold, so 14 um gives 175 ohm
+* low-threshold nmos carries the conduction at vm, 2400 ohm um at 0.645 V and ss_cold, so 44 um gives 55 ohm against 0.66 pF of driver input
 * the pmos barely conducts at vm and is kept small, because it only adds capacitance to the output
-xn out gate in vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=16.3 ps=21.3
+xn out gate in vss sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=8 ad=6.38 as=7.97 pd=46.32 ps=57.9
 xp out gateb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
 .ends

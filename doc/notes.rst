@@ -1,0 +1,61 @@
+Design notes
+============
+
+Each entry is a design failure met while building the slice, with its cause and the fix that the design carries.
+
+Buffer
+------
+
+Low loop gain
+   The buffer's loop gain was 29 dB with a 0.15 um second stage and a 0.35 um input pair, because the short channels had too little output resistance. The second stage was lengthened to 0.25 um and the pair to 0.5 um, giving 37 dB.
+
+Supply current over budget
+   The buffer drew 1.08 mA at tt because the low-threshold PMOS mirrors have strong channel-length modulation (25% more current at 1.2 V than at the diode's 0.56 V). The output stage was cut from 15 to 12 units.
+
+Latch with the outputs at vdd
+   At ss_cold the buffer could latch with both outputs at vdd. Through Rf the OTA's input common mode is 0.36 + 0.4 Vout, so high outputs starve the PMOS pair, while the correction pair kept the first-stage loads on. A device now takes 0.6 of the dump current out of the CMFB diode, the sense node returns to vm through two equal resistors so that it moves by half the output common mode, and the correction pair is half size. The loads now turn off for any correction, and k stays 1 by ratio.
+
+Correction range ended in a jump
+   The correction range ended in a jump to the rail at +130 mV, because the correction pair switched fully. The change above fixed this, and the range is now at least 108 mV each way.
+
+CMFB pairs in triode at ff_hot
+   At ff_hot the CMFB pairs ran in triode (diode at 0.74 V against a tail at 0.83 V), giving k = 1.38 and 27 MHz of common-mode bandwidth. Low-threshold NMOS diodes brought k to 1.11.
+
+Common-mode margin with the real hold capacitors
+   The mixer's 2 pF hold capacitors cut the CMFB phase margin to 60.6 degrees. Raising the Miller zero resistor from 393 ohm to about 1 kohm restored 66.5 degrees at the worst corner.
+
+LO drivers and mixer
+--------------------
+
+Pulse widening
+   The first LO chain stretched the 273 ps pulses to 286 to 322 ps at the switch gates, so adjacent phases overlapped. A weak NAND pull-up was the cause. The NAND PMOS was raised to 2.4 um so that every stage has the same skew, and the 50% width is now 259 to 271 ps.
+
+Low fundamental at ss_cold
+   The mixer gave 0.80 of the ideal fundamental at ss_cold, from a slow rising gate edge against a 1.34 V turn-on level and the switches' kick on 1 pF hold capacitors. A stronger last stage, 14 um switches and 2 pF hold capacitors gave 0.89.
+
+Complement skew
+   The complement of each phase came 56 ps late from a two-inverter chain racing the three-stage true chain. It is now taken through an always-on transmission gate from the last stage's input.
+
+MIM capacitors written as C elements
+   The hold capacitors were first written as ``c`` instances of the kit's MIM subcircuit, which ngspice rejects. They are ``x`` instances.
+
+Bias loop
+---------
+
+Low phase margin from the first low-pass section
+   The loop phase margin was 62 degrees because a first low-pass section of 200 kohm and 0.4 pF put a pole at 2 MHz. The common-mode sense is now 40 kohm a side into 0.1 pF (about 80 MHz), followed by 480 kohm into 4 pF.
+
+T0 spread
+   T0 spread from 29.4 to 36.3 dB over corners because a 0.15 um NMOS set the driver's common-mode gain through gm/gds (8.7 to 17.6). Load fingers on the shunt's midpoint now set the common-mode gain by a device ratio.
+
+Feedback pair offset
+   The feedback pair's 3 sigma offset was 9.5 mV with a 40/0.5 pair. An 80/1 pair with 8/2 loads gives 4.7 mV, and a sink ratio brings the gain back to 3.5.
+
+Feedback pair output level
+   Diode loads sized alone for a gain of 3 put fb_p and fb_n near 0.9 V, above the buffers' correction pair range. Mirrored sinks now take most of the pair current, so the diodes run at 4.5 uA and fb sits near 0.55 V.
+
+Feedthrough at the PMOS gate
+   With a small coupling capacitor, feedthrough from the driver output through the PMOS gate-drain capacitance swamped the RF drive at the PMOS gate. The coupling capacitors are 0.5 pF with 1.6 kohm bias resistors, a 49 MHz corner.
+
+Driver input capacitance
+   Held to vm at or below 0.65 V at ss_cold, the first driver ran a 527 um low-threshold NMOS in weak inversion at 1.25 mA. Its input capacitance was 1.7 to 1.8 pF, so the mixer's Ron x Cin reached 120 to 370 ps and its fundamental fell to 0.19 to 0.47 of ideal.
