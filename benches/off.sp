@@ -4,22 +4,19 @@ ravdrive power-down, supply current 1 us after en falls, lo and clk running
 .include sequencer.spice
 
 vdd vdd 0 {vdd}
-xreference ibias bench_reference
 xlo lo_0 lo_90 lo_180 lo_270 bench_lo
 xclock clk bench_clock
-xbaseband bb_ip bb_in bb_qp bb_qn srcp srcn bench_baseband
-xload rf_p rf_n bench_load
 ven en_source 0 pwl(0 0 20n 0 20.25n {vdd} 400n {vdd} 400.25n 0)
 ren en_source en 100
 rlow low 0 100
+xcopy vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rf_p rf_n srcp srcn bench_slice
+rready ready_source ready 100
+cready ready 0 10f
+
+* sequencer
 ain [low low low low en clk] [dwake3 dwake2 dwake1 dwake0 den dclk] bench_sequencer_input
 aseq [dwake3 dwake2 dwake1 dwake0 den dclk] [dready dprecharge dbias] bench_sequencer_one
 aout [dready dprecharge dbias] [ready_source precharge_source bias_source] bench_sequencer_output
-rbias bias_source seq_bias_en 100
-rprecharge precharge_source seq_precharge 100
-rready ready_source ready 100
-xslice vdd 0 bb_ip bb_in bb_qp bb_qn lo_0 lo_90 lo_180 lo_270 ibias rf_p rf_n seq_bias_en seq_precharge ravdrive_slice
-cready ready 0 10f
 
 .control
 set num_threads=1

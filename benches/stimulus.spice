@@ -40,3 +40,13 @@ rqn srcqn bb_qn 500
 xcp rf_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcn rf_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 .ends
+
+* one slice with its reference, baseband sources, load and logic inputs
+.subckt bench_slice vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rf_p rf_n srcp srcn
+xreference ibias bench_reference
+xbaseband bb_ip bb_in bb_qp bb_qn srcp srcn bench_baseband
+xload rf_p rf_n bench_load
+rbias bias_source seq_bias_en 100
+rprecharge precharge_source seq_precharge 100
+xslice vdd 0 bb_ip bb_in bb_qp bb_qn lo_0 lo_90 lo_180 lo_270 ibias rf_p rf_n seq_bias_en seq_precharge ravdrive_slice
+.ends

@@ -58,4 +58,19 @@ Feedthrough at the PMOS gate
    With a small coupling capacitor, feedthrough from the driver output through the PMOS gate-drain capacitance swamped the RF drive at the PMOS gate. The coupling capacitors are 0.5 pF with 1.6 kohm bias resistors, a 49 MHz corner.
 
 Driver input capacitance
-   Held to vm at or below 0.65 V at ss_cold, the first driver ran a 527 um low-threshold NMOS in weak inversion at 1.25 mA. Its input capacitance was 1.7 to 1.8 pF, so the mixer's Ron x Cin reached 120 to 370 ps and its fundamental fell to 0.19 to 0.47 of ideal.
+   Held to vm at or below 0.65 V at ss_cold, the first driver ran a 527 um low-threshold NMOS in weak inversion at 1.25 mA, with about three times the gm that the gain needs. Its input capacitance was 1.7 to 1.8 pF, so the mixer's Ron x Cin reached 120 to 370 ps and its fundamental fell to 0.19 to 0.47 of ideal. The driver now runs 0.48 mA a side at the same current density, which gives about 9 mS of gm and 640 to 700 fF of input capacitance.
+
+Driver NMOS at L 0.15
+   At L 0.15 the low-threshold NMOS has a higher threshold than at L 0.25, so the vm rule capped its density at 0.86 uA/um. That gave only 11 mS/pF, and its gm/gds of 17 could not hold T0 with a load-finger ratio. At L 0.25 and 1.5 uA/um it gives 13.9 mS/pF and a gm/gds of 55.
+
+Driver PMOS at L 0.25
+   Channel-length modulation of a 0.25 um PMOS gave a 10.9% mirror error at ff_hot. At L 0.35 and 5 uA/um the worst case is 5.2%.
+
+Mixer fundamental with the new driver
+   With 30 um switches the fundamental was 0.68 of ideal at ss_cold. The driver input has 1.2 mS of real conductance at 915 MHz, and 2 pF hold capacitors lost charge at each switching. The switches are 44 um and the hold capacitors 6 pF.
+
+Latch at the LO split stage
+   A cross-coupled latch at the LO drivers' split stage swung the gate pulse width from 220 to 311 ps across corners, with overlap of adjacent phases at tt and ff_hot. Only a weak cross-coupled pair at the second stage remains, giving 265 to 275 ps.
+
+Neutralising capacitors
+   Capacitors from each driver input to the opposite output cut the gain as much as the input capacitance, so they were not kept.
