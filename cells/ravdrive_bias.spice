@@ -5,13 +5,13 @@ xswitch_n ibias bias_en diode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xswitch_p ibias bias_enb diode vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference diode and mirror outputs
-* unit 20 uA at w 10 l 2, gm/ID about 10 near the l 1.0 nfet_01v8 tt table point with l doubled for output resistance
-xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xout_bufi ib_bufi diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xout_bufq ib_bufq diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xout_fb ib_fb diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xout_drv1 ib_drv diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xout_drv2 ib_drv diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* unit 20 uA at w 20 l 4, gm/ID about 10, the w/l of the l 1.0 nfet_01v8 tt table point at four times the area for matching
+xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=3.77 pd=22.32 ps=29.16
+xout_bufi ib_bufi diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=3.77 pd=22.32 ps=29.16
+xout_bufq ib_bufq diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=3.77 pd=22.32 ps=29.16
+xout_fb ib_fb diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=3.77 pd=22.32 ps=29.16
+xout_drv1 ib_drv diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=3.77 pd=22.32 ps=29.16
+xout_drv2 ib_drv diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=3.77 pd=22.32 ps=29.16
 
 * power-down clamps
 xclamp diode bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

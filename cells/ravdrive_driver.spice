@@ -1,8 +1,12 @@
 .subckt ravdrive_driver vdd vss inp inn outp outn ib
 
 * bias diode
-* two 4 um units of 20 uA at l 0.35, 5 uA/um, gm/ID about 9, pfet_01v8 tt table
-xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Three 0.35 um devices in series make the diode, so it keeps the short-channel threshold of the pmos it feeds
+* while its area, and with it the current match of the driver, grows about eleven times.
+* 31 um each, set at tt for 11.5 times the bias line per side, since the stack runs less velocity-saturated than one 8 um device
+xdiode_top stack_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.35 nf=6 ad=4.5 as=5.25 pd=32.8 ps=38.26
+xdiode_middle stack_middle ib stack_top vdd sky130_fd_pr__pfet_01v8 w=31 l=0.35 nf=6 ad=4.5 as=5.25 pd=32.8 ps=38.26
+xdiode_bottom ib ib stack_middle vdd sky130_fd_pr__pfet_01v8 w=31 l=0.35 nf=6 ad=4.5 as=5.25 pd=32.8 ps=38.26
 
 * positive inverter
 * 22 units of 13 um at 20 uA, 1.5 uA/um at l 0.25, gm/ID 20, nfet_01v8_lvt tt table, the density that holds vm near 0.64 V at ss_cold

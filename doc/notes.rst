@@ -74,3 +74,9 @@ Latch at the LO split stage
 
 Neutralising capacitors
    Capacitors from each driver input to the opposite output cut the gain as much as the input capacitance, so they were not kept.
+
+Wake-up with loop offsets
+   With 3 sigma offsets (9 mV on the feedback pair, 5 mV on the replica NMOS) the wake bench at the wake_count floor gave gain errors of 20 to 30 dB at ff_hot and fs_cold. During precharge the low-pass capacitor sits at vm, so the pair's offset, amplified by the correction gain and the driver's common-mode gain, drove the buffers' common mode up and the driver output to vss. The loop then left the rail only after 300 to 450 ns. The feedback pair's outputs are now shorted by a switch while precharge is high, so the buffers start at vm and the loop only removes the offsets after release.
+
+Supply current with en low
+   With en low the slice draws 17.4 uA at ff_hot against the stretch row's 1 uA. An operating point with en low showed about 1 uA of leakage in each of the eight last LO driver stages and about 2 uA in each of the buffers' low-threshold PMOS mirrors at zero gate drive.
