@@ -29,10 +29,15 @@ option klu
 
 * offsets
 * The feedback pair takes the plan's 3 sigma budget of 9 mV, and the replica NMOS 5 mV against the driver.
-alter @m.xcopy1.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] = 0.009
-alter @m.xcopy1.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.005
-alter @m.xcopy2.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] = -0.009
-alter @m.xcopy2.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] = -0.005
+* The kit sets delvto for its corners and mismatch, so each offset is added to the device's own value.
+let shift = @m.xcopy1.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.009
+alter @m.xcopy1.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
+let shift = @m.xcopy1.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.005
+alter @m.xcopy1.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
+let shift = @m.xcopy2.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] - 0.009
+alter @m.xcopy2.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
+let shift = @m.xcopy2.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] - 0.005
+alter @m.xcopy2.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
 
 save v(en) v(vdd) v(rfp1) v(rfn1) v(ready1) v(srcp1) v(srcn1) v(rfp2) v(rfn2) v(ready2) v(srcp2) v(srcn2)
 tran 5p 800n 0 20p

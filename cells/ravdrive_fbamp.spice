@@ -1,4 +1,4 @@
-.subckt ravdrive_fbamp vdd vss inp inn fb_p fb_n ib precharge prechargeb
+.subckt ravdrive_fbamp vdd vss inp inn fb_p fb_n ib
 
 * bias diode and mirrors
 * 5 um fingers of 5 uA at l 1, gm/ID about 11, pfet_01v8 tt table
@@ -22,8 +22,4 @@ xsink_n fb_n sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.32 as=2.61
 xload_p fb_p fb_p vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.6 ps=9.2
 xload_n fb_n fb_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.6 ps=9.2
 
-* correction held at zero during precharge
-* Shorting fb_p to fb_n while the low-pass capacitor is tied to vm keeps the pair's offset, amplified by the loop, from driving the buffers and the driver to a rail before release.
-xhold_n fb_p precharge fb_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold_p fb_p prechargeb fb_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -76,7 +76,22 @@ Neutralising capacitors
    Capacitors from each driver input to the opposite output cut the gain as much as the input capacitance, so they were not kept.
 
 Wake-up with loop offsets
-   With 3 sigma offsets (9 mV on the feedback pair, 5 mV on the replica NMOS) the wake bench at the wake_count floor gave gain errors of 20 to 30 dB at ff_hot and fs_cold. During precharge the low-pass capacitor sits at vm, so the pair's offset, amplified by the correction gain and the driver's common-mode gain, drove the buffers' common mode up and the driver output to vss. The loop then left the rail only after 300 to 450 ns. The feedback pair's outputs are now shorted by a switch while precharge is high, so the buffers start at vm and the loop only removes the offsets after release.
+   The first run of the offset wake bench gave gain errors of 20 to 30 dB at ff_hot and fs_cold in both polarities, with vm 35 mV high and the loop far from balance. The bench set the offset devices' delvto with ``alter``, which replaced the value that the kit's model cards give each device for its corner (-30 mV for the replica NMOS at ff_hot). The bench now adds each offset to the device's own delvto.
+
+Wake-up at the floor with offsets at ss_cold
+   With the offsets added correctly, the wake_count floor holds the gain within 0.5 dB at tt, ff_hot and fs_cold, but not at ss_cold, where the gain is 1.9 and 6.9 dB from its settled value when READY rises. While precharge holds the low-pass capacitor at vm the loop is open, so the buffers' common-mode error and the replica offset, times the driver's common-mode gain of about 14, leave the driver output about 200 mV above vm at release. The feedback pair, whose linear range is about 17 mV, then saturates, and the low-pass capacitor recovers at its own 2 us rate. A switch that shorted fb_p to fb_n during precharge was tried and gave 2.2 and 7.3 dB, so it was taken out.
 
 Supply current with en low
    With en low the slice draws 17.4 uA at ff_hot against the stretch row's 1 uA. An operating point with en low showed about 1 uA of leakage in each of the eight last LO driver stages and about 2 uA in each of the buffers' low-threshold PMOS mirrors at zero gate drive.
+
+Gain sigma
+----------
+
+Buffer offset in the gain
+   The conversion gain is taken with a static 100 mV on I, so the I buffer's differential output offset adds to the level that reaches the mixer. Over 30 fixed-seed samples at tt the buffer output v(ip) - v(in) ranged from 0.100 to 0.164 V against 0.148 V nominal, and the gain sigma was 1.2 dB against 0.3 dB. A block-level mismatch bench split the cause into 12.7 mV sigma of buffer output offset (first-stage loads of 10 x 0.35 um about 4.1 mV input-referred, the 60 x 0.5 um input pair about 2.8 mV, times a noise gain of 2.5) and 0.20 dB of driver gain sigma, which tracked the driver current.
+
+First attempt, bias mirrors
+   The driver's 8 x 0.35 um bias diode set the current of a weak-inversion NMOS with 3.6 mV of threshold mismatch. It is now three 31 x 0.35 um devices in series, with the short-channel threshold of the PMOS that it feeds, and the bias block's mirrors are four times larger. The block bench gives 0.087 dB of driver gain sigma, down from 0.20 dB. The buffer offset is unchanged, so the slice sigma is estimated at 0.76 dB from that bench.
+
+Second attempt, low-offset buffer
+   A buffer with a 200 x 1.2 um input pair, 16 x 1.5 um loads and a larger CMFB diode share gave 3.6 mV sigma of output offset and held both phase margins above 62 degrees at every corner. Its output common mode sat 111 mV above vm at ff_hot, most of the correction range, so it is not in the slice yet.

@@ -35,6 +35,10 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 RESULTS
 
+Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over 128 LO periods at the end of a 600 ns run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the last 64 periods of an 800 ns run, which give the settled gain, and the largest difference is reported. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
+
+The sequencer's wake_count floor is 8 clocks (a parameter of rtl/ravdrive_seq.sv), so READY rises 285 ns after en for wake_count 0 to 8 and 425 ns after en for wake_count 15, with a 50 MHz clock.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
