@@ -76,6 +76,10 @@ meas ac ugf_mhz find frequency_mhz when magnitude=1 fall=1
 meas ac phase_margin_deg find margin when magnitude=1 fall=1
 
 * correction range
+* With the loop closed, the injected source acts as a pair offset of up to 100 mV, which the loop must cancel by moving lpf away from vm.
 dc vinject -0.1 0.1 0.01
+let regulation = (v(rf_p) + v(rf_n)) / 2 - v(vm) + v(pair_input) - v(lpf)
+let regulation_error_mv = vecmax(abs(regulation)) * 1e3
+print regulation_error_mv
 .endc
 .end

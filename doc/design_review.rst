@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A diode-loaded pair's balanced output cannot track vm, so the residue over the pair gain is 34 to 120 mV of DC error.
      - blocker
      - Each buffer's CMFB is referenced to vm, and the feedback pair drives a second input pair in that CMFB. Only offsets remain for the loop.
-     - Row dc_error on ``slice`` at all five corners. DC sweep of lpf over 200 mV at ss_cold and fs_cold (``make review``).
+     - Row dc_error on ``slice`` at all five corners. ``loop`` sweeps an offset of 100 mV either way at the pair input with the loop closed, at all five corners, and prints regulation_error_mv, the worst remaining error of the driver output against vm.
    * - 4
      - READY rose before the loop settled, and wake_count = 0 raised READY with the slice unbiased.
      - blocker
