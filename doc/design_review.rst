@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by hand from the kit's parameter files. A second reading of the plan and the specification raised two more cases (11 and 12). Each finding below is a case that failed in the plan as first written, with the fix that the design carries and the bench, row or run that covers it. Rows of the project's own configuration are named as ``bench.figure``.
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand from the kit's parameter files. A second reading of the plan and the specification raised two more cases (11 and 12). The failing cases below were worked by hand on the plan. Each is a case that failed in the plan as first written, with the fix that the design carries and the bench, row or run that covers it. Rows of the project's own configuration are named as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 11
      - The wake-up floor was to be set on a loop with no offset. With a 9 mV pair offset, precharge holds the driver output far from vm, and at the slow corner READY could rise at the floor with the gain well outside 0.5 dB.
      - major
-     - ``wake_offset`` runs the slice at the wake_count floor with 3 sigma offsets of either sign (9 mV on the feedback pair, 5 mV on the replica NMOS) at every corner. The case holds at ss_cold, where the gain is 1.9 and 6.9 dB from its settled value when READY rises. It is still open and listed in signoff/pending.
+     - ``wake_offset`` runs the slice at the wake_count floor with 3 sigma offsets of either sign (9 mV on the feedback pair, 5 mV on the replica NMOS) at every corner. The case holds at ss_cold, where the schematic gives a gain 1.9 and 6.9 dB from its settled value when READY rises. It is still open and listed in signoff/pending.
      - Rows wake_ready_offset and wake_gain_offset on ``wake_offset`` at all five corners. The gain is judged over every window from READY to the end of the run.
    * - 12
      - If the LO stops while en is high, every mixer switch is off, the loop opens and the driver output drifts to a rail, while READY stays high without gain.

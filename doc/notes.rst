@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the slice, with its cause and the fix that the design carries.
+Each entry is a design failure met while building the slice, with its cause and the fix that the design carries. Every figure here comes from schematic simulation, either of a block bench run while the block was designed or, where one is named, of a bench of signoff/ravdrive.toml. No layout is drawn yet.
 
 Buffer
 ------
@@ -92,6 +92,9 @@ Buffer offset in the gain
 
 First attempt, bias mirrors
    The driver's 8 x 0.35 um bias diode set the current of a weak-inversion NMOS with 3.6 mV of threshold mismatch. It is now three 31 x 0.35 um devices in series, with the short-channel threshold of the PMOS that it feeds, and the bias block's mirrors are four times larger. The block bench gives 0.087 dB of driver gain sigma, down from 0.20 dB. The buffer offset is unchanged, so the slice sigma is estimated at 0.76 dB from that bench.
+
+Wake-up at 1.62 V after the first attempt
+   With the larger bias mirrors and the stacked driver bias diode, the wake bench's gain at READY is 1.3 to 4.1 dB from its settled value at ss_cold and sf_hot, where it was within 0.015 dB before. The slice sigma moved only from 1.20 to 1.18 dB, so the change is to be taken back.
 
 Second attempt, low-offset buffer
    A buffer with a 200 x 1.2 um input pair, 16 x 1.5 um loads and a larger CMFB diode share gave 3.6 mV sigma of output offset and held both phase margins above 62 degrees at every corner. Its output common mode sat 111 mV above vm at ff_hot, most of the correction range, so it is not in the slice yet.

@@ -33,7 +33,40 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-RESULTS
+The table is spec/table.md of `signoff run signoff/ravdrive.toml` on a clean clone by .ci/run. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.5024 | dB | tt | 8.5024 | 8.5024 | met on the schematic |
+| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.1129 | dB | sf_hot | 7.1129 | 9.8329 | met on the schematic |
+| gain_ss_cold | at least 3 | 8.3299 | dB | ss_cold | 8.3299 | 8.3299 | met on the schematic |
+| gain_ff_hot | at least 3 | 7.5529 | dB | ff_hot | 7.5529 | 7.5529 | met on the schematic |
+| gain_sf_hot | at least 3 | 7.1129 | dB | sf_hot | 7.1129 | 7.1129 | met on the schematic |
+| gain_fs_cold | at least 3 | 9.8329 | dB | fs_cold | 9.8329 | 9.8329 | met on the schematic |
+| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 1.1765 | dB | tt, sigma of 30 samples | 1.1765 | 1.1765 | missed on the schematic |
+| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 8.244 | mV | ff_hot | 5.4913 | 8.244 | met on the schematic |
+| common-mode bias loop, broken at the feedback pair input | at least 60 | 85.8 | deg | ff_hot | 85.8 | 88.208 | met on the schematic |
+| bias loop settled from each rail, one value for each start | at most 30 | 4.8067 | mV | ff_hot | 2.8196 | 4.8067 | met on the schematic |
+| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 70.067 | deg | fs_cold | 70.067 | 75.188 | met on the schematic |
+| common-mode feedback loop of the I/Q buffer | at least 60 | 68.504 | deg | fs_cold | 68.504 | 72.826 | met on the schematic |
+| EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.14 | ns | sf_hot | 285.12 | 425.14 | met on the schematic |
+| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 4.1194 | dB | ss_cold | 0.00029475 | 4.1194 | missed on the schematic |
+| power | at most 15 | 8.2404 | mW | tt | 8.2404 | 8.2404 | met on the schematic |
+| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 96.275 | dB | ff_hot | 96.275 | 105.81 | met on the schematic (stretch) |
+| supply current with EN low | at most 1 | 17.438 | uA | ff_hot | 17.438 | 17.438 | missed on the schematic (stretch) |
+| model conversion gain against the transistor slice, same corner | at most 0.5 |  | dB |  |  |  | not measured |
+| self-checking bench against the reference model | at most 0 |  |  |  |  |  | not measured |
+| outputs that are X or Z after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| DRC and antenna violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| smallest Vds - Vdsat over the driver and replica devices | at least 50 | 416.33 | mV | sf_hot | 416.33 | 604.24 | met on the schematic |
+| driver and replica currents against their mirror ratio | at most 10 | 5.1674 | % | fs_cold | 0.11127 | 5.1674 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85176 |  | ss_cold | 0.85176 | 0.93402 | met on the schematic |
+| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 285.14 | ns | sf_hot | 285.12 | 285.14 | met on the schematic |
+| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 6.8593 | dB | ss_cold | 0.00092564 | 6.8593 | missed on the schematic |
 
 Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over 128 LO periods at the end of a 600 ns run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the last 64 periods of an 800 ns run, which give the settled gain, and the largest difference is reported. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
