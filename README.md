@@ -26,7 +26,7 @@ ibias --> [bias] --> every block         clk, en, wake_count --> [sequencer] -->
 | clk | input | CMOS, 50 MHz | sequencer clock |
 | en | input | CMOS, asynchronous | enable, low is power-down, must be low while vdd ramps |
 | wake_count[3:0] | input | CMOS, static | clocks from the precharge release to READY |
-| rf_p, rf_n | output | about 0.55 V DC | RF to the power-amplifier gate |
+| rf_p, rf_n | output | vm DC (0.50 to 0.66 V over the corners, schematic, core_op and slice benches of the run above) | RF to the power-amplifier gate |
 | ready | output | CMOS | high once the gain has settled, until en falls |
 
 The bias loop closes through the mixer, so it is open while the LO is stopped. If the LO stops while en is high, the driver output drifts towards a rail and READY no longer means that the gain has settled. The LO must therefore run from before en rises until en falls, and en must be cycled after any stop of the LO.
@@ -70,7 +70,7 @@ The table is spec/table.md of `signoff run signoff/ravdrive.toml` on a clean clo
 
 Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over 128 LO periods at the end of a 600 ns run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the last 64 periods of an 800 ns run, which give the settled gain, and the largest difference is reported. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
-The sequencer's wake_count floor is 8 clocks (a parameter of rtl/ravdrive_seq.sv), so READY rises 285 ns after en for wake_count 0 to 8 and 425 ns after en for wake_count 15, with a 50 MHz clock.
+The sequencer's wake_count floor is 8 clocks (a parameter of rtl/ravdrive_seq.sv), so READY rises 285 ns after en for wake_count 0 to 8 and 425 ns after en for wake_count 15, with a 50 MHz clock (wake bench of the run above, schematic, the same at every corner).
 
 ## Tools
 
