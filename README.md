@@ -26,7 +26,7 @@ ibias --> [bias] --> every block         clk, en, wake_count --> [sequencer] -->
 | clk | input | CMOS, 50 MHz | sequencer clock |
 | en | input | CMOS, asynchronous | enable, low is power-down, must be low while vdd ramps |
 | wake_count[3:0] | input | CMOS, static | clocks from the precharge release to READY |
-| rf_p, rf_n | output | vm DC (0.50 to 0.66 V over the corners, schematic, core_op and slice benches of the run above) | RF to the power-amplifier gate |
+| rf_p, rf_n | output | vm DC, 0.48 to 0.67 V over the corners (driver block benches while designing, schematic) | RF to the power-amplifier gate |
 | ready | output | CMOS | high once the gain has settled, until en falls |
 
 The bias loop closes through the mixer, so it is open while the LO is stopped. If the LO stops while en is high, the driver output drifts towards a rail and READY no longer means that the gain has settled. The LO must therefore run from before en rises until en falls, and en must be cycled after any stop of the LO.
