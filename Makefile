@@ -22,12 +22,7 @@ build/rtl/ravdrive_seq.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ravdrive_seq_cosim -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
 
-# copies of the sequencer in one d_cosim instance, for decks with several slices
-build/rtl/ravdrive_seq_x%.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -s ravdrive_seq_cosim -P ravdrive_seq_cosim.COPIES=$* -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
-
-rtl: build/rtl/ravdrive_seq.vvp build/rtl/ravdrive_seq_x2.vvp build/rtl/ravdrive_seq_x3.vvp
+rtl: build/rtl/ravdrive_seq.vvp
 
 gmid:
 	$(PYTHON_BASE) gmid/generate.py

@@ -2,8 +2,6 @@
 .model bench_sequencer_input adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model bench_sequencer_output dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
 .model bench_sequencer_one d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ravdrive_seq.vvp"] delay=10p
-.model bench_sequencer_two d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ravdrive_seq_x2.vvp"] delay=10p
-.model bench_sequencer_three d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ravdrive_seq_x3.vvp"] delay=10p
 
 * 50 MHz clock, 100 ohm, 200 ps edges
 .subckt bench_clock clk

@@ -1,38 +1,67 @@
-ravdrive wake-up, en to ready and the gain when ready rises, wake_count 0, 12 and 15
+ravdrive wake-up, en to ready and the gain from ready onwards, one waking slice
 .include ../cells/ravdrive_slice.spice
 .include stimulus.spice
 .include sequencer.spice
+
+.param wake_count=0
+.param offset_sign=0
+.param wake_floor=8
+.csparam count={wake_count}
+.csparam sign={offset_sign}
+.csparam floor={wake_floor}
 
 vdd vdd 0 {vdd}
 xlo lo_0 lo_90 lo_180 lo_270 bench_lo
 xclock clk bench_clock
 ven en_source 0 pwl(0 0 20n 0 20.25n {vdd})
 ren en_source en 100
-vhigh high_source 0 {vdd}
-rhigh high_source high 100
-rlow low 0 100
 
-* slices at wake_count 0, 12 and 15
-xcopy1 vdd lo_0 lo_90 lo_180 lo_270 bias_source1 precharge_source1 rfp1 rfn1 srcp1 srcn1 bench_slice
-xcopy2 vdd lo_0 lo_90 lo_180 lo_270 bias_source2 precharge_source2 rfp2 rfn2 srcp2 srcn2 bench_slice
-xcopy3 vdd lo_0 lo_90 lo_180 lo_270 bias_source3 precharge_source3 rfp3 rfn3 srcp3 srcn3 bench_slice
-rready1 ready_source1 ready1 100
-rready2 ready_source2 ready2 100
-rready3 ready_source3 ready3 100
-cready1 ready1 0 10f
-cready2 ready2 0 10f
-cready3 ready3 0 10f
+* wake_count pins
+vwake3 wake3_source 0 {vdd*floor(wake_count/8)}
+vwake2 wake2_source 0 {vdd*(floor(wake_count/4) - 2*floor(wake_count/8))}
+vwake1 wake1_source 0 {vdd*(floor(wake_count/2) - 2*floor(wake_count/4))}
+vwake0 wake0_source 0 {vdd*(wake_count - 2*floor(wake_count/2))}
+rwake3 wake3_source wake3 100
+rwake2 wake2_source wake2 100
+rwake1 wake1_source wake1 100
+rwake0 wake0_source wake0 100
 
-* sequencers, one d_cosim instance for the three copies
-ain [high high high high en clk high high low low en clk low low low low en clk] [dw33 dw32 dw31 dw30 den3 dclk3 dw23 dw22 dw21 dw20 den2 dclk2 dw13 dw12 dw11 dw10 den1 dclk1] bench_sequencer_input
-aseq [dw33 dw32 dw31 dw30 den3 dclk3 dw23 dw22 dw21 dw20 den2 dclk2 dw13 dw12 dw11 dw10 den1 dclk1] [dready3 dprecharge3 dbias3 dready2 dprecharge2 dbias2 dready1 dprecharge1 dbias1] bench_sequencer_three
-aout [dready3 dprecharge3 dbias3 dready2 dprecharge2 dbias2 dready1 dprecharge1 dbias1] [ready_source3 precharge_source3 bias_source3 ready_source2 precharge_source2 bias_source2 ready_source1 precharge_source1 bias_source1] bench_sequencer_output
+xcopy vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rfp rfn srcp srcn bench_slice
+rready ready_source ready 100
+cready ready 0 10f
+
+* sequencer
+ain [wake3 wake2 wake1 wake0 en clk] [dwake3 dwake2 dwake1 dwake0 den dclk] bench_sequencer_input
+aseq [dwake3 dwake2 dwake1 dwake0 den dclk] [dready dprecharge dbias] bench_sequencer_one
+aout [dready dprecharge dbias] [ready_source precharge_source bias_source] bench_sequencer_output
 
 .control
 set num_threads=1
 option klu
-save v(en) v(vdd) v(rfp1) v(rfn1) v(ready1) v(srcp1) v(srcn1) v(rfp2) v(rfn2) v(ready2) v(srcp2) v(srcn2) v(rfp3) v(rfn3) v(ready3) v(srcp3) v(srcn3)
-tran 5p 800n 0 20p
-write wake.raw en vdd rfp1 rfn1 ready1 srcp1 srcn1 rfp2 rfn2 ready2 srcp2 srcn2 rfp3 rfn3 ready3 srcp3 srcn3
+
+* loop offsets, zero unless offset_sign is set
+* The feedback pair takes the plan's 3 sigma budget of 9 mV, and the replica NMOS 5 mV against the driver.
+* The kit sets delvto for its corners and mismatch, so each offset is added to the device's own value.
+let shift = @m.xcopy.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.009*sign
+alter @m.xcopy.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
+let shift = @m.xcopy.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.005*sign
+alter @m.xcopy.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
+
+* run length
+* READY rises 125 ns after en plus 20 ns for each counted clock, and the run ends four gain windows of 32 LO periods later.
+let counted = count
+if counted < floor
+  let counted = floor
+end
+let stop = 20e-9 + 125e-9 + 20e-9*counted + 4*32/915e6 + 5e-9
+
+save v(en) v(vdd) v(rfp) v(rfn) v(ready) v(srcp) v(srcn) v(precharge_source) v(xcopy.xslice.vm) v(xcopy.xslice.xcore.lpf) v(xcopy.xslice.ib_drv)
+tran 5p $&stop 0 20p
+let precharge = v(precharge_source)
+let vm = v(xcopy.xslice.vm)
+let lpf = v(xcopy.xslice.xcore.lpf)
+let bias = v(xcopy.xslice.ib_drv)
+write wake.raw en vdd rfp rfn ready srcp srcn precharge vm lpf bias
+rusage time accept
 .endc
 .end

@@ -63,14 +63,25 @@ def gain_db(time, difference, level, start, periods, frequency=LO_HZ):
     return 20 * math.log10(amplitude / abs(level))
 
 
-def crossing(time, values, level, after=0.0):
-    """First time after 'after' that values rise through level, interpolated."""
+def crossing(time, values, level, after=0.0, rising=True):
+    """First time after 'after' that values pass through level in the given direction, interpolated."""
     above = values >= level
-    for index in numpy.flatnonzero(~above[:-1] & above[1:]):
+    passes = ~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:]
+    for index in numpy.flatnonzero(passes):
         if time[index + 1] > after:
             fraction = (level - values[index]) / (values[index + 1] - values[index])
             return time[index] + fraction * (time[index + 1] - time[index])
-    raise MeasureError(f"the signal never rises through {level:g}")
+    raise MeasureError(f"the signal never {'rises' if rising else 'falls'} through {level:g}")
+
+
+def settled_time(time, values, reference, band, after=0.0):
+    """Time after 'after' from which values stay within band of reference."""
+    outside = numpy.flatnonzero((numpy.abs(values - reference) > band) & (time > after))
+    if len(outside) == 0:
+        return after
+    if outside[-1] == len(time) - 1:
+        raise MeasureError(f"the signal ends {abs(values[-1] - reference) * 1e3:.3g} mV from its settled value")
+    return time[outside[-1] + 1]
 
 
 def worst_deviation(gains, reference):
@@ -108,20 +119,37 @@ def slice_figures(vectors, periods):
     }
 
 
-def wake_figures(vectors, copies, periods, settled_periods):
+def wake_figures(vectors, periods, settled_windows=3, tolerance_db=0.05, band=2e-3):
+    """READY time and the worst gain from READY onwards against the gain of the last windows, which must be settled."""
     time = vector(vectors, "time")
     supply = float(numpy.max(vector(vectors, "vdd")))
     enable = crossing(time, vector(vectors, "en"), supply / 2)
-    figures = {"ready_ns": [], "gain_error_db": []}
-    for copy in range(1, copies + 1):
-        rf = vector(vectors, f"rfp{copy}") - vector(vectors, f"rfn{copy}")
-        settled_start = time[-1] - settled_periods / LO_HZ
-        level = mean(time, vector(vectors, f"srcp{copy}") - vector(vectors, f"srcn{copy}"), settled_start, time[-1])
-        settled = gain_db(time, rf, level, settled_start, settled_periods)
-        ready = crossing(time, vector(vectors, f"ready{copy}"), supply / 2, enable)
-        gains = gain_track(time, rf, level, ready, settled_start, periods)
-        figures["ready_ns"].append((ready - enable) * 1e9)
-        figures["gain_error_db"].append(worst_deviation(gains, settled))
+    ready = crossing(time, vector(vectors, "ready"), supply / 2, enable)
+    rf = vector(vectors, "rfp") - vector(vectors, "rfn")
+
+    # settled gain at the end of the run
+    span = settled_windows * periods / LO_HZ
+    settled_start = time[-1] - span
+    if settled_start < ready:
+        raise MeasureError(f"the run ends {(time[-1] - ready) * 1e9:.1f} ns after READY, less than the {span * 1e9:.1f} ns that the settled gain needs")
+    level = mean(time, vector(vectors, "srcp") - vector(vectors, "srcn"), settled_start, time[-1])
+    tail = gain_track(time, rf, level, settled_start, time[-1], periods)
+    if max(tail) - min(tail) > tolerance_db:
+        raise MeasureError(f"the gain still moves by {max(tail) - min(tail):.3f} dB over the last {span * 1e9:.0f} ns of the run")
+    settled = gain_db(time, rf, level, settled_start, settled_windows * periods)
+    gains = gain_track(time, rf, level, ready, time[-1], periods)
+    figures = {"ready_ns": (ready - enable) * 1e9, "gain_error_db": worst_deviation(gains, settled)}
+
+    # bias lines and the low-pass at precharge release
+    release = crossing(time, vector(vectors, "precharge"), supply / 2, enable, rising=False)
+    lpf, vm = vector(vectors, "lpf"), vector(vectors, "vm")
+    figures["lpf_release_mv"] = abs(numpy.interp(release, time, lpf - vm)) * 1e3
+    figures["release_ns"] = (release - enable) * 1e9
+    settled_at = []
+    for name in ("bias", "vm"):
+        values = vector(vectors, name)
+        settled_at.append(settled_time(time, values, mean(time, values, settled_start, time[-1]), band, enable))
+    figures["bias_settled_ns"] = (max(settled_at) - enable) * 1e9
     return figures
 
 
@@ -138,15 +166,14 @@ def main(arguments=None):
     parser.add_argument("bench", choices=["slice", "wake"])
     parser.add_argument("raw")
     parser.add_argument("--periods", type=int, default=64, help="LO periods in each gain window")
-    parser.add_argument("--copies", type=int, default=3, help="slices in the wake deck")
-    parser.add_argument("--settled-periods", type=int, default=128)
+    parser.add_argument("--settled-windows", type=int, default=3, help="gain windows at the end of a wake run that must agree")
     options = parser.parse_args(arguments)
     try:
         vectors = rawfile.read(options.raw)
         if options.bench == "slice":
             show(slice_figures(vectors, options.periods))
         else:
-            show(wake_figures(vectors, options.copies, options.periods, options.settled_periods))
+            show(wake_figures(vectors, options.periods, options.settled_windows))
     except (rawfile.RawFileError, MeasureError) as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

@@ -158,18 +158,60 @@ def test_dc_error_is_absolute_in_both_directions():
     assert measure.slice_figures(synthetic_slice(8.0, vm=0.56), 128)["dc_error_mv"] == pytest.approx(10.0, abs=0.1)
 
 
-def test_wake_figures_of_a_known_wake_up():
-    time = numpy.linspace(0, 1200e-9, 240001)
-    enable = numpy.where(time > 10e-9, 1.8, 0.0)
-    ready = numpy.where(time > 310e-9, 1.8, 0.0)
-    settled = 10 ** (8 / 20) * 0.1
-    envelope = settled * (1 + 0.5 * numpy.exp(-time / 40e-9))
-    rf = envelope * numpy.cos(2 * math.pi * FREQUENCY * time)
+def synthetic_wake(time_constant=40e-9, stop=900e-9, release=145e-9, ready=310e-9, lpf_offset=1.5e-3):
+    time = numpy.linspace(0, stop, int(stop / 5e-12) + 1)
     flat = numpy.ones_like(time)
-    vectors = {"time": time, "en": enable, "vdd": 1.8 * flat, "rfp1": rf / 2, "rfn1": -rf / 2, "ready1": ready,
-               "srcp1": 0.65 * flat, "srcn1": 0.55 * flat}
-    figures = measure.wake_figures(vectors, 1, 16, 128)
-    assert figures["ready_ns"] == [pytest.approx(300.0, abs=0.5)]
+    settled = 10 ** (8 / 20) * 0.1
+    envelope = settled * (1 + 0.5 * numpy.exp(-time / time_constant))
+    rf = envelope * numpy.cos(2 * math.pi * FREQUENCY * time)
+    vm = 0.55 - 0.2 * numpy.exp(-time / 20e-9)
+    return {"time": time, "en": numpy.where(time > 10e-9, 1.8, 0.0), "vdd": 1.8 * flat, "rfp": rf / 2, "rfn": -rf / 2,
+            "ready": numpy.where(time > ready, 1.8, 0.0), "srcp": 0.65 * flat, "srcn": 0.55 * flat,
+            "precharge": numpy.where((time > 10e-9) & (time < release), 1.8, 0.0), "vm": vm, "lpf": vm - lpf_offset,
+            "bias": 0.9 - 0.4 * numpy.exp(-time / 10e-9)}
+
+
+def test_wake_figures_of_a_known_wake_up():
+    figures = measure.wake_figures(synthetic_wake(), 32)
+    assert figures["ready_ns"] == pytest.approx(300.0, abs=0.5)
     expected = 20 * math.log10(1 + 0.5 * math.exp(-310e-9 / 40e-9))
-    assert figures["gain_error_db"][0] == pytest.approx(expected, rel=0.3, abs=0.01)
-    assert figures["gain_error_db"][0] < 0.1
+    assert figures["gain_error_db"] == pytest.approx(expected, rel=0.3, abs=0.01)
+    assert figures["gain_error_db"] < 0.1
+    assert figures["release_ns"] == pytest.approx(135.0, abs=0.5)
+    assert figures["lpf_release_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_bias_settling_takes_the_slower_line():
+    figures = measure.wake_figures(synthetic_wake(), 32)
+    expected = 20e-9 * math.log(0.2 / 2e-3) - 10e-9
+    assert figures["bias_settled_ns"] == pytest.approx(expected * 1e9, abs=0.5)
+
+
+def test_wake_error_is_absolute_above_and_below():
+    rising = synthetic_wake(time_constant=120e-9)
+    falling = synthetic_wake(time_constant=120e-9)
+    settled = 10 ** (8 / 20) * 0.1
+    envelope = settled * (1 - 0.5 * numpy.exp(-rising["time"] / 120e-9))
+    rf = envelope * numpy.cos(2 * math.pi * FREQUENCY * rising["time"])
+    falling["rfp"], falling["rfn"] = rf / 2, -rf / 2
+    above = measure.wake_figures(rising, 32)["gain_error_db"]
+    below = measure.wake_figures(falling, 32)["gain_error_db"]
+    assert above > 0.1 and below > 0.1
+    assert below == pytest.approx(-20 * math.log10(1 - 0.5 * math.exp(-310e-9 / 120e-9)), rel=0.2)
+
+
+def test_gain_still_moving_at_the_end_fails():
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.wake_figures(synthetic_wake(time_constant=400e-9), 32)
+
+
+def test_run_too_short_after_ready_fails():
+    with pytest.raises(measure.MeasureError, match="after READY"):
+        measure.wake_figures(synthetic_wake(stop=380e-9), 32)
+
+
+def test_wake_without_precharge_vector_fails():
+    vectors = synthetic_wake()
+    del vectors["precharge"]
+    with pytest.raises(measure.MeasureError):
+        measure.wake_figures(vectors, 32)
