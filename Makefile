@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid slice test check signoff pending clean
+.PHONY: all setup rtl gmid slice crossed test check signoff pending clean
 
 all: setup rtl
 
@@ -30,6 +30,11 @@ gmid:
 # the slice at one corner: gain, dc error and power
 slice: all
 	signoff sim signoff/ravdrive.toml slice --corner $(CORNER) --samples 0 -j 1
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED := ss_cold_low_rc,ff_hot_low_supply,tt_high_rc,tt_low_rc
+crossed: all
+	signoff sim studies/crossed.toml buffer loop core_op reject startup slice --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 test: all
 	$(PYTHON) -m pytest -q tests

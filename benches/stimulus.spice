@@ -50,3 +50,45 @@ rbias bias_source seq_bias_en 100
 rprecharge precharge_source seq_precharge 100
 xslice vdd 0 bb_ip bb_in bb_qp bb_qn lo_0 lo_90 lo_180 lo_270 ibias rf_p rf_n seq_bias_en seq_precharge ravdrive_slice
 .ends
+
+* one slice from its leaf cells with the lo held in phase 0 and every baseband pin at 0.6 V
+* The feedback pair's input, the driver and replica supplies and the driver bias line are ports, so that a
+* bench can open the loop or measure the core's currents; a closed slice ties each pair of them together.
+* With the lo held, a static differential would reach the driver as dc and push one output into the rail.
+.subckt bench_held_slice vdd driver_supply replica_supply bias_line drive_line pair_input lpf rf_p rf_n vm
+xreference ibias bench_reference
+xbaseband bb_ip bb_in bb_qp bb_qn srcp srcn bench_baseband level=0
+xload rf_p rf_n bench_load
+
+* sequencer outputs at their settled state
+vbias_en bias_en_source 0 {vdd}
+rbias_en bias_en_source seq_bias_en 100
+vprecharge precharge_source 0 0
+rprecharge precharge_source seq_precharge 100
+
+* lo held in phase 0
+vlo_0 lo_0_source 0 {vdd}
+vlo_90 lo_90_source 0 0
+vlo_180 lo_180_source 0 0
+vlo_270 lo_270_source 0 0
+rlo_0 lo_0_source lo_0 100
+rlo_90 lo_90_source lo_90 100
+rlo_180 lo_180_source lo_180 100
+rlo_270 lo_270_source lo_270 100
+
+* leaf cells
+xenb bias_enb seq_bias_en vdd 0 ravdrive_slice_inverter
+xen bias_en bias_enb vdd 0 ravdrive_slice_inverter
+xprb prechargeb seq_precharge vdd 0 ravdrive_slice_inverter
+xpr precharge prechargeb vdd 0 ravdrive_slice_inverter
+xbias vdd 0 ibias bias_en bias_enb ib_bufi ib_bufq ib_fb bias_line ravdrive_bias
+xbufi vdd 0 bb_ip bb_in ip in ip in vm fb_p fb_n ib_bufi ravdrive_buffer
+xbufq vdd 0 bb_qp bb_qn qp qn qp qn vm fb_p fb_n ib_bufq ravdrive_buffer
+xlodrv vdd 0 lo_0 lo_90 lo_180 lo_270 bias_en lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_lodrv
+xmixer vdd 0 ip in qp qn lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b mx_p mx_n ravdrive_mixer
+xdriver driver_supply 0 mx_p mx_n rf_p rf_n drive_line ravdrive_driver
+xreplica replica_supply 0 drive_line vm ravdrive_replica
+xlpf vdd 0 rf_p rf_n vm precharge prechargeb lpf ravdrive_lpf
+xfbamp vdd 0 pair_input vm fb_p fb_n ib_fb ravdrive_fbamp
+xwires 0 ip in qp qn mx_p mx_n rf_p rf_n vm fb_p fb_n lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_wires
+.ends

@@ -102,6 +102,7 @@ def gain_track(time, difference, level, start, stop, periods, frequency=LO_HZ):
 
 
 def slice_figures(vectors, periods):
+    """Gain, DC error and power of the slice, with the gain split into buffer, mixer and driver terms."""
     time = vector(vectors, "time")
     start = time[-1] - periods / LO_HZ
     rf_p, rf_n = vector(vectors, "rfp"), vector(vectors, "rfn")
@@ -109,13 +110,26 @@ def slice_figures(vectors, periods):
     common = mean(time, (rf_p + rf_n) / 2, start, time[-1])
     supply = mean(time, vector(vectors, "vdd"), start, time[-1])
     current = mean(time, vector(vectors, "ivdd"), start, time[-1])
-    ip_in = mean(time, vector(vectors, "ip") - vector(vectors, "in"), start, time[-1])
+    ip, in_ = vector(vectors, "ip"), vector(vectors, "in")
+    qp, qn = vector(vectors, "qp"), vector(vectors, "qn")
+    ip_in = mean(time, ip - in_, start, time[-1])
+    if abs(ip_in) < 1e-6:
+        raise MeasureError("no I level at the buffer output")
     mixer, _ = fundamental(time, vector(vectors, "mxp") - vector(vectors, "mxn"), start, periods)
+    rf, _ = fundamental(time, rf_p - rf_n, start, periods)
+    if mixer <= 0 or rf <= 0:
+        raise MeasureError("no RF at the mixer or driver output")
+    ideal = 2 * math.sqrt(2) / math.pi * abs(ip_in)
     return {
         "gain_db": gain_db(time, rf_p - rf_n, level, start, periods),
         "dc_error_mv": abs(common - mean(time, vector(vectors, "vm"), start, time[-1])) * 1e3,
         "supply_mw": abs(current) * supply * 1e3,
-        "mixer_ratio": mixer / (2 * math.sqrt(2) / math.pi * abs(ip_in)),
+        "mixer_ratio": mixer / ideal,
+        "buffer_db": 20 * math.log10(abs(ip_in / level)),
+        "mixer_db": 20 * math.log10(mixer / ideal * 2 * math.sqrt(2) / math.pi),
+        "driver_db": 20 * math.log10(rf / mixer),
+        "i_level_mv": ip_in * 1e3,
+        "iq_common_mv": mean(time, (qp + qn - ip - in_) / 2, start, time[-1]) * 1e3,
     }
 
 

@@ -135,7 +135,7 @@ def test_raw_file_without_the_needed_vectors_fails(carrier_raw):
     assert measure.main(["slice", str(carrier_raw)]) == 1
 
 
-def synthetic_slice(gain, level=0.1, common=0.55, vm=0.54, current=6e-3, supply=1.8):
+def synthetic_slice(gain, level=0.1, common=0.55, vm=0.54, current=6e-3, supply=1.8, iq_common=0.0):
     time = uneven_time(300 * PERIOD, 60000)
     amplitude = 10 ** (gain / 20) * level
     rf = amplitude * numpy.cos(2 * math.pi * FREQUENCY * time)
@@ -143,7 +143,8 @@ def synthetic_slice(gain, level=0.1, common=0.55, vm=0.54, current=6e-3, supply=
     mixer = ideal_mixer(time, 0.15, 0.0)
     return {"time": time, "rfp": common + rf / 2, "rfn": common - rf / 2, "vm": vm * flat, "srcp": (0.6 + level / 2) * flat,
             "srcn": (0.6 - level / 2) * flat, "vdd": supply * flat, "ivdd": -current * flat, "ip": (0.55 + 0.075) * flat,
-            "in": (0.55 - 0.075) * flat, "mxp": 0.55 + mixer / 2, "mxn": 0.55 - mixer / 2}
+            "in": (0.55 - 0.075) * flat, "qp": (0.55 + iq_common) * flat, "qn": (0.55 + iq_common) * flat,
+            "mxp": 0.55 + mixer / 2, "mxn": 0.55 - mixer / 2}
 
 
 def test_slice_figures_of_a_known_slice():
@@ -152,6 +153,23 @@ def test_slice_figures_of_a_known_slice():
     assert figures["dc_error_mv"] == pytest.approx(10.0, abs=0.1)
     assert figures["supply_mw"] == pytest.approx(10.8, rel=1e-3)
     assert figures["mixer_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert figures["i_level_mv"] == pytest.approx(150.0, abs=0.01)
+    assert figures["buffer_db"] == pytest.approx(20 * math.log10(1.5), abs=0.01)
+    assert figures["mixer_db"] == pytest.approx(20 * math.log10(2 * math.sqrt(2) / math.pi), abs=0.02)
+    assert figures["buffer_db"] + figures["mixer_db"] + figures["driver_db"] == pytest.approx(8.0, abs=0.02)
+
+
+@pytest.mark.parametrize("iq_common", [0.012, -0.012])
+def test_iq_common_mode_difference_keeps_its_sign(iq_common):
+    figures = measure.slice_figures(synthetic_slice(8.0, iq_common=iq_common), 128)
+    assert figures["iq_common_mv"] == pytest.approx(1e3 * iq_common, abs=0.01)
+
+
+def test_slice_without_i_level_fails():
+    vectors = synthetic_slice(8.0)
+    vectors["in"] = vectors["ip"]
+    with pytest.raises(measure.MeasureError):
+        measure.slice_figures(vectors, 128)
 
 
 def test_dc_error_is_absolute_in_both_directions():
