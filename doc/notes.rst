@@ -98,3 +98,15 @@ Wake-up at 1.62 V after the first attempt
 
 Second attempt, low-offset buffer
    A buffer with a 200 x 1.2 um input pair, 16 x 1.5 um loads and a larger CMFB diode share gave 3.6 mV sigma of output offset and held both phase margins above 62 degrees at every corner. Its output common mode sat 111 mV above vm at ff_hot, most of the correction range, so it is not in the slice yet.
+
+Benches and run time
+--------------------
+
+Wake deck over the run-time limit
+   The first wake deck held three waking slices (wake_count 0, 12 and 15) in one 800 ns run. It took 20 to 30 minutes a corner, so at four of five corners it passed signoff's 30-minute limit for one run, and the clean-clone run of .ci/run ended after 62 minutes on 8 cores and 360 CPU minutes. The deck now holds one waking slice, takes wake_count as a parameter from the rows' ``at`` list (0 and 15), and ends four gain windows of 32 LO periods after READY. One run at tt and wake_count 15 took 5.5 CPU minutes (75,823 time points), and one at ss_cold and wake_count 0 took 3.3.
+
+Settled gain taken from an unsettled run
+   The wake measure took its reference gain from the last 64 LO periods of its own run. At ss_cold the gain was 8.15 dB at 600 ns, 8.33 dB at 700 ns and 8.35 dB at 790 ns, so a slow recovery shrank the error that it reported. The measure now fails when the three gain windows of the last 105 ns of the run differ by more than 0.05 dB. The first run of the one-slice deck at ss_cold failed in this way, by 1.37 dB.
+
+Slice bench starting off balance
+   The operating point of the slice bench was taken with LO phase 0 held high, so the static I level reached the driver as a DC differential and shifted its output common mode. At ss_cold the DC error was 122 mV at the start of the run and the gain settled within 0.001 dB only after about 450 ns. The bench LO now holds every phase high until the first falling edge of phase 0, so the driver sees the buffers' common mode as it does with the LO running. The DC error then starts near 27 mV after the first 35 ns and the gain is within 0.001 dB from 280 ns, so the run ends at 420 ns, with the 128-period window from 280 ns (slice bench at ss_cold, 8.3300 dB against 8.3299 dB from the 600 ns run).
