@@ -19,6 +19,8 @@ xseries4 series3 lpf vss sky130_fd_pr__res_high_po w=0.35 l=120
 xhold lpf vss sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
 
 * precharge switch
-xswitch_n lpf precharge vm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswitch_p lpf prechargeb vm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Low-threshold devices keep about 0.3 V of overdrive with vm at 0.64 V and vdd at 1.62 V. The 2 uA that the series resistor
+* carries with the driver output a rail away from vm then drops under 1 mV.
+xswitch_n lpf precharge vm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xswitch_p lpf prechargeb vm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
