@@ -54,7 +54,7 @@ xmixer vdd 0 ip in qp qn lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b mx_p mx_n
 xdriver vdd_driver 0 mx_p mx_n rf_p rf_n ib_drv ravdrive_driver
 xreplica vdd_replica 0 ib_drv vm ravdrive_replica
 xlpf vdd 0 rf_p rf_n vm precharge prechargeb lpf ravdrive_lpf
-xfbamp vdd 0 lpf vm fb_p fb_n ib_fb ravdrive_fbamp
+xfbamp vdd 0 lpf vm fb_p fb_n ib_fb precharge prechargeb ravdrive_fbamp
 xwires 0 ip in qp qn mx_p mx_n rf_p rf_n vm fb_p fb_n lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_wires
 
 * loads

@@ -1,4 +1,4 @@
-.subckt ravdrive_fbamp vdd vss inp inn fb_p fb_n ib
+.subckt ravdrive_fbamp vdd vss inp inn fb_p fb_n ib precharge prechargeb
 
 * bias diode and mirrors
 * 5 um fingers of 5 uA at l 1, gm/ID about 11, pfet_01v8 tt table
@@ -21,5 +21,11 @@ xsink_n fb_n sink vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=16 ad=2.32 as=2.61
 * weak inversion at 4.5 uA, gm/ID about 18 at the l 1 point of the nfet_01v8_lvt tt table, so fb_p and fb_n sit near 0.55 V
 xload_p fb_p fb_p vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.6 ps=9.2
 xload_n fb_n fb_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.6 ps=9.2
+
+* correction hold
+* While precharge is high fb_p and fb_n are shorted, so the correction is zero whatever the pair's offset.
+* about 1 kohm against the 12 kohm of each diode load, with equal charge on both sides at release
+xhold_n fb_p precharge fb_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_p fb_p prechargeb fb_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends
