@@ -40,12 +40,21 @@ set num_threads=1
 option klu
 
 * loop offsets, zero unless offset_sign is set
+* Every offset raises the driver output for offset_sign = 1 and lowers it for -1, with the loop open at lpf = vm.
 * The feedback pair takes the plan's 3 sigma budget of 9 mV, and the replica NMOS 5 mV against the driver.
 * The kit sets delvto for its corners and mismatch, so each offset is added to the device's own value.
 let shift = @m.xcopy.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.009*sign
 alter @m.xcopy.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
-let shift = @m.xcopy.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.005*sign
+let shift = @m.xcopy.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] - 0.005*sign
 alter @m.xcopy.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
+
+* buffer common-mode sense offsets
+* 3 sigma of the 40 x 0.35 um pfet_01v8_lvt sense pair, sqrt(2) x 10.89 mV um / sqrt(14 um2) = 4.12 mV, on the reference device of each buffer
+let sense_offset = 3*sqrt(2)*10.89e-3/sqrt(40*0.35)
+let shift = @m.xcopy.xslice.xbufi.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] + sense_offset*sign
+alter @m.xcopy.xslice.xbufi.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
+let shift = @m.xcopy.xslice.xbufq.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] + sense_offset*sign
+alter @m.xcopy.xslice.xbufq.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
 
 * run length
 * READY rises 125 ns after en plus 20 ns for each counted clock, and the run ends four gain windows of 32 LO periods later.
