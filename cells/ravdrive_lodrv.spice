@@ -13,8 +13,7 @@ xp_header rail switch_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2400 l=0.15 nf=1
 * header drive
 xn_switch_off switch_off bias_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_switch_off switch_off bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Park the rail at vss in power-down, so that the pmos on it see no drain voltage at once.
-* Left floating, the rail took microseconds to fall through their leakage, drawing its charge from vdd.
+* Park the rail at vss in power-down, so that the pmos on it see no drain voltage.
 xn_park rail switch_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .subckt ravdrive_lodrv_phase vdd rail vss lo enable out outb
