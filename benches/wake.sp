@@ -6,9 +6,11 @@ ravdrive wake-up, en to ready and the gain from ready onwards, one waking slice
 .param wake_count=0
 .param offset_sign=0
 .param wake_floor=8
+.param windows=4
 .csparam count={wake_count}
 .csparam sign={offset_sign}
 .csparam floor={wake_floor}
+.csparam windows={windows}
 
 vdd vdd 0 {vdd}
 xlo lo_0 lo_90 lo_180 lo_270 bench_lo
@@ -57,12 +59,12 @@ let shift = @m.xcopy.xslice.xbufq.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto
 alter @m.xcopy.xslice.xbufq.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
 
 * run length
-* READY rises 125 ns after en plus 20 ns for each counted clock, and the run ends four gain windows of 32 LO periods later.
+* READY rises 125 ns after en plus 20 ns for each counted clock, and the run ends a number of gain windows of 32 LO periods later.
 let counted = count
 if counted < floor
   let counted = floor
 end
-let stop = 20e-9 + 125e-9 + 20e-9*counted + 4*32/915e6 + 5e-9
+let stop = 20e-9 + 125e-9 + 20e-9*counted + windows*32/915e6 + 5e-9
 
 save v(en) v(vdd) v(rfp) v(rfn) v(ready) v(srcp) v(srcn) v(precharge_source) v(xcopy.xslice.vm) v(xcopy.xslice.xcore.lpf) v(xcopy.xslice.ib_drv)
 tran 5p $&stop 0 20p
