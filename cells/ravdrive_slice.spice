@@ -28,5 +28,6 @@ xwires vss ip in qp qn mx_p mx_n rf_p rf_n vm fb_p fb_n lo0 lo0b lo90 lo90b lo18
 
 .subckt ravdrive_slice_inverter y a vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+* l 0.18 cuts the off leakage of the pmos held at vdd thirtyfold at ff_hot
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.18 ad=0.38 as=0.38 pd=3.18 ps=3.18
 .ends
