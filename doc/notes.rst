@@ -39,6 +39,12 @@ Complement skew
 MIM capacitors written as C elements
    The hold capacitors were first written as ``c`` instances of the kit's MIM subcircuit, which ngspice rejects. They are ``x`` instances.
 
+Header slowed the LO gate edge
+   A shared high-threshold header that takes the LO drivers' off PMOS devices off vdd in power-down slowed the rising gate edge by 0.5 to 0.9 ps and narrowed the pulse by up to 0.95 ps. The mixer fundamental at ss_cold fell from 0.8518 to 0.8501 of ideal against 0.85 (slice bench, schematic). The last stage's PMOS went from 27 to 27.5 um, which gives 0.8519.
+
+Floating LO rail after power-down
+   With the header alone, the LO drivers still drew 0.175 uA 1 us after en fell at ff_hot, against 5 nA once the switched rail had discharged. A 1 um NMOS now parks the rail at vss while bias_en is low.
+
 Bias loop
 ---------
 
@@ -83,6 +89,27 @@ Wake-up at the floor with offsets at ss_cold
 
 Supply current with en low
    With en low the slice draws 17.4 uA at ff_hot against the stretch row's 1 uA. An operating point with en low showed about 1 uA of leakage in each of the eight last LO driver stages and about 2 uA in each of the buffers' low-threshold PMOS mirrors at zero gate drive.
+
+Bias lines settling after precharge release
+   With the four-times larger bias mirrors and the stacked driver bias diode, the master diode (480 um2 of gate charged by the 20 uA pin current alone) settled 101 ns after en at ss_cold, the driver bias line 155 ns and vm 225 ns, while precharge falls at 125 ns. The bias block now kicks both. A PMOS charges the master diode with 0.1 to 0.4 mA until a detector at L 2 with a resistor load trips 15 to 45 mV below its level, and an NMOS pulls the driver bias line down from vdd until a one-sixth copy of the driver's bias diode conducts more than its mirrored load. With the LO held and the loop closed, the master diode settles 20 to 67 ns after en over the five corners, the driver line 51 to 74 ns and vm 35 to 63 ns (debug deck, schematic).
+
+Kick overshoot from a bootstrapped follower
+   The first master-diode kick was an NMOS follower whose gate rose to 2.36 V with its source, so the diode overshot by 137 mV at tt and settled only 58 to 72 ns after en. The kick is now an inverter-driven PMOS.
+
+Kick detector load
+   A PMOS load on the kick detector varied threefold over the corners, and at 1/1 it beat the detector at the diode's level, leaving the diode 22 mV high at tt and 68 mV at ff_hot with the kick toggling. A res_high_po load and a detector at L 2 leave no static shift at any corner.
+
+Driver line kick limit cycle
+   A 1/0.15 NMOS kick pulled the driver bias line faster than the PMOS gates behind the 4.3 kohm bias resistors could follow, their charge pulled the line back and the kick restarted. A 0.42/0.5 kick ends with a single edge at every corner.
+
+Precharge switch with a low source
+   The 2 um standard NMOS precharge switch, with its source near 0.6 V, was nearly off at ss_cold and left lpf 21 to 32 mV below vm at release. A 1 um low-threshold switch (about 2.5 kohm) still left 4.4 mV with the offsets, because the series resistor carries about 1.7 uA with the driver output at a rail. 6 um low-threshold devices leave 0.33 mV (wake_offset at ss_cold, schematic).
+
+Offsets of opposite direction in the wake case
+   In the first offset wake deck the replica offset pushed the driver output against the pair offset, so the case was partly cancelled. Every offset now raises the driver output for offset_sign = 1 and lowers it for -1, which an open-loop DC check at tt, ss_cold and ff_hot showed. Both buffers' common-mode sense offsets were added in the same direction.
+
+Zero correction is not balance
+   With fb_p and fb_n shorted the buffers sat 11.7 to 16.8 mV above vm (loop bench variant at tt, ss_cold and ff_hot), so during precharge the open loop put the driver output 330 to 430 mV below vm. At release the pair's 9 mV offset stepped the correction by about 30 mV, and the low-pass then had to move at its own rate. At the floor of 8 the gain at ss_cold with offset_sign = 1 was 0.73 dB from its settled value when READY rose. The low-pass resistor was halved to 240 kohm, which raises the loop's crossover to 8.4 to 11.2 MHz at ff_hot and fs_cold with 77 to 79 degrees of phase margin, and the same case gives 0.074 dB.
 
 Gain sigma
 ----------
