@@ -21,11 +21,12 @@ xbias vdd 0 ibias bias_en bias_enb ib_bufi ib_bufq ib_fb ib_drv ravdrive_bias
 xbufq_diode ib_bufq ib_bufq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * feedback pair stand-in for fb_p and fb_n
+* 4.5 uA into the feedback pair's own load device puts fb_p and fb_n at the slice's level
 xfb_diode ib_fb ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xfb_source_p fb_p ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xfb_source_n fb_n ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xfb_load_p fb_p fb_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfb_load_n fb_n fb_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb_source_p fb_p ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.15 l=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88
+xfb_source_n fb_n ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.15 l=0.5 ad=0.91 as=0.91 pd=6.88 ps=6.88
+xfb_load_p fb_p fb_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.6 ps=9.2
+xfb_load_n fb_n fb_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=4.6 ps=9.2
 
 * replica for vm
 xreplica vdd 0 ib_drv vm ravdrive_replica
@@ -68,6 +69,12 @@ cwire_n outn 0 12f
 set num_threads=1
 op
 print v(outp) v(outn) v(vm) v(fb_p) v(fb_n) v(xbuffer.tail) v(xbuffer.first_p) v(xbuffer.cmfb) v(ib_bufi)
+
+* output common mode against vm, and the input tail's saturation margin
+let cm_error_mv = 1000*((v(outp) + v(outn))/2 - v(vm))
+let tail_margin_mv = 1000*(abs(@m.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+print cm_error_mv
+print tail_margin_mv
 
 * differential loop
 alter @vprobe_p[acmag] = 1

@@ -46,24 +46,36 @@ xrf_n12 rf_n_11 rf_n_12 vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 xrf_n13 rf_n_12 sensep vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 
 * bias mirrors
-* 20 uA unit at w 14 l 0.5, gm/ID about 10, pfet_01v8_lvt tt table
-xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* 120 uA input tail, 6 units
-xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 nf=6 ad=12.18 as=16.24 pd=85.74 ps=114.3
-* 80 uA sense tail and 40 uA correction tail, 4 and 2 units
-xtail_sense tail_sense ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
-xtail_correct tail_correct ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
-* 240 uA second stage, 12 units
-xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=12 ad=24.36 as=28.42 pd=171.5 ps=200.1
-xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=0.5 nf=12 ad=24.36 as=28.42 pd=171.5 ps=200.1
+* 2 uA fingers of 4 um at l 1, 0.5 uA/um, the l 1 point of the pfet_01v8 tt table
+* Standard threshold leaks little with the gate at vdd, and moderate inversion leaves the tails 0.23 V of margin at ss_cold.
+xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 96 uA input tail, large because its match against the cmfb tails sets part of the output common mode
+xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
+* 80 uA sense tail and 80 uA correction tail
+xtail_sense tail_sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xtail_correct tail_correct ib vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+* 240 uA second stage at l 0.5, which keeps the gate area on ib small, since no match depends on this current
+xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
+xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
 
 * input pair
-* gm/ID about 12 at l 0.5, pfet_01v8_lvt tt table
-xpair_p first_p sa tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9
-xpair_n first_n sb tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9
-* first stage loads, gm/ID about 12 at l 0.35, nfet_01v8_lvt tt table, 2.5 times the cmfb diode
-xfirst_load_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xfirst_load_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* 500 um2 a side for 0.69 mV of input offset sigma, weak inversion at gm/ID about 16
+xpair_p first_p sa tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=20 ad=72.5 as=79.75 pd=505.8 ps=556.38
+xpair_n first_n sb tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=20 ad=72.5 as=79.75 pd=505.8 ps=556.38
+
+* first stage loads
+* 48 uA at 3 uA/um and l 2, gm/ID about 9, so their offset refers to the input at a little over half
+xfirst_load_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xfirst_load_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* rescue devices
+* With the outputs near vdd the input pair starves and the tail rises to vdd. These devices then feed the first stage
+* from the tail, which turns the second stage on. Their gate bias sits near the load gate voltage, about 0.15 V above
+* the summing nodes, so in operation they carry under 0.1 uA. A static bias keeps them out of the cmfb loop.
+xrescue_source rescue ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrescue_diode rescue rescue vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrescue_p first_p rescue tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+xrescue_n first_n rescue tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * second stage
 * gm/ID about 14 at l 0.25, nfet_01v8_lvt tt table
@@ -71,33 +83,41 @@ xsecond_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.25 nf=4 ad=3
 xsecond_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.25 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
 
 * miller compensation
-xrz_p first_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l=3.1
-xrz_n first_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=3.1
-xcc_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcc_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 1.3 pF with 2.3 kohm, whose zero near 60 MHz gives the common-mode loop its margin over the slower cmfb node
+xrz_p first_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrz_n first_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=10
+xcc_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xcc_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
-* common-mode sense
-xrsense_p sensep sense vss sky130_fd_pr__res_high_po w=0.35 l=19
-xrsense_n sensen sense vss sky130_fd_pr__res_high_po w=0.35 l=19
-xcsense_p sensep sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsense_n sensen sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* The sense node also returns to vm through two equal units, so it moves by half the output common mode.
-xrreturn_1 vm sense vss sky130_fd_pr__res_high_po w=0.35 l=19
-xrreturn_2 vm sense vss sky130_fd_pr__res_high_po w=0.35 l=19
-xcreturn_1 vm sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcreturn_2 vm sense sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* lead capacitors
+* 0.84 pF, so that rf x clead = (rin + 500) x cin with the pair's 1.2 pF and the feedback factor stays flat
+xlead_p sa sensen sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+xlead_n sb sensep sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+
+* common-mode sense at full scale
+* 17.5 kohm and 1 pF a side, the capacitors twice the sense pair's gate, so the sense node lags little
+xrsense_p sensep sense vss sky130_fd_pr__res_high_po w=1 l=54
+xrsense_n sensen sense vss sky130_fd_pr__res_high_po w=1 l=54
+xcsense_p sensep sense sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcsense_n sensen sense sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * cmfb pairs
-* correction pair at half the width and current of the sense pair, against the half-scale sense node, so k = 1
-* gm/ID about 12 at l 0.35, pfet_01v8_lvt tt table
-xsense_out cmfb sense tail_sense tail_sense sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xsense_ref dump vm tail_sense tail_sense sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xcorrect_n cmfb fb_n tail_correct tail_correct sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xcorrect_p dump fb_p tail_correct tail_correct sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* cmfb diodes at l 0.35, low threshold to keep the cmfb pairs saturated at ff_hot
-* The subtract device takes 0.6 of the dump current from the cmfb diode, so with the output common mode
-* high the first stage loads turn off and the buffer cannot latch with its input pair starved.
-xcmfb_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdump_diode dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xsubtract cmfb dump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* sense pair 200 um2 a side for 1.1 mV of offset sigma, weak inversion at gm/ID about 15
+* The correction pair has the sense pair's w/l at the same current, so the correction gain is 1. Its 98 um2 a side
+* gives 1.6 mV of offset sigma and keeps the gate load on fb_p and fb_n small enough for the bias loop's margin.
+* The bodies sit at vdd, so at ff_hot the sources stay high enough for the pairs to saturate above the cmfb diode.
+xsense_out cmfb sense tail_sense vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
+xsense_ref dump vm tail_sense vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
+xcorrect_n cmfb fb_n tail_correct vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.7 nf=4 ad=20.3 as=30.45 pd=141.16 ps=211.74
+xcorrect_p dump fb_p tail_correct vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.7 nf=4 ad=20.3 as=30.45 pd=141.16 ps=211.74
+
+* cmfb diode
+* 48 uA, the same device and density as the first stage loads, so the output common mode sits at vm at every corner
+xcmfb_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* subtract mirror
+* The subtract device takes 0.4 of the dump current from the cmfb diode, so with the output common mode high and
+* no correction the first stage loads turn off and the buffer cannot latch with its input pair starved.
+xdump_diode dump dump vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xsubtract cmfb dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 .ends
