@@ -51,8 +51,9 @@ let shift = @m.xcopy.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[de
 alter @m.xcopy.xslice.xcore.xreplica.xnmos.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shift
 
 * buffer common-mode sense offsets
-* 3 sigma of the 40 x 0.35 um pfet_01v8_lvt sense pair, sqrt(2) x 10.89 mV um / sqrt(14 um2) = 4.12 mV, on the reference device of each buffer
-let sense_offset = 3*sqrt(2)*10.89e-3/sqrt(40*0.35)
+* 3 sigma of each buffer's output common mode, taken as the 2.89 mV sigma of the I to Q difference over 30 buffer_match
+* samples at tt over root 2, on the reference device of each buffer, since the full-scale sense has a gain of 1
+let sense_offset = 3*2.89e-3/sqrt(2)
 let shift = @m.xcopy.xslice.xbufi.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] + sense_offset*sign
 alter @m.xcopy.xslice.xbufi.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&shift
 let shift = @m.xcopy.xslice.xbufq.xsense_ref.msky130_fd_pr__pfet_01v8_lvt[delvto] + sense_offset*sign
