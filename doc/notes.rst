@@ -45,6 +45,9 @@ Header slowed the LO gate edge
 Floating LO rail after power-down
    With the header alone, the LO drivers still drew 0.175 uA 1 us after en fell at ff_hot, against 5 nA once the switched rail had discharged. A 1 um NMOS now parks the rail at vss while bias_en is low.
 
+Complement skew over its budget
+   A diagnostic deck of the LO drivers and mixer (inputs at 0.6 V, 0.66 pF on each mixer output, schematic) gives true-rail pulse widths of 265 to 276 ps, complement widths of 248 to 282 ps, and skews between the end of the true and complement pulses of up to 17 ps at sf_hot and 12 ps at ff_hot, against the plan's 10 ps. The mixer fundamental row holds at every corner, so the complement stage was not retrimmed in this change.
+
 Bias loop
 ---------
 
@@ -124,7 +127,25 @@ Wake-up at 1.62 V after the first attempt
    With the larger bias mirrors and the stacked driver bias diode, the wake bench's gain at READY is 1.3 to 4.1 dB from its settled value at ss_cold and sf_hot, where it was within 0.015 dB before. The slice sigma moved only from 1.20 to 1.18 dB, so the change is to be taken back.
 
 Second attempt, low-offset buffer
-   A buffer with a 200 x 1.2 um input pair, 16 x 1.5 um loads and a larger CMFB diode share gave 3.6 mV sigma of output offset and held both phase margins above 62 degrees at every corner. Its output common mode sat 111 mV above vm at ff_hot, most of the correction range, so it is not in the slice yet.
+   A buffer with a 200 x 1.2 um input pair, 16 x 1.5 um loads and a larger CMFB diode share gave 3.6 mV sigma of output offset and held both phase margins above 62 degrees at every corner. Its output common mode sat 111 mV above vm at ff_hot, most of the correction range, so it was not put in the slice.
+
+I and Q common modes apart
+   Splitting the 30 samples of the first landing's gain-sigma run showed a second term. The I and Q buffers' output common modes differed by 24.5 mV sigma, because each CMFB held vm with its own offset (a 40 x 0.35 um low-threshold sense pair with the sense node at half scale, low-threshold mirrors), and the loop corrects only their mean. The driver's input common mode then stepped between the two at twice the LO, and the weak-inversion driver NMOS turned that into gain at -0.028 dB per mV, 0.68 dB of the 1.18 dB.
+
+Third attempt, low-offset buffer with a matched CMFB
+   The buffer now has a 500 x 1 um low-threshold input pair, first-stage loads of nfet_01v8 16 x 2 um in strong inversion, a CMFB diode of the same device and density as the loads, a 200 x 1 um sense pair with the sense at full scale, standard-threshold mirrors, and a 0.84 pF lead capacitor across each Rf. Over 30 samples at tt the I buffer's output offset sigma is 2.13 mV and the I to Q common-mode difference 2.89 mV (buffer_match bench), and the slice's gain sigma is 0.184 dB (slice bench, 30 samples at tt, before the wake-up and LO driver changes were merged). The buffer's output common mode sits 0.4 to 1.2 mV from vm with the correction at zero at every corner.
+
+Common-mode margin with the long loads
+   The long-L loads, the matched diode and the large CMFB pair drains put a pole near 100 MHz on the cmfb node, and 50 fF sense capacitors lagged against the sense pair's gate, so the common-mode margin fell to 37 to 48 degrees. Cc went to 1.3 pF, Rz to 2.3 kohm and the sense capacitors to 1 pF.
+
+Bias loop margin with a large correction pair
+   A 200 um2 correction pair put about 0.46 pF on each of fb_p and fb_n, and with the feedback pair's 4.5 uA diode loads that made a pole near 13 MHz. The loop's phase margin fell from 87 to 72 degrees. A 140 x 0.7 um correction pair gives 78.5 to 82.8 degrees, at the cost of a common-mode difference sigma of 2.68 mV instead of 2.29 mV.
+
+Latch with the outputs at vdd at ss_cold
+   With full-scale sensing and a correction gain of 1, a full correction cancels the sense pair's steering, so the subtract mirror alone cannot stop the buffer latching with its outputs at vdd. At ss_cold it latched for +25 to +50 mV of correction. Low-threshold rescue devices from the tail to each first-stage node, gated from a static 4 uA bias, carry 7 to 74 nA in operation and move the onset to +75 to +100 mV, 2.5 times the largest loop offset estimated. Their gates first hung on the cmfb node, which cut the common-mode margin to 47 to 59 degrees, so they have a bias of their own.
+
+Buffer leakage with en low
+   The low-threshold PMOS mirrors leaked about 6.3 uA a buffer at ff_hot with their gates at vdd. Standard-threshold mirrors draw under 1 nA a buffer.
 
 Benches and run time
 --------------------
