@@ -46,4 +46,21 @@ xline_invert_n line_kick line_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * about 0.1 mA, slow enough that the gates behind the bias resistors follow the line without a limit cycle
 xline_kick ib_drv line_kick line_enable vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xline_enable line_enable bias_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* buffer line kicks
+* Each buffer's bias line carries about 6 pF of mirror gates, which the 20 uA line current alone takes about 200 ns to pull from vdd.
+xkick_bufi ib_bufi diode bias_en bias_enb vdd vss ravdrive_bias_buffer_kick
+xkick_bufq ib_bufq diode bias_en bias_enb vdd vss ravdrive_bias_buffer_kick
+
+.subckt ravdrive_bias_buffer_kick line diode bias_en bias_enb vdd vss
+* a one-tenth copy of the buffer's 40/1 diode against 0.8 uA from the master, so the kick ends just above the line's level
+xcopy sense line vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload sense diode vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xclamp sense bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xinvert_p kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
+xinvert_n kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* a few hundred microamps, about 20 ns for the line
+xkick line kick enable vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenable enable bias_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
 .ends

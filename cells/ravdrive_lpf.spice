@@ -11,12 +11,11 @@ xsense_n2 sense_n sense vss sky130_fd_pr__res_high_po w=0.35 l=19.6
 xfirst sense vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * second section
-* 240 kohm in four pieces into 4 pF for a 160 kHz pole, with the resistor's own capacitance spread along it
-* The pole sits at twice the first design's, so that the loop recovers from its offsets within the wake_count floor at ss_cold.
-xseries1 sense series1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xseries2 series1 series2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xseries3 series2 series3 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xseries4 series3 lpf vss sky130_fd_pr__res_high_po w=0.35 l=60
+* 480 kohm in four pieces into 4 pF for the 80 kHz pole, with the resistor's own capacitance spread along it
+xseries1 sense series1 vss sky130_fd_pr__res_high_po w=0.35 l=120
+xseries2 series1 series2 vss sky130_fd_pr__res_high_po w=0.35 l=120
+xseries3 series2 series3 vss sky130_fd_pr__res_high_po w=0.35 l=120
+xseries4 series3 lpf vss sky130_fd_pr__res_high_po w=0.35 l=120
 xhold lpf vss sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
 
 * precharge switch
