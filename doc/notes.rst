@@ -112,7 +112,10 @@ Offsets of opposite direction in the wake case
    In the first offset wake deck the replica offset pushed the driver output against the pair offset, so the case was partly cancelled. Every offset now raises the driver output for offset_sign = 1 and lowers it for -1, which an open-loop DC check at tt, ss_cold and ff_hot showed. Both buffers' common-mode sense offsets were added in the same direction.
 
 Zero correction is not balance
-   With fb_p and fb_n shorted the buffers sat 11.7 to 16.8 mV above vm (loop bench variant at tt, ss_cold and ff_hot), so during precharge the open loop put the driver output 330 to 430 mV below vm. At release the pair's 9 mV offset stepped the correction by about 30 mV, and the low-pass then had to move at its own rate. At the floor of 8 the gain at ss_cold with offset_sign = 1 was 0.73 dB from its settled value when READY rose. The low-pass resistor was halved to 240 kohm, which raises the loop's crossover to 8.4 to 11.2 MHz at ff_hot and fs_cold with 77 to 79 degrees of phase margin, and the same case gives 0.074 dB.
+   With fb_p and fb_n shorted the first buffers sat 11.7 to 16.8 mV above vm (loop bench variant at tt, ss_cold and ff_hot), so during precharge the open loop put the driver output 330 to 430 mV below vm. At release the pair's 9 mV offset stepped the correction by about 30 mV, and the low-pass then had to move at its own rate. At the floor of 8 the gain at ss_cold with offset_sign = 1 was 0.73 dB from its settled value when READY rose. Halving the low-pass resistor to 240 kohm brought this to 0.074 dB with the first buffer. With the low-offset buffer, whose correction pair puts a second pole near 13 MHz in the loop, the halved resistor left 38 degrees of phase margin at ss_cold with low R and C and 59 degrees at tt (loop bench), so the resistor went back to 480 kohm. The low-offset buffer sits within 1.2 mV of vm with the correction at zero, and its common-mode offsets are smaller, so the step at release is smaller too.
+
+Buffer bias lines slow to start
+   The low-offset buffer's standard-threshold mirrors put about 6 pF of gate on each buffer's bias line, which the 20 uA line current alone pulls from vdd in about 200 ns. In the wake bench at ss_cold the gain stayed below -28 dB until precharge fell and still moved by 1.03 dB over the last 105 ns of the run at the floor. The bias block now kicks each buffer line with an NMOS that a one-tenth copy of the buffer's diode stops just above the line's level. The same case then gives 0.0057 dB at ss_cold and 0.0096 dB at tt (wake bench, wake_count 0, schematic).
 
 Gain sigma
 ----------
