@@ -5,7 +5,7 @@ ravdrive wake-up, en to ready and the gain from ready onwards, one waking slice
 
 .param wake_count=0
 .param offset_sign=0
-.param wake_floor=8
+.param wake_floor=12
 .param windows=4
 .csparam count={wake_count}
 .csparam sign={offset_sign}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by hand from the kit's parameter files. A second reading of the plan and the specification raised two more cases (11 and 12). The failing cases below were worked by hand on the plan. Each is a case that failed in the plan as first written, with the fix that the design carries and the bench, row or run that covers it. Rows of the project's own configuration are named as ``bench.figure``.
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand from the kit's parameter files. A second reading of the plan and the specification raised two more cases (11 and 12). After the first landing the wake-up, budget and CPU paragraphs of the plan were revised and reviewed again (cases 13 to 18), and a review of that landing's netlists, decks and CI run raised cases 19 to 25. The failing cases below were worked by hand on the plan. Each is a case that failed in the plan as first written, with the fix that the design carries and the bench, row or run that covers it. Rows of the project's own configuration are named as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - READY rose before the loop settled, and wake_count = 0 raised READY with the slice unbiased.
      - blocker
      - precharge falls 5 clocks after synchronisation, wake_count counts from there with a floor (a parameter of the RTL).
-     - ``wake`` at all five corners with wake_count 0, 12 and 15, rows wake_ready and wake_gain.
+     - ``wake`` at all five corners with wake_count 0 and 15, rows wake_ready and wake_gain.
    * - 5
      - The loop budgets were not one set. The kit's R and C corners moved the crossover outside 1 to 4 MHz and the margin to 62 degrees.
      - major
@@ -65,10 +65,75 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 11
      - The wake-up floor was to be set on a loop with no offset. With a 9 mV pair offset, precharge holds the driver output far from vm, and at the slow corner READY could rise at the floor with the gain well outside 0.5 dB.
      - major
-     - ``wake_offset`` runs the slice at the wake_count floor with 3 sigma offsets of either sign (9 mV on the feedback pair, 5 mV on the replica NMOS) at every corner. The case holds at ss_cold, where the schematic gives a gain 1.9 and 6.9 dB from its settled value when READY rises. It is still open and listed in signoff/pending.
+     - ``wake_offset`` runs the slice at the wake_count floor with 3 sigma offsets of either sign (9 mV on the feedback pair, 5 mV on the replica NMOS, 6.1 mV on each buffer's common-mode sense) at every corner. The floor was raised from 8 to 12 (cases 14 and 21).
      - Rows wake_ready_offset and wake_gain_offset on ``wake_offset`` at all five corners. The gain is judged over every window from READY to the end of the run.
    * - 12
      - If the LO stops while en is high, every mixer switch is off, the loop opens and the driver output drifts to a rail, while READY stays high without gain.
      - major
      - The LO must run from before en rises until en falls, and en must be cycled after any stop of the LO. The README's pin table says so.
      - No bench. The condition is a rule of use.
+   * - 13
+     - The CPU budget undercounted again. A waking slice of 800 ns took about 6 CPU minutes under load, three runs of two or three slices at five corners passed 150 CPU minutes, and the extracted core will roughly double a slice run.
+     - blocker
+     - One waking slice a run at the locked counts 0 and 15, transients ended once their figures are taken, a measure that fails when the gain has not settled instead of a second settled copy, faults aimed at AC benches.
+     - Wall and CPU time of .ci/run on a clean clone, recorded with each landing.
+   * - 14
+     - Precharge falls on the 6th or 7th clock edge, 120 to 140 ns after en, so a floor of 8 left the loop 160 ns against the 250 ns that the offset step needs at the slow corner.
+     - major
+     - The floor is 12, set from the offset runs at ss_cold and sf_hot, so READY rises 365 ns after en for wake_count 0 to 12 and 425 ns for 15.
+     - ``wake_offset`` at every corner at the floor, rows wake_ready_offset and wake_gain_offset. Locked rows wake_ready and wake_gain at counts 0 and 15.
+   * - 15
+     - The 60 x 0.5 um input pair alone gives 2.8 mV of input offset sigma and 7 mV at the output, so the gain-sigma budget cannot hold.
+     - major
+     - A 500 x 1 um input pair, first-stage loads in strong inversion at L 2, a 0.84 pF lead capacitor across each Rf.
+     - Rows buffer_offset (30 samples at tt), buffer_phase_margin and buffer_cm_phase_margin at every corner, gain_sigma.
+   * - 16
+     - The master diode (480 um2, clamped to vss when off) charges from 20 uA alone for about 60 ns, and the driver bias line needs about 50 ns more, so the bias is still moving when precharge falls.
+     - major
+     - The bias block kicks the master diode, the driver bias line and both buffer bias lines at enable, each kick stopped by a detector near the line's level.
+     - ``wake`` prints bias_settled_ns at every corner and count.
+   * - 17
+     - The offset case that sets the floor left out the buffers' common-mode sense offsets, the largest loop offset, which also eat the correction range.
+     - major
+     - ``wake`` adds 3 sigma of each buffer's output common-mode offset (6.1 mV, from the buffer_match run) to the pair and replica offsets, all pushing the driver output the same way for a given offset_sign.
+     - ``wake_offset`` at every corner. ``loop`` sweeps a pair offset of 100 mV either way, row loop_regulation.
+   * - 18
+     - The I and Q buffers' output common modes differed by 24.5 mV sigma, and the weak-inversion driver turned the step at twice the LO into 0.68 dB of the 1.18 dB of gain sigma.
+     - blocker
+     - Each buffer's CMFB has a 200 x 1 um sense pair at full scale, a diode matched to the loads and standard-threshold mirrors.
+     - Row buffer_cm_difference (30 samples at tt). ``slice`` prints iq_common_mv and the buffer, mixer and driver terms of each sample. Row gain_sigma.
+   * - 19
+     - The clean-clone CI run failed. At four of five corners the three-slice wake deck passed signoff's 30-minute limit for one run, and the run took 62 minutes on 8 cores and 360 CPU minutes.
+     - blocker
+     - As case 13. The slice bench starts with every LO phase high and ends at 420 ns, and the off bench enables the slice for 140 ns only.
+     - Wall and CPU time of .ci/run on a clean clone, recorded with each landing.
+   * - 20
+     - At 1.62 V the bias lines and vm were still moving at precharge release, a 2 um standard NMOS precharge switch left lpf 21 to 32 mV below vm, the feedback pair saturated and the gain at READY was 4.1 dB from its settled value at ss_cold.
+     - blocker
+     - The bias kicks of case 16, 6 um low-threshold precharge switches, and fb_p shorted to fb_n while precharge is high.
+     - ``wake`` at every corner and count prints lpf_release_mv and bias_settled_ns, rows wake_ready and wake_gain.
+   * - 21
+     - At the floor with 3 sigma offsets the gain was 6.9 dB from its settled value at ss_cold.
+     - major
+     - As cases 14 and 17.
+     - Rows wake_ready_offset and wake_gain_offset at every corner.
+   * - 22
+     - The wake deck took its settled gain from the last 64 LO periods of its own run, while the gain at ss_cold still rose from 8.15 to 8.35 dB between 600 and 790 ns.
+     - major
+     - The measure fails when the three gain windows of the last 105 ns of a run differ by more than 0.05 dB.
+     - pytest tests of the measure (a known settling, a run still moving, a run too short after READY). Every ``wake`` and ``wake_offset`` run.
+   * - 23
+     - Gain sigma was 1.18 dB against 0.3 dB, from the I buffer's output offset (0.88 dB) and the I to Q common-mode difference (0.68 dB).
+     - blocker
+     - As cases 15 and 18. The driver bias matching of the first attempt is kept and its settling fixed by the kicks.
+     - Row gain_sigma, rows buffer_offset and buffer_cm_difference.
+   * - 24
+     - With en low the slice drew 17.4 uA at ff_hot against the stretch row's 1 uA, from the buffers' low-threshold mirrors and the LO drivers' last stages.
+     - minor (stretch row)
+     - Standard-threshold buffer mirrors, a high-threshold header with a parked rail for the LO drivers' PMOS devices, and longer PMOS in the slice's enable inverters.
+     - ``off`` at ff_hot, stretch row off_current.
+   * - 25
+     - loop.sp, core_op.sp, startup.sp and reject.sp each listed every leaf instance of the slice.
+     - minor
+     - One held slice in the bench stimulus, with the feedback pair input, the driver and replica supplies and the driver bias line as ports, serves all four.
+     - The four benches at every corner.

@@ -2,7 +2,7 @@
 
 module ravdrive_seq #(
     parameter int RELEASE_CLOCKS = 5,
-    parameter int FLOOR = 8
+    parameter int FLOOR = 12
 ) (
     input  logic       clk,
     input  logic       en,
