@@ -154,15 +154,16 @@ def wake_figures(vectors, periods, settled_windows=3, tolerance_db=0.05, band=2e
     gains = gain_track(time, rf, level, ready, time[-1], periods)
     figures = {"ready_ns": (ready - enable) * 1e9, "gain_error_db": worst_deviation(gains, settled)}
 
-    # bias lines and the low-pass at precharge release
+    # bias lines before precharge release, and the low-pass at release
     release = crossing(time, vector(vectors, "precharge"), supply / 2, enable, rising=False)
     lpf, vm = vector(vectors, "lpf"), vector(vectors, "vm")
     figures["lpf_release_mv"] = abs(numpy.interp(release, time, lpf - vm)) * 1e3
     figures["release_ns"] = (release - enable) * 1e9
     settled_at = []
+    before = time <= release
     for name in ("bias", "vm"):
         values = vector(vectors, name)
-        settled_at.append(settled_time(time, values, mean(time, values, settled_start, time[-1]), band, enable))
+        settled_at.append(settled_time(time[before], values[before], numpy.interp(release, time, values), band, enable))
     figures["bias_settled_ns"] = (max(settled_at) - enable) * 1e9
     return figures
 

@@ -201,8 +201,16 @@ def test_wake_figures_of_a_known_wake_up():
 
 def test_bias_settling_takes_the_slower_line():
     figures = measure.wake_figures(synthetic_wake(), 32)
-    expected = 20e-9 * math.log(0.2 / 2e-3) - 10e-9
+    at_release = 0.2 * math.exp(-145e-9 / 20e-9)
+    expected = 20e-9 * math.log(0.2 / (2e-3 + at_release)) - 10e-9
     assert figures["bias_settled_ns"] == pytest.approx(expected * 1e9, abs=0.5)
+
+
+def test_bias_still_moving_at_release_is_late():
+    vectors = synthetic_wake()
+    vectors["bias"] = 0.9 - 0.4 * numpy.exp(-vectors["time"] / 60e-9)
+    figures = measure.wake_figures(vectors, 32)
+    assert figures["bias_settled_ns"] > figures["release_ns"] - 10
 
 
 def test_wake_error_is_absolute_above_and_below():
