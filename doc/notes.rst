@@ -161,3 +161,68 @@ Settled gain taken from an unsettled run
 
 Slice bench starting off balance
    The operating point of the slice bench was taken with LO phase 0 held high, so the static I level reached the driver as a DC differential and shifted its output common mode. At ss_cold the DC error was 122 mV at the start of the run and the gain settled within 0.001 dB only after about 450 ns. The bench LO now holds every phase high until the first falling edge of phase 0, so the driver sees the buffers' common mode as it does with the LO running. The DC error then starts near 27 mV after the first 35 ns and the gain is within 0.001 dB from 280 ns, so the run ends at 420 ns, with the 128-period window from 280 ns (slice bench at ss_cold, 8.3300 dB against 8.3299 dB from the 600 ns run).
+
+Crossed corners
+---------------
+
+``make crossed`` runs the buffer, loop, core_op, reject, startup and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, on the schematic of this change, gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.62 V, low R and C
+     - ff, 85 C, 1.62 V, low R and C
+     - tt, high R and C
+     - tt, low R and C
+   * - gain (dB)
+     - 8.85
+     - 7.67
+     - 8.73
+     - 8.97
+   * - DC error (mV)
+     - 3.17
+     - 3.84
+     - 4.83
+     - 4.54
+   * - mixer fundamental (of ideal)
+     - 0.849
+     - 0.910
+     - 0.929
+     - 0.924
+   * - loop phase margin (deg)
+     - 74.8
+     - 77.9
+     - 83.3
+     - 77.5
+   * - loop unity-gain frequency (MHz)
+     - 6.80
+     - 4.56
+     - 3.23
+     - 5.56
+   * - buffer phase margin, differential and common mode (deg)
+     - 79.1, 63.9
+     - 77.5, 67.7
+     - 90.2, 79.0
+     - 78.0, 64.9
+   * - start-up DC error (mV)
+     - 0.19
+     - 0.44
+     - 0.24
+     - 0.24
+   * - rejection (dB)
+     - 106.4
+     - 101.5
+     - 109.9
+     - 103.6
+   * - driver headroom (mV), mirror error (%)
+     - 588, 0.96
+     - 436, 2.42
+     - 508, 0.08
+     - 508, 0.08
+
+Mixer fundamental at slow and cold with low R and C
+   The mixer fundamental is 0.849 of ideal at ss, -40 C and 1.62 V with low R and C, against the 0.85 that the mixer_fundamental row holds at the locked corners (0.857 at ss_cold with high R and C). The low-corner hold capacitors share more charge with the driver input at each switching. The case stands in signoff/pending. Every other row holds at the four crossings.
+
+Loop margin with a halved low-pass resistor
+   The first run of the crossed corners was made with the low-pass resistor halved (see Zero correction is not balance) and the low-offset buffer. It gave 38 degrees of loop phase margin at ss, -40 C and 1.62 V with low R and C, 47 degrees at tt with low R and C and 51 degrees at ff, 85 C and 1.62 V, with the crossover at 9.9 to 14.9 MHz. The resistor went back to 480 kohm, which gives the margins in the table.
