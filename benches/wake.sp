@@ -39,7 +39,9 @@ aout [dready dprecharge dbias] [ready_source precharge_source bias_source] bench
 
 .control
 set num_threads=1
-option klu
+* The operating point with en low failed its default gmin and source stepping in one offset case, and the
+* transient operating point that ngspice falls back to crawled past the 30-minute limit, so gmin stepping gets more steps.
+option klu gminsteps=100
 
 * loop offsets, zero unless offset_sign is set
 * Every offset raises the driver output for offset_sign = 1 and lowers it for -1, with the loop open at lpf = vm.

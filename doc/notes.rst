@@ -88,7 +88,7 @@ Wake-up with loop offsets
    The first run of the offset wake bench gave gain errors of 20 to 30 dB at ff_hot and fs_cold in both polarities, with vm 35 mV high and the loop far from balance. The bench set the offset devices' delvto with ``alter``, which replaced the value that the kit's model cards give each device for its corner (-30 mV for the replica NMOS at ff_hot). The bench now adds each offset to the device's own delvto.
 
 Wake-up at the floor with offsets at ss_cold
-   With the offsets added correctly, the wake_count floor holds the gain within 0.5 dB at tt, ff_hot and fs_cold, but not at ss_cold, where the gain is 1.9 and 6.9 dB from its settled value when READY rises. While precharge holds the low-pass capacitor at vm the loop is open, so the buffers' common-mode error and the replica offset, times the driver's common-mode gain of about 14, leave the driver output about 200 mV above vm at release. The feedback pair, whose linear range is about 17 mV, then saturates, and the low-pass capacitor recovers at its own 2 us rate. A switch that shorted fb_p to fb_n during precharge was tried and gave 2.2 and 7.3 dB, so it was taken out.
+   With the offsets added correctly, the wake_count floor holds the gain within 0.5 dB at tt, ff_hot and fs_cold, but not at ss_cold, where the gain is 1.9 and 6.9 dB from its settled value when READY rises. While precharge holds the low-pass capacitor at vm the loop is open, so the buffers' common-mode error and the replica offset, times the driver's common-mode gain of about 14, leave the driver output about 200 mV above vm at release. The feedback pair, whose linear range is about 17 mV, then saturates, and the low-pass capacitor recovers at its own 2 us rate. A switch that shorted fb_p to fb_n during precharge was tried and gave 2.2 and 7.3 dB, so it was taken out at first. It is back in the design, together with the bias kicks, the low-threshold precharge switch and the floor of 12 described below.
 
 Supply current with en low
    With en low the slice draws 17.4 uA at ff_hot against the stretch row's 1 uA. An operating point with en low showed about 1 uA of leakage in each of the eight last LO driver stages and about 2 uA in each of the buffers' low-threshold PMOS mirrors at zero gate drive.
