@@ -162,6 +162,15 @@ Settled gain taken from an unsettled run
 Slice bench starting off balance
    The operating point of the slice bench was taken with LO phase 0 held high, so the static I level reached the driver as a DC differential and shifted its output common mode. At ss_cold the DC error was 122 mV at the start of the run and the gain settled within 0.001 dB only after about 450 ns. The bench LO now holds every phase high until the first falling edge of phase 0, so the driver sees the buffers' common mode as it does with the LO running. The DC error then starts near 27 mV after the first 35 ns and the gain is within 0.001 dB from 280 ns, so the run ends at 420 ns, with the 128-period window from 280 ns (slice bench at ss_cold, 8.3300 dB against 8.3299 dB from the 600 ns run).
 
+Corner of max() in the LO stimulus
+   The starting LO phases were first joined with max() of the phase pulse and a start pulse. In the clean-clone CI run at commit 953c23f the wake run at tt and wake_count 0 stopped at 256 ns with too small a timestep on the phase-270 source, where both arguments of max() sat at 0 V. The phases are now joined by a smooth logical or, p + s - p s / vdd.
+
+Operating point of one offset case
+   In the same CI run the wake_offset run at tt and offset_sign -1 failed its operating point with en low (dynamic gmin, true gmin and source stepping), and ngspice's transient fallback ran past signoff's 30-minute limit. With ``gminsteps=100`` the operating point converges by gmin stepping. The slice and wake decks both set it, since one slice sample of that run also needed the fallback.
+
+CI over its time budget
+   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. On this machine a slice run of 420 ns takes 160 to 185 s under full load (5.2 to 6 ms a time point, against 1.7 ms in the first landing's CI run), and a wake run 210 to 573 s. The 35 slice runs (five corners and 30 samples) take about 105 CPU minutes and the 20 wake runs about 150. This is not mended yet.
+
 Crossed corners
 ---------------
 

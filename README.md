@@ -33,27 +33,27 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ravdrive.toml` on a clean clone by .ci/run. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
+The table is spec/table.md of `signoff run signoff/ravdrive.toml` in a clean clone by .ci/run, at commit 953c23f. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. That run ended SIGNOFF FAIL because two of the twenty wake runs gave no figure, so the four wake rows are blank in the table. The wake run at tt and wake_count 0 stopped with too small a timestep at a corner of the max() that joined the starting LO phases, and the wake_offset run at tt and offset_sign -1 failed its operating point and ran past 30 minutes in ngspice's transient fallback. Both are mended in the decks that follow that commit (doc/notes.rst, Benches and run time). Rows without a figure otherwise belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.5024 | dB | tt | 8.5024 | 8.5024 | met on the schematic |
-| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.1129 | dB | sf_hot | 7.1129 | 9.8329 | met on the schematic |
-| gain_ss_cold | at least 3 | 8.3299 | dB | ss_cold | 8.3299 | 8.3299 | met on the schematic |
-| gain_ff_hot | at least 3 | 7.5529 | dB | ff_hot | 7.5529 | 7.5529 | met on the schematic |
-| gain_sf_hot | at least 3 | 7.1129 | dB | sf_hot | 7.1129 | 7.1129 | met on the schematic |
-| gain_fs_cold | at least 3 | 9.8329 | dB | fs_cold | 9.8329 | 9.8329 | met on the schematic |
-| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 1.1765 | dB | tt, sigma of 30 samples | 1.1765 | 1.1765 | missed on the schematic |
-| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 8.244 | mV | ff_hot | 5.4913 | 8.244 | met on the schematic |
-| common-mode bias loop, broken at the feedback pair input | at least 60 | 85.8 | deg | ff_hot | 85.8 | 88.208 | met on the schematic |
-| bias loop settled from each rail, one value for each start | at most 30 | 4.8067 | mV | ff_hot | 2.8196 | 4.8067 | met on the schematic |
-| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 70.067 | deg | fs_cold | 70.067 | 75.188 | met on the schematic |
-| common-mode feedback loop of the I/Q buffer | at least 60 | 68.504 | deg | fs_cold | 68.504 | 72.826 | met on the schematic |
-| EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.14 | ns | sf_hot | 285.12 | 425.14 | met on the schematic |
-| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 4.1194 | dB | ss_cold | 0.00029475 | 4.1194 | missed on the schematic |
-| power | at most 15 | 8.2404 | mW | tt | 8.2404 | 8.2404 | met on the schematic |
-| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 96.275 | dB | ff_hot | 96.275 | 105.81 | met on the schematic (stretch) |
-| supply current with EN low | at most 1 | 17.438 | uA | ff_hot | 17.438 | 17.438 | missed on the schematic (stretch) |
+| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.9588 | dB | tt | 8.9588 | 8.9588 | met on the schematic |
+| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.6057 | dB | sf_hot | 7.6057 | 10.238 | met on the schematic |
+| gain_ss_cold | at least 3 | 8.6606 | dB | ss_cold | 8.6606 | 8.6606 | met on the schematic |
+| gain_ff_hot | at least 3 | 8.3343 | dB | ff_hot | 8.3343 | 8.3343 | met on the schematic |
+| gain_sf_hot | at least 3 | 7.6057 | dB | sf_hot | 7.6057 | 7.6057 | met on the schematic |
+| gain_fs_cold | at least 3 | 10.238 | dB | fs_cold | 10.238 | 10.238 | met on the schematic |
+| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.20717 | dB | tt, sigma of 30 samples | 0.20717 | 0.20717 | met on the schematic |
+| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.5273 | mV | fs_cold | 3.2503 | 5.5273 | met on the schematic |
+| common-mode bias loop, broken at the feedback pair input | at least 60 | 78.528 | deg | ff_hot | 78.528 | 82.838 | met on the schematic |
+| bias loop settled from each rail, one value for each start | at most 30 | 0.43845 | mV | fs_cold | 0.03571 | 0.43845 | met on the schematic |
+| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 77.822 | deg | ff_hot | 77.822 | 90.749 | met on the schematic |
+| common-mode feedback loop of the I/Q buffer | at least 60 | 66.451 | deg | fs_cold | 66.451 | 77.948 | met on the schematic |
+| EN rising to READY rising, sequencer in d_cosim | at most 500 |  | ns |  |  |  | not measured |
+| absolute difference between the gain when READY rises and the settled gain | at most 0.5 |  | dB |  |  |  | not measured |
+| power | at most 15 | 7.6603 | mW | tt | 7.6603 | 7.6603 | met on the schematic |
+| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 101.26 | dB | ff_hot | 101.26 | 113.68 | met on the schematic (stretch) |
+| supply current with EN low | at most 1 | 0.36159 | uA | ff_hot | 0.36159 | 0.36159 | met on the schematic (stretch) |
 | model conversion gain against the transistor slice, same corner | at most 0.5 |  | dB |  |  |  | not measured |
 | self-checking bench against the reference model | at most 0 |  |  |  |  |  | not measured |
 | outputs that are X or Z after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -62,13 +62,29 @@ The table is spec/table.md of `signoff run signoff/ravdrive.toml` on a clean clo
 | worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | DRC and antenna violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| smallest Vds - Vdsat over the driver and replica devices | at least 50 | 416.33 | mV | sf_hot | 416.33 | 604.24 | met on the schematic |
-| driver and replica currents against their mirror ratio | at most 10 | 5.1674 | % | fs_cold | 0.11127 | 5.1674 | met on the schematic |
-| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85176 |  | ss_cold | 0.85176 | 0.93402 | met on the schematic |
-| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 285.14 | ns | sf_hot | 285.12 | 285.14 | met on the schematic |
-| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 6.8593 | dB | ss_cold | 0.00092564 | 6.8593 | missed on the schematic |
+| smallest Vds - Vdsat over the driver and replica devices | at least 50 | 418.99 | mV | sf_hot | 418.99 | 607.31 | met on the schematic |
+| driver and replica currents against their mirror ratio | at most 10 | 5.1673 | % | fs_cold | 0.07544 | 5.1673 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85677 |  | ss_cold | 0.85677 | 0.93859 | met on the schematic |
+| driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4313 | mV | fs_cold | 3.6393 | 4.4313 | met on the schematic |
+| I buffer differential output offset with zero input, fixed-seed mismatch, both buffers with their real load | at most 2.5 | 1.6007 | mV | tt, sigma of 30 samples | 1.6007 | 1.6007 | met on the schematic |
+| Q buffer output common mode less the I buffer's, with fb_p equal to fb_n, fixed-seed mismatch | at most 5 | 2.4546 | mV | tt, sigma of 30 samples | 2.4546 | 2.4546 | met on the schematic |
+| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 |  | ns |  |  |  | not measured |
+| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 |  | dB |  |  |  | not measured |
 
-Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over 128 LO periods at the end of a 600 ns run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the last 64 periods of an 800 ns run, which give the settled gain, and the largest difference is reported. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
+The eighteen wake runs of the same CI run that gave figures, schematic:
+
+| Run | READY (ns) | Gain error (dB) | lpf - vm at release (mV) | Bias settled (ns) |
+|---|---|---|---|---|
+| wake, wake_count 0, ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.00057 / 0.00029 / 0.0038 / 0.00014 | 0.21 / 0.27 / 0.034 / 0.19 | 106 / 78 / 111 / 60 |
+| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.000068 / 0.00035 / 0.00016 / 0.0011 / 0.00017 | 0.17 / 0.21 / 0.27 / 0.034 / 0.19 | 87 / 106 / 78 / 111 / 57 |
+| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.042 / 0.148 / 0.011 / 0.135 / 0.0071 | 0.059 / 0.017 / 0.18 / 0.075 / 0.11 | 87 / 107 / 78 / 111 / 60 |
+| wake_offset, offset_sign -1, ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0027 / 0.00065 / 0.015 / 0.00047 | 0.32 / 0.30 / 0.053 / 0.22 | 107 / 80 / 110 / 59 |
+
+Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 57 and 111 ns after en.
+
+That run took 55.5 minutes of wall time on 8 cores and 318 CPU minutes (user and system), against the project's budget of 25 minutes and 200 CPU minutes. On this machine one slice run of 420 ns (30,865 time points at tt) takes 160 to 185 s under full load, and one wake run 210 to 573 s, so the 35 slice runs and 20 wake runs are most of it.
+
+Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over 128 LO periods at the end of a 420 ns run whose LO starts with every phase high, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and eight in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
 The sequencer's wake_count floor is 12 clocks (a parameter of rtl/ravdrive_seq.sv), so with a 50 MHz clock READY rises 365 ns after en for wake_count 0 to 12 and 425 ns after en for wake_count 15. The floor was set from runs of the wake_offset bench at ss_cold and sf_hot, where with 3 sigma offsets on the feedback pair, the replica and both buffers' common-mode sense the gain comes within 0.5 dB of its settled value about 200 ns after precharge falls.
 
