@@ -44,7 +44,8 @@ set num_threads=1
 option klu gminsteps=100
 
 * loop offsets, zero unless offset_sign is set
-* Every offset raises the driver output for offset_sign = 1 and lowers it for -1, with the loop open at lpf = vm.
+* Every offset raises the driver output for offset_sign = 1 and lowers it for -1, with the loop open at lpf = vm, as a DC
+* check at tt, ss_cold and ff_hot showed on the earlier buffer, whose sense pair is wired the same way.
 * The feedback pair takes the plan's 3 sigma budget of 9 mV, and the replica NMOS 5 mV against the driver.
 * The kit sets delvto for its corners and mismatch, so each offset is added to the device's own value.
 let shift = @m.xcopy.xslice.xcore.xfbamp.xpair_p.msky130_fd_pr__pfet_01v8_lvt[delvto] + 0.009*sign
