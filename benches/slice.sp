@@ -12,9 +12,9 @@ xcopy vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rf_p rf_n srcp s
 
 .control
 set num_threads=1
-option klu gminsteps=100
+option klu
 save v(rf_p) v(rf_n) v(xcopy.xslice.vm) v(srcp) v(srcn) v(vdd) i(vdd) v(xcopy.xslice.ip) v(xcopy.xslice.in) v(xcopy.xslice.qp) v(xcopy.xslice.qn) v(xcopy.xslice.mx_p) v(xcopy.xslice.mx_n)
-tran 5p 420n 0 20p
+tran 5p 600n 0 20p
 let rfp = v(rf_p)
 let rfn = v(rf_n)
 let vm = v(xcopy.xslice.vm)

@@ -11,19 +11,12 @@ xsource ibias diode supply supply sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.1
 .ends
 
 * four lo phases, rail to rail, 25% duty, 100 ohm
-* Every phase is high at t = 0 and until the first falling edge of phase 0, so that the operating point sees the
-* buffers' common mode at the driver input, as the running lo does, and the bias loop starts near balance.
-* The phases are joined by a smooth logical or, because max() has a corner that stopped one wake run with too small a timestep.
+* Phase 0 is high at t = 0 so that the operating point has a closed path through the mixer.
 .subckt bench_lo lo_0 lo_90 lo_180 lo_270
-vstart start 0 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} 1 2)
-v0 p0 0 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} {3*tlo/4-tedge} {tlo})
-v90 p90 0 pulse(0 {vdd} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-v180 p180 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-v270 p270 0 pulse(0 {vdd} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-b0 s0 0 v = v(p0) + v(start) - v(p0)*v(start)/{vdd}
-b90 s90 0 v = v(p90) + v(start) - v(p90)*v(start)/{vdd}
-b180 s180 0 v = v(p180) + v(start) - v(p180)*v(start)/{vdd}
-b270 s270 0 v = v(p270) + v(start) - v(p270)*v(start)/{vdd}
+v0 s0 0 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} {3*tlo/4-tedge} {tlo})
+v90 s90 0 pulse(0 {vdd} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+v180 s180 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+v270 s270 0 pulse(0 {vdd} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
 r0 s0 lo_0 100
 r90 s90 lo_90 100
 r180 s180 lo_180 100
