@@ -160,7 +160,7 @@ Settled gain taken from an unsettled run
    The wake measure took its reference gain from the last 64 LO periods of its own run. At ss_cold the gain was 8.15 dB at 600 ns, 8.33 dB at 700 ns and 8.35 dB at 790 ns, so a slow recovery shrank the error that it reported. The measure now fails when the three gain windows of the last 105 ns of the run differ by more than 0.05 dB. The first run of the one-slice deck at ss_cold failed in this way, by 1.37 dB.
 
 Slice bench starting off balance
-   The operating point of the slice bench was taken with LO phase 0 held high, so the static I level reached the driver as a DC differential and shifted its output common mode. At ss_cold the DC error was 122 mV at the start of the run and the gain settled within 0.001 dB only after about 450 ns. The bench LO now holds every phase high until the first falling edge of phase 0, so the driver sees the buffers' common mode as it does with the LO running. The DC error then starts near 27 mV after the first 35 ns and the gain is within 0.001 dB from 280 ns, so the run ends at 420 ns, with the 128-period window from 280 ns (slice bench at ss_cold, 8.3300 dB against 8.3299 dB from the 600 ns run).
+   The operating point of the slice bench was taken with LO phase 0 held high, so the static I level reached the driver as a DC differential and shifted its output common mode. At ss_cold the DC error was 122 mV at the start of the run and the gain settled within 0.001 dB only after about 450 ns. The bench LO now holds every phase high until the first falling edge of phase 0, so the driver sees the buffers' common mode as it does with the LO running. The DC error then starts near 27 mV after the first 35 ns and the gain is within 0.001 dB from 280 ns, so the run ends at 420 ns, with the 128-period window from 280 ns (slice bench at ss_cold, 8.3300 dB against 8.3299 dB from the 600 ns run). The phases were joined by max() and then by a smooth or in B-sources, and both stopped CI runs with too small a timestep on a phase source (wake at tt and fs_cold), and one slice run at ff_hot lost its operating point. The bench LO is back to plain pulse sources and the slice run to 600 ns.
 
 Corner of max() in the LO stimulus
    The starting LO phases were first joined with max() of the phase pulse and a start pulse. In the clean-clone CI run at commit 953c23f the wake run at tt and wake_count 0 stopped at 256 ns with too small a timestep on the phase-270 source, where both arguments of max() sat at 0 V. The phases are now joined by a smooth logical or, p + s - p s / vdd.
