@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 19
      - The clean-clone CI run failed. At four of five corners the three-slice wake deck passed signoff's 30-minute limit for one run, and the run took 62 minutes on 8 cores and 360 CPU minutes.
      - blocker
-     - As case 13. The slice bench starts with every LO phase high and ends at 420 ns, and the off bench enables the slice for 140 ns only.
+     - As case 13, and the off bench enables the slice for 140 ns only. The run still took 46.9 to 55.5 minutes and 306 to 318 CPU minutes in the two clean-clone runs of this change, so the case stays open (signoff/pending, ci_run_time).
      - Wall and CPU time of .ci/run on a clean clone, recorded with each landing.
    * - 20
      - At 1.62 V the bias lines and vm were still moving at precharge release, a 2 um standard NMOS precharge switch left lpf 21 to 32 mV below vm, the feedback pair saturated and the gain at READY was 4.1 dB from its settled value at ss_cold.
