@@ -14,7 +14,47 @@ xcopy vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rf_p rf_n srcp s
 set num_threads=1
 option klu
 save v(rf_p) v(rf_n) v(xcopy.xslice.vm) v(srcp) v(srcn) v(vdd) i(vdd) v(xcopy.xslice.ip) v(xcopy.xslice.in) v(xcopy.xslice.qp) v(xcopy.xslice.qn) v(xcopy.xslice.mx_p) v(xcopy.xslice.mx_n)
-tran 5p 600n 0 20p
+
+* run length
+* The run stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of
+* 32 periods agree within 0.1 mV, and at 800 ns at most. The loop needs about 370 ns at tt and 540 ns at sf_hot.
+* The window means come from the running integral, since meas would print its results as figures of the bench.
+let step = 16/915e6
+let longest = 800e-9
+let marks = vector(64)*0
+let integrals = vector(64)*0
+let count = 0
+let check = 280e-9 - 6*step
+stop when time > $&check
+tran 5p 800n 0 20p
+while check < longest
+  let last = length(time) - 1
+  let integral = integ((v(rf_p) + v(rf_n))/2 - v(xcopy.xslice.vm))
+  let marks[count] = time[last]
+  let integrals[count] = integral[last]
+  if count ge 6
+    let first = (integrals[count-4] - integrals[count-6]) / (marks[count-4] - marks[count-6])
+    let second = (integrals[count-2] - integrals[count-4]) / (marks[count-2] - marks[count-4])
+    let third = (integrals[count] - integrals[count-2]) / (marks[count] - marks[count-2])
+    let spread = abs(first - second)
+    if abs(second - third) > spread
+      let spread = abs(second - third)
+    end
+    if abs(first - third) > spread
+      let spread = abs(first - third)
+    end
+    if spread < 0.1e-3
+      break
+    end
+  end
+  let count = count + 1
+  delete all
+  let check = check + step
+  if check < longest
+    stop when time > $&check
+  end
+  resume
+end
 let rfp = v(rf_p)
 let rfn = v(rf_n)
 let vm = v(xcopy.xslice.vm)

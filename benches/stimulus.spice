@@ -11,12 +11,17 @@ xsource ibias diode supply supply sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.1
 .ends
 
 * four lo phases, rail to rail, 25% duty, 100 ohm
-* Phase 0 is high at t = 0 so that the operating point has a closed path through the mixer.
+* Every phase is high at t = 0, so that the operating point sees the mixer outputs at the average of its inputs, as
+* they are with the lo running, and the loop starts near its running state. Phases 90 to 270 each get a series step
+* that falls as phase 0 falls, a plain sum that needs no behavioural source.
 .subckt bench_lo lo_0 lo_90 lo_180 lo_270
 v0 s0 0 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} {3*tlo/4-tedge} {tlo})
-v90 s90 0 pulse(0 {vdd} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-v180 s180 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
-v270 s270 0 pulse(0 {vdd} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+v90 p90 0 pulse(0 {vdd} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+v180 p180 0 pulse(0 {vdd} {3*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+v270 p270 0 pulse(0 {vdd} {5*tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})
+vstart90 s90 p90 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} 1 2)
+vstart180 s180 p180 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} 1 2)
+vstart270 s270 p270 pulse({vdd} 0 {tlo/8-tedge/2} {tedge} {tedge} 1 2)
 r0 s0 lo_0 100
 r90 s90 lo_90 100
 r180 s180 lo_180 100

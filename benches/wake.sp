@@ -39,6 +39,10 @@ aout [dready dprecharge dbias] [ready_source precharge_source bias_source] bench
 
 .control
 set num_threads=1
+* ngspice cuts the truncation error tolerance trtol from 7 to 1 in any deck with an A device, which took 56% more time
+* points here. Set it back to 7 for the analog part, as in the slice bench, since the sequencer and its bridges are
+* event driven and have no analog state to integrate.
+set xtrtol=7
 * The operating point with en low failed its default gmin and source stepping in one offset case, and the
 * transient operating point that ngspice falls back to crawled past the 30-minute limit, so gmin stepping gets more steps.
 option klu gminsteps=100

@@ -101,12 +101,33 @@ def gain_track(time, difference, level, start, stop, periods, frequency=LO_HZ):
     return gains
 
 
-def slice_figures(vectors, periods):
+def settled_slice(time, rf, common, level, windows, periods, tolerance_mv, tolerance_db):
+    """Fail unless the DC error and the gain of the last few windows of the run agree."""
+    step = periods / LO_HZ
+    starts = [time[-1] - (windows - index) * step for index in range(windows)]
+    for start in starts:
+        window(time, start, periods)
+    errors = [mean(time, common, start, start + step) * 1e3 for start in starts]
+    if max(errors) - min(errors) > tolerance_mv:
+        raise MeasureError(f"the DC error still moves by {max(errors) - min(errors):.3f} mV over the last {windows * step * 1e9:.0f} ns of the run")
+    gains = [gain_db(time, rf, level, start, periods) for start in starts]
+    if max(gains) - min(gains) > tolerance_db:
+        raise MeasureError(f"the gain still moves by {max(gains) - min(gains):.4f} dB over the last {windows * step * 1e9:.0f} ns of the run")
+
+
+def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, tolerance_mv=0.2, tolerance_db=0.01):
     """Gain, DC error and power of the slice, with the gain split into buffer, mixer and driver terms."""
     time = vector(vectors, "time")
     start = time[-1] - periods / LO_HZ
     rf_p, rf_n = vector(vectors, "rfp"), vector(vectors, "rfn")
     level = mean(time, vector(vectors, "srcp") - vector(vectors, "srcn"), start, time[-1])
+
+    # the run must end settled
+    # The slice deck stops once its last three windows agree within 0.1 mV, so twice that here only catches a run
+    # that reached its longest time unsettled.
+    settled_slice(time, rf_p - rf_n, (rf_p + rf_n) / 2 - vector(vectors, "vm"), level, settled_windows, settled_periods,
+                  tolerance_mv, tolerance_db)
+
     common = mean(time, (rf_p + rf_n) / 2, start, time[-1])
     supply = mean(time, vector(vectors, "vdd"), start, time[-1])
     current = mean(time, vector(vectors, "ivdd"), start, time[-1])

@@ -135,10 +135,12 @@ def test_raw_file_without_the_needed_vectors_fails(carrier_raw):
     assert measure.main(["slice", str(carrier_raw)]) == 1
 
 
-def synthetic_slice(gain, level=0.1, common=0.55, vm=0.54, current=6e-3, supply=1.8, iq_common=0.0):
+def synthetic_slice(gain, level=0.1, common=0.55, vm=0.54, current=6e-3, supply=1.8, iq_common=0.0, common_slope=0.0,
+                    gain_slope=0.0):
     time = uneven_time(300 * PERIOD, 60000)
-    amplitude = 10 ** (gain / 20) * level
+    amplitude = 10 ** ((gain + gain_slope * time) / 20) * level
     rf = amplitude * numpy.cos(2 * math.pi * FREQUENCY * time)
+    common = common + common_slope * time
     flat = numpy.ones_like(time)
     mixer = ideal_mixer(time, 0.15, 0.0)
     return {"time": time, "rfp": common + rf / 2, "rfn": common - rf / 2, "vm": vm * flat, "srcp": (0.6 + level / 2) * flat,
@@ -174,6 +176,32 @@ def test_slice_without_i_level_fails():
 
 def test_dc_error_is_absolute_in_both_directions():
     assert measure.slice_figures(synthetic_slice(8.0, vm=0.56), 128)["dc_error_mv"] == pytest.approx(10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("slope", [1e4, -1e4])
+def test_slice_dc_error_still_moving_fails(slope):
+    # 1 mV in 100 ns, either way
+    with pytest.raises(measure.MeasureError, match="DC error still moves"):
+        measure.slice_figures(synthetic_slice(8.0, common_slope=slope), 128)
+
+
+def test_slice_dc_error_settled_within_the_tolerance_passes():
+    figures = measure.slice_figures(synthetic_slice(8.0, common_slope=1e3), 128)
+    assert figures["dc_error_mv"] == pytest.approx(10.0 + 1e3 * 1e3 * (300 - 32) * PERIOD, abs=0.1)
+
+
+@pytest.mark.parametrize("slope", [2e8, -2e8])
+def test_slice_gain_still_moving_fails(slope):
+    # 0.02 dB in 100 ns, either way
+    with pytest.raises(measure.MeasureError, match="gain still moves"):
+        measure.slice_figures(synthetic_slice(8.0, gain_slope=slope), 128)
+
+
+def test_slice_too_short_for_the_settled_check_fails():
+    vectors = synthetic_slice(8.0)
+    keep = vectors["time"] <= 80 * PERIOD
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.slice_figures({name: values[keep] for name, values in vectors.items()}, 64)
 
 
 def synthetic_wake(time_constant=40e-9, stop=900e-9, release=145e-9, ready=310e-9, lpf_offset=1.5e-3):
