@@ -160,16 +160,22 @@ Settled gain taken from an unsettled run
    The wake measure took its reference gain from the last 64 LO periods of its own run. At ss_cold the gain was 8.15 dB at 600 ns, 8.33 dB at 700 ns and 8.35 dB at 790 ns, so a slow recovery shrank the error that it reported. The measure now fails when the three gain windows of the last 105 ns of the run differ by more than 0.05 dB. The first run of the one-slice deck at ss_cold failed in this way, by 1.37 dB.
 
 Slice bench starting off balance
-   The operating point of the slice bench was taken with LO phase 0 held high, so the static I level reached the driver as a DC differential and shifted its output common mode. At ss_cold the DC error was 122 mV at the start of the run and the gain settled within 0.001 dB only after about 450 ns. The bench LO now holds every phase high until the first falling edge of phase 0, so the driver sees the buffers' common mode as it does with the LO running. The DC error then starts near 27 mV after the first 35 ns and the gain is within 0.001 dB from 280 ns, so the run ends at 420 ns, with the 128-period window from 280 ns (slice bench at ss_cold, 8.3300 dB against 8.3299 dB from the 600 ns run). The phases were joined by max() and then by a smooth or in B-sources, and both stopped CI runs with too small a timestep on a phase source (wake at tt and fs_cold), and one slice run at ff_hot lost its operating point. The bench LO is back to plain pulse sources and the slice run to 600 ns.
+   The operating point of the slice bench was taken with LO phase 0 held high, so the static I level reached the driver as a DC differential and shifted its output common mode. At ss_cold the DC error was 122 mV at the start of the run and the gain settled within 0.001 dB only after about 450 ns. The bench LO now holds every phase high until the first falling edge of phase 0, so the driver sees the buffers' common mode as it does with the LO running, and at ss_cold the gain is within 0.002 dB of its settled value from 300 ns (slice bench, schematic, one 600 ns run).
 
 Corner of max() in the LO stimulus
-   The starting LO phases were first joined with max() of the phase pulse and a start pulse. In the clean-clone CI run at commit 953c23f the wake run at tt and wake_count 0 stopped at 256 ns with too small a timestep on the phase-270 source, where both arguments of max() sat at 0 V. The phases are now joined by a smooth logical or, p + s - p s / vdd.
+   The starting LO phases were first joined with max() of the phase pulse and a start pulse. In the clean-clone CI run at commit 953c23f the wake run at tt and wake_count 0 stopped at 256 ns with too small a timestep on the phase-270 source, where both arguments of max() sat at 0 V. A smooth logical or, p + s - p s / vdd, then stopped the wake run at fs_cold and wake_count 15 at 535 ns on the same source in the clean-clone run at commit e50fa96. Phases 90, 180 and 270 now each have a second pulse source in series, a step from vdd to 0 that falls with phase 0, so the stimulus is a plain sum of pulse sources with no behavioural source.
 
 Operating point of one offset case
-   In the same CI run the wake_offset run at tt and offset_sign -1 failed its operating point with en low (dynamic gmin, true gmin and source stepping), and ngspice's transient fallback ran past signoff's 30-minute limit. With ``gminsteps=100`` the operating point converges by gmin stepping. The slice and wake decks both set it, since one slice sample of that run also needed the fallback.
+   In the CI run at commit 953c23f the wake_offset run at tt and offset_sign -1 failed its operating point with en low (dynamic gmin, true gmin and source stepping), and ngspice's transient fallback ran past signoff's 30-minute limit. With ``gminsteps=100`` the operating point converges by gmin stepping. The slice deck had the same option for one run, and then the slice at ff_hot failed its transient operating point in the run at commit e50fa96, so only the wake deck keeps it.
+
+Time points of the wake deck
+   ngspice cuts the truncation error tolerance trtol from 7 to 1 in any deck that holds an A device. The wake deck holds the sequencer in d_cosim and its bridges, so it took 128 time points a nanosecond against the slice bench's 73, with steps of 7 ps where the slice bench took 20 ps. ``set xtrtol=7`` sets it back. The wake run at tt and wake_count 0 then took 39,321 time points against 67,060, and its gain error stayed below 0.001 dB. The off bench keeps trtol at 1, since its figure is the mean of the switching spikes of the LO inputs, and with 7 it read 0.425 uA against 0.36 uA at ff_hot.
+
+Slice run length set by the slowest corner
+   With every phase high at the start, the DC error at tt still swings by up to 500 mV in the first 140 ns while the loop takes up the driver's rectified swing, and then settles with a time constant of about 45 ns. At sf_hot it settles last. A fixed 420 ns run left it 0.37 mV above its settled value there, and a fixed 600 ns run spent 230 ns more than tt needs on each of the 31 runs at typical. The slice deck now stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of 32 periods agree within 0.1 mV, at 800 ns at most. At tt it stops at 367 ns (27,066 time points), at ss_cold at 402 ns and at sf_hot at 542 ns, with the DC error within 0.04 mV of a 600 ns run (slice bench, schematic). The measure fails when those three windows differ by more than 0.2 mV or 0.01 dB, which catches a run that reached 800 ns unsettled.
 
 CI over its time budget
-   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. On this machine a slice run of 420 ns takes 160 to 185 s under full load (5.2 to 6 ms a time point, against 1.7 ms in the first landing's CI run), and a wake run 210 to 573 s. The 35 slice runs (five corners and 30 samples) take about 105 CPU minutes and the 20 wake runs about 150. This is not mended yet.
+   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. On this machine a slice run of 420 ns takes 160 to 185 s under full load (5.2 to 6 ms a time point, against 1.7 ms in the first landing's CI run), and a wake run 210 to 573 s. The 35 slice runs (five corners and 30 samples) take about 105 CPU minutes and the 20 wake runs about 150. The slice run length, the wake deck's time points and the offset case's six windows after READY (six give a settled gain within 0.015 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) cut both.
 
 Crossed corners
 ---------------
