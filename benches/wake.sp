@@ -43,9 +43,10 @@ set num_threads=1
 * points here. Set it back to 7 for the analog part, as in the slice bench, since the sequencer and its bridges are
 * event driven and have no analog state to integrate.
 set xtrtol=7
-* The operating point with en low failed its default gmin and source stepping in one offset case, and the
-* transient operating point that ngspice falls back to crawled past the 30-minute limit, so gmin stepping gets more steps.
-option klu gminsteps=100
+* With en low the mixer outputs and the driver gates float. The operating point then failed gmin and source stepping in
+* some offset cases, and ngspice's transient fallback once ran past the 30-minute limit. A 100 Gohm shunt on every node
+* (10 pA at 1 V) and more gmin steps let it converge at every corner and offset.
+option klu gminsteps=100 rshunt=1e11
 
 * loop offsets, zero unless offset_sign is set
 * Every offset raises the driver output for offset_sign = 1 and lowers it for -1, with the loop open at lpf = vm, as a DC

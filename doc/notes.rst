@@ -166,10 +166,13 @@ Corner of max() in the LO stimulus
    The starting LO phases were first joined with max() of the phase pulse and a start pulse. In the clean-clone CI run at commit 953c23f the wake run at tt and wake_count 0 stopped at 256 ns with too small a timestep on the phase-270 source, where both arguments of max() sat at 0 V. A smooth logical or, p + s - p s / vdd, then stopped the wake run at fs_cold and wake_count 15 at 535 ns on the same source in the clean-clone run at commit e50fa96. Phases 90, 180 and 270 now each have a second pulse source in series, a step from vdd to 0 that falls with phase 0, so the stimulus is a plain sum of pulse sources with no behavioural source.
 
 Operating point of one offset case
-   In the CI run at commit 953c23f the wake_offset run at tt and offset_sign -1 failed its operating point with en low (dynamic gmin, true gmin and source stepping), and ngspice's transient fallback ran past signoff's 30-minute limit. With ``gminsteps=100`` the operating point converges by gmin stepping. The slice deck had the same option for one run, and then the slice at ff_hot failed its transient operating point in the run at commit e50fa96, so only the wake deck keeps it.
+   In the CI run at commit 953c23f the wake_offset run at tt and offset_sign -1 failed its operating point with en low (dynamic gmin, true gmin and source stepping), and ngspice's transient fallback ran past signoff's 30-minute limit. With ``gminsteps=100`` the operating point converges by gmin stepping. The slice deck had the same option for one run, and then the slice at ff_hot failed its transient operating point in the run at commit e50fa96, so only the wake deck keeps it. In the clean-clone run at commit 70c0c54 the wake_offset run at fs_cold and offset_sign -1 failed gmin and source stepping again and converged only by the transient fallback. With en low the mixer switches are off and the mixer outputs, which drive only the driver's NMOS gates, float. With KLU, 30, 50 and 100 gmin steps failed on that run and 10, 200 and 300 passed. The wake deck now also sets ``rshunt=1e11``, 10 pA at 1 V on every node, and the operating points of all twenty wake and wake_offset runs then converged without the fallback (operating point alone, schematic).
 
 Time points of the wake deck
    ngspice cuts the truncation error tolerance trtol from 7 to 1 in any deck that holds an A device. The wake deck holds the sequencer in d_cosim and its bridges, so it took 128 time points a nanosecond against the slice bench's 73, with steps of 7 ps where the slice bench took 20 ps. ``set xtrtol=7`` sets it back. The wake run at tt and wake_count 0 then took 39,321 time points against 67,060, and its gain error stayed below 0.001 dB. The off bench keeps trtol at 1, since its figure is the mean of the switching spikes of the LO inputs, and with 7 it read 0.425 uA against 0.36 uA at ff_hot.
+
+Co-simulator ahead of the analog time
+   With trtol back at 7, three of the ten wake runs at wake_count 15 (tt, ss_cold and sf_hot) of the clean-clone CI run at commit 70c0c54 printed "time reversal in Icarus Shim VPI" at READY (445.15 ns), and signoff took no figure from them. d_cosim runs Icarus only after an accepted analog step. When Icarus changes an output more than the model's delay (then 10 ps) before the end of that step, d_cosim cuts the step back to the output, and a rejection of the shortened step left the analog time 2 to 8 ps behind Icarus, which cannot go back. The steps had been short enough with trtol at 1. The delay is now 50 ps, longer than the decks' 20 ps maximum step, so every output goes out with the rest of its delay and no accepted step is cut back.
 
 Slice run length set by the slowest corner
    With every phase high at the start, the DC error at tt still swings by up to 500 mV in the first 140 ns while the loop takes up the driver's rectified swing, and then settles with a time constant of about 45 ns. At sf_hot it settles last. A fixed 420 ns run left it 0.37 mV above its settled value there, and a fixed 600 ns run spent 230 ns more than tt needs on each of the 31 runs at typical. The slice deck now stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of 32 periods agree within 0.1 mV, at 800 ns at most. At tt it stops at 367 ns (27,066 time points), at ss_cold at 402 ns and at sf_hot at 542 ns, with the DC error within 0.04 mV of a 600 ns run (slice bench, schematic). The measure fails when those three windows differ by more than 0.2 mV or 0.01 dB, which catches a run that reached 800 ns unsettled.
