@@ -15,7 +15,8 @@ ravdrive wake-up, en to ready and the gain from ready onwards, one waking slice
 vdd vdd 0 {vdd}
 xlo lo_0 lo_90 lo_180 lo_270 bench_lo
 xclock clk bench_clock
-ven en_source 0 pwl(0 0 20n 0 20.25n {vdd})
+* en rises right after the operating point, 5 ns before the first clock edge, with the lo running from t = 0
+ven en_source 0 pwl(0 0 0.1n 0 0.35n {vdd})
 ren en_source en 100
 
 * wake_count pins
@@ -73,7 +74,7 @@ let counted = count
 if counted < floor
   let counted = floor
 end
-let stop = 20e-9 + 125e-9 + 20e-9*counted + windows*32/915e6 + 5e-9
+let stop = 0.1e-9 + 125e-9 + 20e-9*counted + windows*32/915e6 + 5e-9
 
 save v(en) v(vdd) v(rfp) v(rfn) v(ready) v(srcp) v(srcn) v(precharge_source) v(xcopy.xslice.vm) v(xcopy.xslice.xcore.lpf) v(xcopy.xslice.ib_drv)
 tran 5p $&stop 0 20p

@@ -177,8 +177,11 @@ Co-simulator ahead of the analog time
 Slice run length set by the slowest corner
    With every phase high at the start, the DC error at tt still swings by up to 500 mV in the first 140 ns while the loop takes up the driver's rectified swing, and then settles with a time constant of about 45 ns. At sf_hot it settles last. A fixed 420 ns run left it 0.37 mV above its settled value there, and a fixed 600 ns run spent 230 ns more than tt needs on each of the 31 runs at typical. The slice deck now stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of 32 periods agree within 0.1 mV, at 800 ns at most. At tt it stops at 367 ns (27,066 time points), at ss_cold at 402 ns and at sf_hot at 542 ns, with the DC error within 0.04 mV of a 600 ns run (slice bench, schematic). The measure fails when those three windows differ by more than 0.2 mV or 0.01 dB, which catches a run that reached 800 ns unsettled.
 
+Smooth LO phases tried
+   Each LO phase was tried as a smooth function of time, a tanh of the phase's cosine less cos(pi/4), to take away the eight breakpoints a period of the pulse sources. The slice run at tt took 26% fewer time points (20,048 against 27,066), but with no breakpoint to align them the time steps no longer repeat from period to period, and at fs_cold the DC error of successive windows of 16 periods scattered by 1.5 mV, so the run reached 800 ns without settling to 0.1 mV. The bench LO stays with pulse sources.
+
 CI over its time budget
-   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. On this machine a slice run of 420 ns takes 160 to 185 s under full load (5.2 to 6 ms a time point, against 1.7 ms in the first landing's CI run), and a wake run 210 to 573 s. The 35 slice runs (five corners and 30 samples) take about 105 CPU minutes and the 20 wake runs about 150. The slice run length, the wake deck's time points and the offset case's six windows after READY (six give a settled gain within 0.015 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) cut both.
+   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. On this machine a slice run of 420 ns takes 160 to 185 s under full load (5.2 to 6 ms a time point, against 1.7 ms in the first landing's CI run), and a wake run 210 to 573 s. The 35 slice runs (five corners and 30 samples) take about 105 CPU minutes and the 20 wake runs about 150. The slice run length, the wake deck's time points and the offset case's five windows after READY (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) and en rising at 0.1 ns instead of 20 ns in the wake deck cut both.
 
 Crossed corners
 ---------------

@@ -84,7 +84,7 @@ Precharge falls 125 ns after en in every run. The bias lines settle to within 2 
 
 That run took 55.5 minutes of wall time on 8 cores and 318 CPU minutes (user and system), against the project's budget of 25 minutes and 200 CPU minutes. On this machine one slice run of 420 ns (30,865 time points at tt) takes 160 to 185 s under full load, and one wake run 210 to 573 s, so the 35 slice runs and 20 wake runs are most of it.
 
-Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error of each of its last three windows of 32 LO periods agree within 0.1 mV, checked every 16 periods from 280 ns, and at 800 ns at most. The measure fails when those windows differ by more than 0.2 mV or 0.01 dB. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
+Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error of each of its last three windows of 32 LO periods agree within 0.1 mV, checked every 16 periods from 280 ns, and at 800 ns at most. The measure fails when those windows differ by more than 0.2 mV or 0.01 dB. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and five in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
 The sequencer's wake_count floor is 12 clocks (a parameter of rtl/ravdrive_seq.sv), so with a 50 MHz clock READY rises 365 ns after en for wake_count 0 to 12 and 425 ns after en for wake_count 15. The floor was set from runs of the wake_offset bench at ss_cold and sf_hot, where with 3 sigma offsets on the feedback pair, the replica and both buffers' common-mode sense the gain comes within 0.5 dB of its settled value about 200 ns after precharge falls.
 
