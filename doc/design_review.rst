@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 19
      - The clean-clone CI run failed. At four of five corners the three-slice wake deck passed signoff's 30-minute limit for one run, and the run took 62 minutes on 8 cores and 360 CPU minutes.
      - blocker
-     - As case 13, and the off bench enables the slice for 140 ns only. The run still took 46.9 to 55.5 minutes and 306 to 318 CPU minutes in the two clean-clone runs of this change, so the case stays open (signoff/pending, ci_run_time).
+     - As case 13, and the off bench enables the slice for 140 ns only. The slice run stops once its DC error has settled (367 ns at tt), the wake deck runs with ngspice's truncation tolerance set back to 7, and the offset case ends five windows after READY. The clean-clone run at commit e3d69a6 took 23.6 minutes and 175 CPU minutes and ended SIGNOFF OPEN.
      - Wall and CPU time of .ci/run on a clean clone, recorded with each landing.
    * - 20
      - At 1.62 V the bias lines and vm were still moving at precharge release, a 2 um standard NMOS precharge switch left lpf 21 to 32 mV below vm, the feedback pair saturated and the gain at READY was 4.1 dB from its settled value at ss_cold.

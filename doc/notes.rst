@@ -178,15 +178,15 @@ Slice run length set by the slowest corner
    With every phase high at the start, the DC error at tt still swings by up to 500 mV in the first 140 ns while the loop takes up the driver's rectified swing, and then settles with a time constant of about 45 ns. At sf_hot it settles last. A fixed 420 ns run left it 0.37 mV above its settled value there, and a fixed 600 ns run spent 230 ns more than tt needs on each of the 31 runs at typical. The slice deck now stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of 32 periods agree within 0.1 mV, at 800 ns at most. At tt it stops at 367 ns (27,066 time points), at ss_cold at 402 ns and at sf_hot at 542 ns, with the DC error within 0.04 mV of a 600 ns run (slice bench, schematic). The measure fails when those three windows differ by more than 0.2 mV or 0.01 dB, which catches a run that reached 800 ns unsettled.
 
 Smooth LO phases tried
-   Each LO phase was tried as a smooth function of time, a tanh of the phase's cosine less cos(pi/4), to take away the eight breakpoints a period of the pulse sources. The slice run at tt took 26% fewer time points (20,048 against 27,066), but with no breakpoint to align them the time steps no longer repeat from period to period, and at fs_cold the DC error of successive windows of 16 periods scattered by 1.5 mV, so the run reached 800 ns without settling to 0.1 mV. The bench LO stays with pulse sources.
+   Each LO phase was tried as a smooth function of time, a tanh of the phase's cosine less cos(pi/4), to take away the eight breakpoints a period of the pulse sources. The slice run at tt took 26% fewer time points (20,048 against 27,066), but with no breakpoint to align them the time steps no longer repeat from period to period, and at fs_cold the DC error of successive windows of 16 periods scattered by up to 1.6 mV, so the run reached 800 ns without settling to 0.1 mV. The bench LO stays with pulse sources.
 
 CI over its time budget
-   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. On this machine a slice run of 420 ns takes 160 to 185 s under full load (5.2 to 6 ms a time point, against 1.7 ms in the first landing's CI run), and a wake run 210 to 573 s. The 35 slice runs (five corners and 30 samples) take about 105 CPU minutes and the 20 wake runs about 150. The slice run length, the wake deck's time points and the offset case's five windows after READY (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) and en rising at 0.1 ns instead of 20 ns in the wake deck cut both.
+   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both.
 
 Crossed corners
 ---------------
 
-``make crossed`` runs the buffer, loop, core_op, reject, startup and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, on the schematic of this change, gave the figures below.
+``make crossed`` runs the buffer, loop, core_op, reject, startup and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, on the schematic at commit e3d69a6, gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -202,10 +202,10 @@ Crossed corners
      - 8.73
      - 8.97
    * - DC error (mV)
-     - 3.17
-     - 3.84
-     - 4.83
-     - 4.54
+     - 3.15
+     - 3.83
+     - 4.66
+     - 4.52
    * - mixer fundamental (of ideal)
      - 0.849
      - 0.910

@@ -33,24 +33,24 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ravdrive.toml` in a clean clone by .ci/run, at commit 953c23f. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. That run ended SIGNOFF FAIL because two of the twenty wake runs gave no figure, so the four wake rows are blank in the table. The wake run at tt and wake_count 0 stopped with too small a timestep at a corner of the max() that joined the starting LO phases, and the wake_offset run at tt and offset_sign -1 failed its operating point and ran past 30 minutes in ngspice's transient fallback. Both are mended in the decks that follow that commit (doc/notes.rst, Benches and run time). Rows without a figure otherwise belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
+The table is spec/table.md of `signoff run signoff/ravdrive.toml` in a clean clone by .ci/run, at commit e3d69a6, which ended SIGNOFF OPEN. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.9588 | dB | tt | 8.9588 | 8.9588 | met on the schematic |
-| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.6057 | dB | sf_hot | 7.6057 | 10.238 | met on the schematic |
+| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.959 | dB | tt | 8.959 | 8.959 | met on the schematic |
+| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.6037 | dB | sf_hot | 7.6037 | 10.238 | met on the schematic |
 | gain_ss_cold | at least 3 | 8.6606 | dB | ss_cold | 8.6606 | 8.6606 | met on the schematic |
-| gain_ff_hot | at least 3 | 8.3343 | dB | ff_hot | 8.3343 | 8.3343 | met on the schematic |
-| gain_sf_hot | at least 3 | 7.6057 | dB | sf_hot | 7.6057 | 7.6057 | met on the schematic |
+| gain_ff_hot | at least 3 | 8.3318 | dB | ff_hot | 8.3318 | 8.3318 | met on the schematic |
+| gain_sf_hot | at least 3 | 7.6037 | dB | sf_hot | 7.6037 | 7.6037 | met on the schematic |
 | gain_fs_cold | at least 3 | 10.238 | dB | fs_cold | 10.238 | 10.238 | met on the schematic |
-| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.20717 | dB | tt, sigma of 30 samples | 0.20717 | 0.20717 | met on the schematic |
-| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.5273 | mV | fs_cold | 3.2503 | 5.5273 | met on the schematic |
+| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.20719 | dB | tt, sigma of 30 samples | 0.20719 | 0.20719 | met on the schematic |
+| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.4986 | mV | fs_cold | 3.2441 | 5.4986 | met on the schematic |
 | common-mode bias loop, broken at the feedback pair input | at least 60 | 78.528 | deg | ff_hot | 78.528 | 82.838 | met on the schematic |
 | bias loop settled from each rail, one value for each start | at most 30 | 0.43845 | mV | fs_cold | 0.03571 | 0.43845 | met on the schematic |
 | differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 77.822 | deg | ff_hot | 77.822 | 90.749 | met on the schematic |
 | common-mode feedback loop of the I/Q buffer | at least 60 | 66.451 | deg | fs_cold | 66.451 | 77.948 | met on the schematic |
-| EN rising to READY rising, sequencer in d_cosim | at most 500 |  | ns |  |  |  | not measured |
-| absolute difference between the gain when READY rises and the settled gain | at most 0.5 |  | dB |  |  |  | not measured |
+| EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.08 | ns | tt wake_count=15 | 365.06 | 425.08 | met on the schematic |
+| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 0.0038998 | dB | sf_hot wake_count=0 | 0.00019512 | 0.0038998 | met on the schematic |
 | power | at most 15 | 7.6603 | mW | tt | 7.6603 | 7.6603 | met on the schematic |
 | RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 101.26 | dB | ff_hot | 101.26 | 113.68 | met on the schematic (stretch) |
 | supply current with EN low | at most 1 | 0.36159 | uA | ff_hot | 0.36159 | 0.36159 | met on the schematic (stretch) |
@@ -64,25 +64,25 @@ The table is spec/table.md of `signoff run signoff/ravdrive.toml` in a clean clo
 | DRC and antenna violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | smallest Vds - Vdsat over the driver and replica devices | at least 50 | 418.99 | mV | sf_hot | 418.99 | 607.31 | met on the schematic |
 | driver and replica currents against their mirror ratio | at most 10 | 5.1673 | % | fs_cold | 0.07544 | 5.1673 | met on the schematic |
-| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85677 |  | ss_cold | 0.85677 | 0.93859 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85677 |  | ss_cold | 0.85677 | 0.93749 | met on the schematic |
 | driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4313 | mV | fs_cold | 3.6393 | 4.4313 | met on the schematic |
 | I buffer differential output offset with zero input, fixed-seed mismatch, both buffers with their real load | at most 2.5 | 1.6007 | mV | tt, sigma of 30 samples | 1.6007 | 1.6007 | met on the schematic |
 | Q buffer output common mode less the I buffer's, with fb_p equal to fb_n, fixed-seed mismatch | at most 5 | 2.4546 | mV | tt, sigma of 30 samples | 2.4546 | 2.4546 | met on the schematic |
-| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 |  | ns |  |  |  | not measured |
-| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 |  | dB |  |  |  | not measured |
+| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 365.07 | ns | fs_cold offset_sign=-1 windows=5 | 365.06 | 365.07 | met on the schematic |
+| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 0.12401 | dB | ss_cold offset_sign=1 windows=5 | 0.000856 | 0.12401 | met on the schematic |
 
-The eighteen wake runs of the same CI run that gave figures, schematic:
+The wake runs of the same CI run, schematic:
 
 | Run | READY (ns) | Gain error (dB) | lpf - vm at release (mV) | Bias settled (ns) |
 |---|---|---|---|---|
-| wake, wake_count 0, ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.00057 / 0.00029 / 0.0038 / 0.00014 | 0.21 / 0.27 / 0.034 / 0.19 | 106 / 78 / 111 / 60 |
-| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.000068 / 0.00035 / 0.00016 / 0.0011 / 0.00017 | 0.17 / 0.21 / 0.27 / 0.034 / 0.19 | 87 / 106 / 78 / 111 / 57 |
-| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.042 / 0.148 / 0.011 / 0.135 / 0.0071 | 0.059 / 0.017 / 0.18 / 0.075 / 0.11 | 87 / 107 / 78 / 111 / 60 |
-| wake_offset, offset_sign -1, ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0027 / 0.00065 / 0.015 / 0.00047 | 0.32 / 0.30 / 0.053 / 0.22 | 107 / 80 / 110 / 59 |
+| wake, wake_count 0, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.00075 / 0.0023 / 0.00032 / 0.0039 / 0.00058 | 0.15 / 0.037 / 0.24 / 0.048 / 0.16 | 89 / 108 / 78 / 111 / 70 |
+| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.00084 / 0.00059 / 0.00037 / 0.00090 / 0.00020 | 0.15 / 0.037 / 0.24 / 0.048 / 0.16 | 89 / 108 / 78 / 111 / 70 |
+| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.038 / 0.124 / 0.010 / 0.116 / 0.0060 | 0.046 / 0.13 / 0.17 / 0.092 / 0.090 | 89 / 109 / 78 / 111 / 70 |
+| wake_offset, offset_sign -1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0020 / 0.0035 / 0.00086 / 0.013 / 0.00097 | 0.20 / 0.20 / 0.26 / 0.048 / 0.18 | 91 / 110 / 79 / 112 / 71 |
 
-Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 57 and 111 ns after en.
+Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 70 and 112 ns after en.
 
-That run took 55.5 minutes of wall time on 8 cores and 318 CPU minutes (user and system), against the project's budget of 25 minutes and 200 CPU minutes. On this machine one slice run of 420 ns (30,865 time points at tt) takes 160 to 185 s under full load, and one wake run 210 to 573 s, so the 35 slice runs and 20 wake runs are most of it.
+That run took 23.6 minutes of wall time on 8 cores and 175 CPU minutes (user and system), within the project's budget of 25 minutes and 200 CPU minutes. The 35 slice runs took 85 CPU minutes of it and the 20 wake runs 74. Clean-clone runs of the two commits before it took 22.8 minutes and 165 CPU minutes (70c0c54) and 26.5 minutes and 195 CPU minutes (cbc3e64) on this machine, and wake runs with the same time points took up to 60% longer in the second, so the time of a run moves with the machine's load.
 
 Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error of each of its last three windows of 32 LO periods agree within 0.1 mV, checked every 16 periods from 280 ns, and at 800 ns at most. The measure fails when those windows differ by more than 0.2 mV or 0.01 dB. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and five in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
