@@ -7,16 +7,18 @@ ravdrive wake-up, en to ready and the gain from ready onwards, one waking slice
 .param offset_sign=0
 .param wake_floor=12
 .param windows=4
+.param enable_time=0.1n
 .csparam count={wake_count}
 .csparam sign={offset_sign}
 .csparam floor={wake_floor}
 .csparam windows={windows}
+.csparam enable={enable_time}
 
 vdd vdd 0 {vdd}
 xlo lo_0 lo_90 lo_180 lo_270 bench_lo
 xclock clk bench_clock
 * en rises right after the operating point, 5 ns before the first clock edge, with the lo running from t = 0
-ven en_source 0 pwl(0 0 0.1n 0 0.35n {vdd})
+ven en_source 0 pwl(0 0 {enable_time} 0 {enable_time+0.25n} {vdd})
 ren en_source en 100
 
 * wake_count pins
@@ -74,7 +76,7 @@ let counted = count
 if counted < floor
   let counted = floor
 end
-let stop = 0.1e-9 + 125e-9 + 20e-9*counted + windows*32/915e6 + 5e-9
+let stop = enable + 125e-9 + 20e-9*counted + windows*32/915e6 + 5e-9
 
 save v(en) v(vdd) v(rfp) v(rfn) v(ready) v(srcp) v(srcn) v(precharge_source) v(xcopy.xslice.vm) v(xcopy.xslice.xcore.lpf) v(xcopy.xslice.ib_drv)
 tran 5p $&stop 0 20p

@@ -104,13 +104,11 @@ def gain_track(time, difference, level, start, stop, periods, frequency=LO_HZ):
 def settled_slice(time, rf, common, level, windows, periods, tolerance_mv, tolerance_db):
     """Fail unless the DC error and the gain of the last few windows of the run agree."""
     step = periods / LO_HZ
-    starts = [time[-1] - (windows - index) * step for index in range(windows)]
-    for start in starts:
-        window(time, start, periods)
-    errors = [mean(time, common, start, start + step) * 1e3 for start in starts]
+    first, _ = window(time, time[-1] - windows * step, windows * periods)
+    errors = [mean(time, common, first + index * step, first + (index + 1) * step) * 1e3 for index in range(windows)]
     if max(errors) - min(errors) > tolerance_mv:
         raise MeasureError(f"the DC error still moves by {max(errors) - min(errors):.3f} mV over the last {windows * step * 1e9:.0f} ns of the run")
-    gains = [gain_db(time, rf, level, start, periods) for start in starts]
+    gains = gain_track(time, rf, level, first, time[-1], periods)
     if max(gains) - min(gains) > tolerance_db:
         raise MeasureError(f"the gain still moves by {max(gains) - min(gains):.4f} dB over the last {windows * step * 1e9:.0f} ns of the run")
 
