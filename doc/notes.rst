@@ -169,16 +169,16 @@ Operating point of one offset case
    In the CI run at commit 953c23f the wake_offset run at tt and offset_sign -1 failed its operating point with en low (dynamic gmin, true gmin and source stepping), and ngspice's transient fallback ran past signoff's 30-minute limit. With ``gminsteps=100`` the operating point converges by gmin stepping. The slice deck had the same option for one run, and then the slice at ff_hot failed its transient operating point in the run at commit e50fa96, so only the wake deck keeps it. In the clean-clone run at commit 70c0c54 the wake_offset run at fs_cold and offset_sign -1 failed gmin and source stepping again and converged only by the transient fallback. With en low the mixer switches are off and the mixer outputs, which drive only the driver's NMOS gates, float. With KLU, 30, 50 and 100 gmin steps failed on that run and 10, 200 and 300 passed. The wake deck now also sets ``rshunt=1e11``, 10 pA at 1 V on every node, and the operating points of all twenty wake and wake_offset runs then converged without the fallback (operating point alone, schematic).
 
 Time points of the wake deck
-   ngspice cuts the truncation error tolerance trtol from 7 to 1 in any deck that holds an A device. The wake deck holds the sequencer in d_cosim and its bridges, so it took 128 time points a nanosecond against the slice bench's 73, with steps of 7 ps where the slice bench took 20 ps. ``set xtrtol=7`` sets it back. The wake run at tt and wake_count 0 then took 39,321 time points against 67,060, and its gain error stayed below 0.001 dB. The off bench keeps trtol at 1, since its figure is the mean of the switching spikes of the LO inputs, and with 7 it read 0.425 uA against 0.36 uA at ff_hot.
+   ngspice cuts the truncation error tolerance trtol from 7 to 1 in any deck that holds an A device. The wake deck holds the sequencer in d_cosim and its bridges, so it took 128 time points a nanosecond against the slice bench's 73, with steps of 7 ps where the slice bench took 20 ps. ``set xtrtol=7`` sets it back. The wake run at tt and wake_count 0 then took 39,321 time points against 67,060, and its gain error stayed below 0.001 dB (clean-clone CI runs at commits 70c0c54 and e50fa96, schematic). The off bench keeps trtol at 1, since its figure is the mean of the switching spikes of the LO inputs, and with 7 it read 0.425 uA against 0.36 uA at ff_hot (one off run outside CI on the deck of commit 17f3132, against the CI run at commit 953c23f, schematic).
 
 Co-simulator ahead of the analog time
-   With trtol back at 7, three of the ten wake runs at wake_count 15 (tt, ss_cold and sf_hot) of the clean-clone CI run at commit 70c0c54 printed "time reversal in Icarus Shim VPI" at READY (445.15 ns), and signoff took no figure from them. d_cosim runs Icarus only after an accepted analog step. When Icarus changes an output more than the model's delay (then 10 ps) before the end of that step, d_cosim cuts the step back to the output, and a rejection of the shortened step left the analog time 2 to 8 ps behind Icarus, which cannot go back. The steps had been short enough with trtol at 1. The delay is now 50 ps, longer than the decks' 20 ps maximum step, so every output goes out with the rest of its delay and no accepted step is cut back.
+   With trtol back at 7, three of the ten wake runs at wake_count 15 (tt, ss_cold and sf_hot) of the clean-clone CI run at commit 70c0c54 printed "time reversal in Icarus Shim VPI" at READY (445.15 ns), and signoff took no figure from them. d_cosim runs Icarus only after an accepted analog step. When Icarus changes an output more than the model's delay (then 10 ps) before the end of that step, d_cosim cuts the step back to the output, and a rejection of the shortened step left the analog time 2 to 8 ps behind Icarus, which cannot go back. The steps had been short enough with trtol at 1. The delay is now 50 ps, longer than the decks' 20 ps maximum step, so every output goes out with the rest of its delay and no accepted step is cut back. The three runs then passed outside CI, and all twenty in the clean-clone run at commit e3d69a6 (schematic).
 
 Slice run length set by the slowest corner
-   With every phase high at the start, the DC error at tt still swings by up to 500 mV in the first 140 ns while the loop takes up the driver's rectified swing, and then settles with a time constant of about 45 ns. At sf_hot it settles last. A fixed 420 ns run left it 0.37 mV above its settled value there, and a fixed 600 ns run spent 230 ns more than tt needs on each of the 31 runs at typical. The slice deck now stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of 32 periods agree within 0.1 mV, at 800 ns at most. At tt it stops at 367 ns (27,066 time points), at ss_cold at 402 ns and at sf_hot at 542 ns, with the DC error within 0.04 mV of a 600 ns run (slice bench, schematic). The measure fails when those three windows differ by more than 0.2 mV or 0.01 dB, which catches a run that reached 800 ns unsettled.
+   With every phase high at the start, the DC error at tt still swings by up to 500 mV in the first 140 ns while the loop takes up the driver's rectified swing, and then settles with a time constant of about 45 ns. At sf_hot it settles last. A fixed 420 ns run left it 0.37 mV above its settled value there, and a fixed 600 ns run spent 230 ns more than tt needs on each of the 31 runs at typical. The slice deck now stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of 32 periods agree within 0.1 mV, at 800 ns at most. At tt it stops at 367 ns (27,066 time points), at ss_cold at 402 ns and at sf_hot at 542 ns, with the DC error within 0.04 mV of a 600 ns run (slice bench runs outside CI on the deck of commit 17f3132, schematic). The measure fails when those three windows differ by more than 0.2 mV or 0.01 dB, which catches a run that reached 800 ns unsettled.
 
 Smooth LO phases tried
-   Each LO phase was tried as a smooth function of time, a tanh of the phase's cosine less cos(pi/4), to take away the eight breakpoints a period of the pulse sources. The slice run at tt took 26% fewer time points (20,048 against 27,066), but with no breakpoint to align them the time steps no longer repeat from period to period, and at fs_cold the DC error of successive windows of 16 periods scattered by up to 1.6 mV, so the run reached 800 ns without settling to 0.1 mV. The bench LO stays with pulse sources.
+   Each LO phase was tried as a smooth function of time, a tanh of the phase's cosine less cos(pi/4), to take away the eight breakpoints a period of the pulse sources. The slice run at tt took 26% fewer time points (20,048 against 27,066, slice bench runs outside CI on commit cbc3e64 with the LO changed, schematic), but with no breakpoint to align them the time steps no longer repeat from period to period, and at fs_cold the DC error of successive windows of 16 periods scattered by up to 1.6 mV, so the run reached 800 ns without settling to 0.1 mV. The bench LO stays with pulse sources.
 
 CI over its time budget
    The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both.
