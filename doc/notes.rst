@@ -181,7 +181,7 @@ Smooth LO phases tried
    Each LO phase was tried as a smooth function of time, a tanh of the phase's cosine less cos(pi/4), to take away the eight breakpoints a period of the pulse sources. The slice run at tt took 26% fewer time points (20,048 against 27,066, slice bench runs outside CI on commit cbc3e64 with the LO changed, schematic), but with no breakpoint to align them the time steps no longer repeat from period to period, and at fs_cold the DC error of successive windows of 16 periods scattered by up to 1.6 mV, so the run reached 800 ns without settling to 0.1 mV. The bench LO stays with pulse sources.
 
 CI over its time budget
-   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both.
+   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6, and 24.5 minutes and 178 CPU minutes at commit 98bd5a2. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both.
 
 Crossed corners
 ---------------

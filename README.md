@@ -82,7 +82,7 @@ The wake runs of the same CI run, schematic:
 
 Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 70 and 112 ns after en.
 
-That run took 23.6 minutes of wall time on 8 cores and 175 CPU minutes (user and system), within the project's budget of 25 minutes and 200 CPU minutes. The 35 slice runs took 85 CPU minutes of it and the 20 wake runs 74. Clean-clone runs of the two commits before it took 22.8 minutes and 165 CPU minutes (70c0c54) and 26.5 minutes and 195 CPU minutes (cbc3e64) on this machine, and wake runs with the same time points took up to 60% longer in the second, so the time of a run moves with the machine's load.
+That run took 23.6 minutes of wall time on 8 cores and 175 CPU minutes (user and system), within the project's budget of 25 minutes and 200 CPU minutes. The 35 slice runs took 85 CPU minutes of it and the 20 wake runs 74. Clean-clone runs of the two commits before it took 22.8 minutes and 165 CPU minutes (70c0c54) and 26.5 minutes and 195 CPU minutes (cbc3e64) on this machine, and wake runs with the same time points took up to 60% longer in the second, so the time of a run moves with the machine's load. A clean-clone run of commit 98bd5a2, which rearranges the slice measure and the wake deck's en time without changing what they do, took 24.5 minutes and 178 CPU minutes, ended SIGNOFF OPEN and gave the same figures to the digits shown here.
 
 Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error of each of its last three windows of 32 LO periods agree within 0.1 mV, checked every 16 periods from 280 ns, and at 800 ns at most. The measure fails when those windows differ by more than 0.2 mV or 0.01 dB. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and five in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
