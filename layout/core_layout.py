@@ -1,0 +1,383 @@
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "rpm": (86, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+PINS = {
+    "li": ((67, 16), (67, 5)),
+    "met1": ((68, 16), (68, 5)),
+    "met2": ((69, 16), (69, 5)),
+    "met3": ((70, 16), (70, 5)),
+    "met4": ((71, 16), (71, 5)),
+}
+
+# cut sizes, spacings and the metal around them
+CUTS = {
+    "licon": (0.17, 0.17),
+    "mcon": (0.17, 0.19),
+    "via1": (0.15, 0.17),
+    "via2": (0.20, 0.20),
+    "via3": (0.20, 0.20),
+}
+ENCLOSURE = {
+    "via1": (("met1", 0.055, 0.085), ("met2", 0.055, 0.085)),
+    "via2": (("met2", 0.04, 0.085), ("met3", 0.065, 0.065)),
+    "via3": (("met3", 0.06, 0.09), ("met4", 0.065, 0.065)),
+}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+DEVICES = {
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None, "lvt": False},
+    "nfet_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "implant": "nsdm", "well": None, "lvt": True},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell", "lvt": False},
+    "pfet_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "implant": "psdm", "well": "nwell", "lvt": True},
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    layer_number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def cut_positions(start, stop, size, space):
+    """Centres of as many cuts as fit between start and stop, spread evenly."""
+    length = stop - start
+    count = max(1, int((length - size) // (size + space)) + 1)
+    if count == 1:
+        return [snap((start + stop) / 2)]
+    pitch = (length - size) / (count - 1)
+    return [snap(start + size / 2 + index * pitch) for index in range(count)]
+
+
+def cut_array(cell, cut, x0, y0, x1, y1):
+    """Cuts of one kind filling a box that already holds the layers' enclosures."""
+    size, space = CUTS[cut]
+    for x in cut_positions(x0, x1, size, space):
+        for y in cut_positions(y0, y1, size, space):
+            rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via(cell, cut, x0, y0, x1, y1):
+    """A via array with its two metals, where x0..x1 by y0..y1 is the box of the cuts."""
+    cut_array(cell, cut, x0, y0, x1, y1)
+    for metal, side, end in ENCLOSURE[cut]:
+        if x1 - x0 >= y1 - y0:
+            rect(cell, metal, x0 - end, y0 - side, x1 + end, y1 + side)
+        else:
+            rect(cell, metal, x0 - side, y0 - end, x1 + side, y1 + end)
+
+
+def via_stack(cell, x, y, bottom, top, width=0.3, height=0.3):
+    """Vias from one metal up to another, centred on a point."""
+    order = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": "via1", "met2": "via2", "met3": "via3"}
+    for metal in order[order.index(bottom):order.index(top)]:
+        cut = cuts[metal]
+        size = CUTS[cut][0]
+        half_x = max(width / 2 - 0.09, size / 2)
+        half_y = max(height / 2 - 0.09, size / 2)
+        via(cell, cut, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def label(cell, layer, name, x0, y0, x1, y1):
+    """A port: its metal, the pin shape and the text in the cell's top."""
+    rect(cell, layer, x0, y0, x1, y1)
+    pin, text = PINS[layer]
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin[0], datatype=pin[1]))
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text[0], texttype=text[1]))
+
+
+class Transistor:
+    """One row of gate fingers over one diffusion, its columns taken to met1 and its gates to poly, li and met1 bars.
+
+    Columns are numbered from the left, 0 to fingers. gates lists, for each finger, where its gate is contacted:
+    "both", "top" or "bottom". Fingers contacted on the same side share a bar only where they are neighbours.
+    """
+
+    def __init__(self, cell, kind, x, y, width, length, fingers, gates="both"):
+        self.cell = cell
+        self.kind = kind
+        self.device = DEVICES[kind]
+        self.width = width
+        self.length = length
+        self.fingers = fingers
+        self.gates = [gates] * fingers if isinstance(gates, str) else list(gates)
+        self.space = 0.29
+        self.pitch = snap(length + self.space)
+        self.x = snap(x)
+        self.y = snap(y)
+        self.bottom = self.y
+        self.top = snap(self.y + width)
+        self.left = self.x
+        self.right = snap(self.x + self.space + fingers * self.pitch)
+        self.draw()
+
+    def column_x(self, column):
+        return snap(self.x + self.space / 2 + column * self.pitch)
+
+    def gate_edges(self, finger):
+        left = snap(self.x + self.space + finger * self.pitch)
+        return left, snap(left + self.length)
+
+    def draw(self):
+        cell = self.cell
+        rect(cell, "diff", self.left, self.bottom, self.right, self.top)
+        implant = self.device["implant"]
+        rect(cell, implant, self.left - 0.125, self.bottom - 0.125, self.right + 0.125, self.top + 0.125)
+        if self.device["lvt"]:
+            first = self.gate_edges(0)[0]
+            last = self.gate_edges(self.fingers - 1)[1]
+            rect(cell, "lvtn", first - 0.18, self.bottom - 0.18, last + 0.18, self.top + 0.18)
+
+        # source and drain columns
+        for column in range(self.fingers + 1):
+            center = self.column_x(column)
+            rect(cell, "li", center - 0.085, self.bottom + 0.06 - 0.08, center + 0.085, self.top - 0.06 + 0.08)
+            cut_array(cell, "licon", center - 0.085, self.bottom + 0.06, center + 0.085, self.top - 0.06)
+            rect(cell, "met1", center - 0.13, self.bottom + 0.0, center + 0.13, self.top - 0.0)
+            cut_array(cell, "mcon", center - 0.085, self.bottom + 0.06, center + 0.085, self.top - 0.06)
+
+        # gates and their bars
+        for finger in range(self.fingers):
+            left, right = self.gate_edges(finger)
+            low = self.bottom - 0.13 if self.gates[finger] == "top" else self.bottom - 0.485
+            high = self.top + 0.13 if self.gates[finger] == "bottom" else self.top + 0.485
+            rect(cell, "poly", left, low, right, high)
+        for side in ("top", "bottom"):
+            for first, last in self.runs(side):
+                self.gate_bar(side, first, last)
+
+    def runs(self, side):
+        """Neighbouring fingers contacted on one side, as (first, last) pairs."""
+        runs = []
+        for finger in range(self.fingers):
+            if self.gates[finger] in (side, "both"):
+                if runs and runs[-1][1] == finger - 1:
+                    runs[-1] = (runs[-1][0], finger)
+                else:
+                    runs.append((finger, finger))
+        return runs
+
+    def bar_y(self, side):
+        """Bottom and top of the li and met1 gate bar on one side."""
+        if side == "top":
+            return snap(self.top + 0.235), snap(self.top + 0.405)
+        return snap(self.bottom - 0.405), snap(self.bottom - 0.235)
+
+    def gate_bar(self, side, first, last):
+        cell = self.cell
+        low, high = self.bar_y(side)
+        left = self.gate_edges(first)[0]
+        right = self.gate_edges(last)[1]
+
+        # the bar must hold a 0.17 cut with 0.08 of poly at its ends
+        if right - left < 0.33:
+            middle = (left + right) / 2
+            left, right = middle - 0.165, middle + 0.165
+        rect(cell, "poly", left, low - 0.08, right, high + 0.08)
+        rect(cell, "npc", left - 0.1 + 0.08, low - 0.1, right + 0.1 - 0.08, high + 0.1)
+        rect(cell, "li", left, low, right, high)
+        cut_array(cell, "licon", left + 0.08, low, right - 0.08, high)
+        cut_array(cell, "mcon", left + 0.08, low, right - 0.08, high)
+        rect(cell, "met1", left - 0.03, low - 0.03, right + 0.03, high + 0.03)
+
+    def gate_pad(self, side, finger):
+        """The met1 of the gate bar over one finger, for a via up."""
+        low, high = self.bar_y(side)
+        left, right = self.gate_edges(finger)
+        return left, snap(low - 0.03), right, snap(high + 0.03)
+
+    def wire(self, nets, spines, repeats=2):
+        """Join the columns of each net with met2 straps across the row, taken to a met3 spine at x = spines[net].
+
+        nets names the net of each column. The straps take turns up the row, repeats times for each net.
+        Returns the lowest and highest strap of each net.
+        """
+        cell = self.cell
+        order = list(dict.fromkeys(nets))
+        count = len(order) * repeats
+        pitch = (self.width - 0.7) / max(count - 1, 1)
+        if count > 1 and pitch < 0.44:
+            raise ValueError(f"{count} straps do not fit a {self.width} um finger")
+        reach = {}
+        for index in range(count):
+            net = order[index % len(order)]
+            y = snap(self.bottom + 0.35 + index * pitch) if count > 1 else snap((self.bottom + self.top) / 2)
+            centers = [self.column_x(column) for column, name in enumerate(nets) if name == net]
+            spine = spines[net]
+            rect(cell, "met2", min(centers + [spine]) - 0.13, y - 0.15, max(centers + [spine]) + 0.13, y + 0.15)
+            for center in centers:
+                via(cell, "via1", center - 0.075, y - 0.075, center + 0.075, y + 0.075)
+            via(cell, "via2", spine - 0.1, y - 0.1, spine + 0.1, y + 0.1)
+            low, high = reach.get(net, (y, y))
+            reach[net] = (min(low, y), max(high, y))
+        return reach
+
+    def gate_to(self, side, x, layer="met3"):
+        """Carry the met1 gate bar on one side out to x and up to a spine there."""
+        low, high = self.bar_y(side)
+        runs = self.runs(side)
+        edge = self.gate_edges(runs[0][0])[1] if x < self.left else self.gate_edges(runs[-1][1])[0]
+        rect(self.cell, "met1", min(edge, x - 0.2), low - 0.03, max(edge, x + 0.2), high + 0.03)
+        middle = snap((low + high) / 2)
+        via_stack(self.cell, x, middle, "met1", layer, width=0.4, height=0.4)
+        return middle
+
+
+def tap(cell, kind, x0, y0, x1, y1):
+    """A substrate (p) or well (n) tap strip taken up to met1."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    rect(cell, "li", x0, y0, x1, y1)
+    rect(cell, "met1", x0, y0, x1, y1)
+    if x1 - x0 >= y1 - y0:
+        cut_array(cell, "licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)
+        cut_array(cell, "mcon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06)
+    else:
+        cut_array(cell, "licon", x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12)
+        cut_array(cell, "mcon", x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12)
+
+
+def resistor(cell, x, y, width, length):
+    """A vertical res_high_po with its body from y to y + length, centred on x.
+
+    Each head is 2.08 long with slot contacts 0.19 wide, as the kit's own resistor cells draw them.
+    Returns the met1 of the bottom and top heads. The caller draws rpm, psdm and npc over the whole group.
+    """
+    half = width / 2
+    rect(cell, "poly", x - half, y - 2.08, x + half, y + length + 2.08)
+    rect(cell, "polyres", x - half, y, x + half, y + length)
+    slots = max(1, int((width - 0.19 - 0.16) // 0.71) + 1)
+    pitch = 0.71
+    heads = []
+    for start in (y - 2.0, y + length):
+        for index in range(slots):
+            center = x + (index - (slots - 1) / 2) * pitch
+            rect(cell, "licon", center - 0.095, start, center + 0.095, start + 2.0)
+        rect(cell, "li", x - half, start - 0.08, x + half, start + 2.08)
+        cut_array(cell, "mcon", x - half + 0.05, start + 0.01, x + half - 0.05, start + 1.99)
+        heads.append(rect(cell, "met1", x - half + 0.05 - 0.03, start - 0.055, x + half - 0.05 + 0.03, start + 2.055))
+    return heads
+
+
+def resistor_implants(cell, x0, y0, x1, y1):
+    """rpm, psdm and npc over a group of resistors whose poly spans x0..x1 by y0..y1."""
+    rect(cell, "rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    rect(cell, "psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    rect(cell, "npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+
+
+def mim(cell, x, y, width, length):
+    """A cap_mim_m3_1 with its capm from (x, y), top plate on met4 and the bottom plate's met4 contact at its right.
+
+    Returns the met4 of the top plate and of the bottom plate's contact.
+    """
+    rect(cell, "capm", x, y, x + width, y + length)
+    rect(cell, "met3", x - 0.2, y - 0.2, x + width + 1.86, y + length + 0.2)
+    top = rect(cell, "met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    cut_array(cell, "via3", x + 0.3, y + 0.3, x + width - 0.3, y + length - 0.3)
+    bottom = rect(cell, "met4", x + width + 1.16, y, x + width + 1.64, y + length)
+    cut_array(cell, "via3", x + width + 1.3, y + 0.1, x + width + 1.5, y + length - 0.1)
+    return top, bottom
+
+
+def spine(cell, x, y0, y1, layer="met3", width=0.4):
+    """A vertical wire centred on x."""
+    return rect(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def write(cell, folder):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    path = pathlib.Path(folder) / f"{cell.name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the core's leaf cells")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args()
+    chosen = arguments.cells or list(CELLS)
+    for name in chosen:
+        print(write(CELLS[name](), arguments.out))
+
+
+def replica():
+    cell = gdstk.Cell("ravdrive_replica")
+
+    # nmos diode, three driver fingers
+    nmos = Transistor(cell, "nfet_lvt", 0, 0, 26, 0.25, 3)
+    vss_x = nmos.left - 1.2
+    vm_x = nmos.right + 1.2
+    nmos.wire(["vss", "vm", "vss", "vm"], {"vss": vss_x, "vm": vm_x}, repeats=3)
+    nmos.gate_to("top", vm_x)
+    nmos.gate_to("bottom", vm_x)
+    for y in (nmos.bottom - 0.85, nmos.top + 0.85):
+        tap(cell, "p", vss_x - 0.2, y - 0.17, nmos.right, y + 0.17)
+        via_stack(cell, vss_x, y, "met1", "met3", width=0.4, height=0.34)
+
+    # pmos source, one finger
+    pmos = Transistor(cell, "pfet", vm_x + 1.5, 1, 24, 0.35, 1)
+    vdd_x = pmos.right + 1.2
+    vbp_x = vdd_x + 1.2
+    pmos.wire(["vm", "vdd"], {"vm": vm_x, "vdd": vdd_x}, repeats=3)
+    pmos.gate_to("top", vbp_x)
+    for y in (pmos.bottom - 0.85, pmos.top + 0.85):
+        tap(cell, "n", pmos.left, y - 0.17, vdd_x + 0.2, y + 0.17)
+        via_stack(cell, vdd_x, y, "met1", "met3", width=0.4, height=0.34)
+    rect(cell, "nwell", pmos.left - 0.5, pmos.bottom - 1.3, vdd_x + 0.6, pmos.top + 1.3)
+
+    # spines and ports
+    low = nmos.bottom - 1.1
+    high = nmos.top + 1.1
+    label(cell, "met3", "vss", vss_x - 0.2, low, vss_x + 0.2, high)
+    label(cell, "met3", "vm", vm_x - 0.2, low + 0.5, vm_x + 0.2, high)
+    label(cell, "met3", "vdd", vdd_x - 0.2, low, vdd_x + 0.2, high)
+    label(cell, "met3", "vbp", vbp_x - 0.2, pmos.top, vbp_x + 0.2, high)
+    return cell
+
+
+CELLS = {"ravdrive_replica": replica}
+
+if __name__ == "__main__":
+    main()
