@@ -5,9 +5,9 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl gmid slice crossed test check signoff pending clean
+.PHONY: all setup rtl layout gmid slice crossed test check signoff pending clean
 
-all: setup rtl
+all: setup rtl layout
 
 # python environment
 $(VENV)/done: requirements.txt
@@ -23,6 +23,15 @@ build/rtl/ravdrive_seq.vvp: rtl/ravdrive_seq.sv rtl/ravdrive_seq_cosim.sv
 	iverilog -g2012 -s ravdrive_seq_cosim -o $@ rtl/ravdrive_seq_cosim.sv rtl/ravdrive_seq.sv
 
 rtl: build/rtl/ravdrive_seq.vvp
+
+# core layout, drawn by its script
+CORE_CELLS := ravdrive_driver ravdrive_replica ravdrive_fbamp ravdrive_lpf
+CORE_GDS := $(CORE_CELLS:%=build/gds/%.gds)
+
+$(CORE_GDS) &: layout/core_layout.py $(VENV)/done
+	$(PYTHON) layout/core_layout.py --out build/gds
+
+layout: $(CORE_GDS)
 
 gmid:
 	$(PYTHON_BASE) gmid/generate.py

@@ -3,7 +3,7 @@ ravdrive common-mode loop gain, broken at the feedback pair input
 .include stimulus.spice
 
 vdd vdd 0 {vdd}
-xslice vdd vdd vdd ib_drv ib_drv pair_input lpf rf_p rf_n vm bench_held_slice
+xslice vdd vdd vdd ib_drv ib_drv pair_input lpf rf_p rf_n vm mx_p mx_n bench_held_slice
 
 * loop break
 * series voltage injection keeps the closed-loop operating point, and the pair's gate is a far higher impedance than the 4 pF node

@@ -1,5 +1,6 @@
 ravdrive power-down, supply current 1 us after en falls, lo and clk running
 .include ../cells/ravdrive_slice.spice
+.include ../cells/ravdrive_core.spice
 .include stimulus.spice
 .include sequencer.spice
 

@@ -3,7 +3,7 @@ ravdrive rejection of 915 MHz at the feedback pair input
 .include stimulus.spice
 
 vdd vdd 0 {vdd}
-xslice vdd vdd vdd ib_drv ib_drv lpf lpf rf_p rf_n vm bench_held_slice
+xslice vdd vdd vdd ib_drv ib_drv lpf lpf rf_p rf_n vm mx_p mx_n bench_held_slice
 
 * rf drive
 * a current into rf_p alone carries both a differential and a common-mode part, and the sense pair cancels only the first

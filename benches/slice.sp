@@ -1,5 +1,6 @@
 ravdrive slice, static I at 915 MHz with Q at zero
 .include ../cells/ravdrive_slice.spice
+.include ../cells/ravdrive_core.spice
 .include stimulus.spice
 
 vdd vdd 0 {vdd}

@@ -5,8 +5,8 @@ ravdrive loop start-up from each rail, lo held
 vdd vdd 0 {vdd}
 
 * one copy from each rail
-xlow vdd vdd vdd ib_drv_low ib_drv_low lpf_low lpf_low rf_p_low rf_n_low vm_low bench_held_slice
-xhigh vdd vdd vdd ib_drv_high ib_drv_high lpf_high lpf_high rf_p_high rf_n_high vm_high bench_held_slice
+xlow vdd vdd vdd ib_drv_low ib_drv_low lpf_low lpf_low rf_p_low rf_n_low vm_low mx_p_low mx_n_low bench_held_slice
+xhigh vdd vdd vdd ib_drv_high ib_drv_high lpf_high lpf_high rf_p_high rf_n_high vm_high mx_p_high mx_n_high bench_held_slice
 .ic v(lpf_low)=0 v(lpf_high)={vdd}
 
 .control

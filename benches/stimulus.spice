@@ -57,10 +57,10 @@ xslice vdd 0 bb_ip bb_in bb_qp bb_qn lo_0 lo_90 lo_180 lo_270 ibias rf_p rf_n se
 .ends
 
 * one slice from its leaf cells with the lo held in phase 0 and every baseband pin at 0.6 V
-* The feedback pair's input, the driver and replica supplies and the driver bias line are ports, so that a
-* bench can open the loop or measure the core's currents; a closed slice ties each pair of them together.
+* The feedback pair's input, the driver and replica supplies, the driver bias line and the driver inputs are ports,
+* so that a bench can open the loop or measure the core's currents and bias; a closed slice ties each pair of them together.
 * With the lo held, a static differential would reach the driver as dc and push one output into the rail.
-.subckt bench_held_slice vdd driver_supply replica_supply bias_line drive_line pair_input lpf rf_p rf_n vm
+.subckt bench_held_slice vdd driver_supply replica_supply bias_line drive_line pair_input lpf rf_p rf_n vm mx_p mx_n
 xreference ibias bench_reference
 xbaseband bb_ip bb_in bb_qp bb_qn srcp srcn bench_baseband level=0
 xload rf_p rf_n bench_load
@@ -95,5 +95,5 @@ xdriver driver_supply 0 mx_p mx_n rf_p rf_n drive_line ravdrive_driver
 xreplica replica_supply 0 drive_line vm ravdrive_replica
 xlpf vdd 0 rf_p rf_n vm precharge prechargeb lpf ravdrive_lpf
 xfbamp vdd 0 pair_input vm fb_p fb_n ib_fb precharge prechargeb ravdrive_fbamp
-xwires 0 ip in qp qn mx_p mx_n rf_p rf_n vm fb_p fb_n lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_wires
+xwires 0 ip in qp qn mx_p mx_n lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_wires
 .ends

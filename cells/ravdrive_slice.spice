@@ -6,8 +6,9 @@
 .include ravdrive_replica.spice
 .include ravdrive_lpf.spice
 .include ravdrive_fbamp.spice
-.include ravdrive_core.spice
 .include ravdrive_wires.spice
+
+* the deck includes ravdrive_core.spice itself, beside this file
 
 .subckt ravdrive_slice vdd vss bb_ip bb_in bb_qp bb_qn lo_0 lo_90 lo_180 lo_270 ibias rf_p rf_n seq_bias_en seq_precharge
 
@@ -23,7 +24,7 @@ xbufq vdd vss bb_qp bb_qn qp qn qp qn vm fb_p fb_n ib_bufq ravdrive_buffer
 xlodrv vdd vss lo_0 lo_90 lo_180 lo_270 bias_en lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_lodrv
 xmixer vdd vss ip in qp qn lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b mx_p mx_n ravdrive_mixer
 xcore vdd vss mx_p mx_n rf_p rf_n ib_drv ib_fb vm fb_p fb_n precharge prechargeb ravdrive_core
-xwires vss ip in qp qn mx_p mx_n rf_p rf_n vm fb_p fb_n lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_wires
+xwires vss ip in qp qn mx_p mx_n lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b ravdrive_wires
 .ends
 
 .subckt ravdrive_slice_inverter y a vdd vss
