@@ -377,7 +377,118 @@ def replica():
     return cell
 
 
-CELLS = {"ravdrive_replica": replica}
+def lpf():
+    cell = gdstk.Cell("ravdrive_lpf")
+    width = 0.35
+
+    # first section capacitor over the sense legs
+    first_x, first_y, first_side = 0.2, 27.4, 7.07
+    first_top, _ = mim(cell, first_x, first_y, first_side, first_side)
+    first_right = first_x + first_side + 1.86
+    center = snap(first_x + first_side / 2)
+
+    # sense legs, rf at the bottom edge, the two halves mirrored about the center
+    sense_y, sense_length = 3.0, 19.6
+    columns = {"p1": center - 2, "p2": center - 1, "n2": center + 1, "n1": center + 2}
+    heads = {name: resistor(cell, x, sense_y, width, sense_length) for name, x in columns.items()}
+    resistor_implants(cell, columns["p1"] - width / 2, sense_y - 2.08, columns["n1"] + width / 2,
+                      sense_y + sense_length + 2.08)
+    for left, right in (("p1", "p2"), ("n2", "n1")):
+        top_left, top_right = heads[left][1], heads[right][1]
+        rect(cell, "met1", top_left[0], top_left[1], top_right[2], top_right[3])
+    for name, port in (("p1", "rf_p"), ("n1", "rf_n")):
+        x = columns[name]
+        bottom = heads[name][0]
+        via_stack(cell, x, (bottom[1] + bottom[3]) / 2, "met1", "met3", width=0.3, height=1.6)
+        label(cell, "met3", port, x - 0.2, 0, x + 0.2, bottom[3])
+
+    # sense node up the middle to the first capacitor
+    joint = heads["p2"][0], heads["n2"][0]
+    rect(cell, "met1", joint[0][0], joint[0][1], joint[1][2], joint[1][3])
+    turn_y = first_y - 1.7
+    rect(cell, "met1", center - 0.15, joint[0][1], center + 0.15, turn_y + 0.2)
+    via_stack(cell, center, turn_y, "met1", "met4", width=0.4, height=0.4)
+    rect(cell, "met3", center - 0.3, turn_y - 0.3, center + 0.3, turn_y + 0.2)
+    rect(cell, "met4", center - 0.2, turn_y - 0.2, center + 0.2, first_top[1] + 0.4)
+
+    # series resistor in pieces, entering at the top left and leaving at the top right
+    pieces, pitch = 16, 0.8
+    piece_length = 480 / pieces
+    chain_x, chain_y = snap(first_right + 1.37), 2.5
+    chain = [resistor(cell, chain_x + index * pitch, chain_y, width, piece_length) for index in range(pieces)]
+    resistor_implants(cell, chain_x - width / 2, chain_y - 2.08, chain_x + (pieces - 1) * pitch + width / 2,
+                      chain_y + piece_length + 2.08)
+    for index in range(pieces - 1):
+        end = 0 if index % 2 == 0 else 1
+        left, right = chain[index][end], chain[index + 1][end]
+        rect(cell, "met1", left[0], left[1], right[2], right[3])
+
+    # sense node into the chain
+    entry = chain[0][1]
+    bend_x = chain_x - 0.9
+    entry_y = snap((entry[1] + entry[3]) / 2)
+    rect(cell, "met1", center, turn_y - 0.2, bend_x + 0.15, turn_y + 0.2)
+    rect(cell, "met1", bend_x - 0.15, turn_y - 0.2, bend_x + 0.15, entry_y + 0.2)
+    rect(cell, "met1", bend_x - 0.15, entry_y - 0.2, entry[2], entry_y + 0.2)
+
+    # hold capacitor, its met3 1.34 clear of the lpf via
+    lpf_x = chain_x + (pieces - 1) * pitch
+    hold_x, hold_y, hold_side = snap(lpf_x + 1.9), 0.2, 44.72
+    hold_top, _ = mim(cell, hold_x, hold_y, hold_side, hold_side)
+    top_edge = snap(hold_y + hold_side + 0.2)
+
+    # bottom plates joined in met3
+    rail_y = first_y + 0.6
+    rect(cell, "met3", first_right, rail_y, hold_x - 0.2, rail_y + 1.0)
+
+    # precharge switch above the chain
+    switch_x, switch_y = snap(lpf_x - 7.5), snap(chain[-1][1][3] + 2.945)
+    nmos = Transistor(cell, "nfet_lvt", switch_x + 1.2, switch_y, 6, 0.15, 1, gates="top")
+    pmos = Transistor(cell, "pfet_lvt", switch_x + 3.0, switch_y, 6, 0.35, 1, gates="top")
+    tap_top = nmos.top - 0.3
+    tap(cell, "p", switch_x, switch_y, switch_x + 0.34, tap_top)
+    tap(cell, "n", switch_x + 4.8, switch_y, switch_x + 5.14, tap_top)
+    rect(cell, "nwell", pmos.left - 0.5, switch_y - 0.5, switch_x + 5.64, pmos.top + 0.8)
+
+    # switch sources to vm
+    strap_y = snap((nmos.bottom + nmos.top) / 2)
+    sources = nmos.column_x(0), pmos.column_x(1)
+    rect(cell, "met2", sources[0] - 0.13, strap_y - 0.15, sources[1] + 0.13, strap_y + 0.15)
+    for x in sources:
+        via(cell, "via1", x - 0.075, strap_y - 0.075, x + 0.075, strap_y + 0.075)
+    vm_x = snap((nmos.right + pmos.left) / 2)
+    via(cell, "via2", vm_x - 0.1, strap_y - 0.1, vm_x + 0.1, strap_y + 0.1)
+
+    # switch drains, chain end and hold plate on lpf
+    lpf_y = switch_y - 1.3
+    drains = nmos.column_x(1), pmos.column_x(0)
+    for x in drains:
+        rect(cell, "met1", x - 0.13, lpf_y - 0.2, x + 0.13, switch_y)
+    rect(cell, "met1", drains[0] - 0.13, lpf_y - 0.2, lpf_x + 0.155, lpf_y + 0.2)
+    exit_head = chain[-1][1]
+    rect(cell, "met1", exit_head[0], exit_head[3] - 0.1, exit_head[2], lpf_y + 0.2)
+    via_stack(cell, lpf_x, lpf_y, "met1", "met4", width=0.4, height=0.4)
+    rect(cell, "met4", lpf_x - 0.2, lpf_y - 0.2, hold_top[0] + 0.6, lpf_y + 0.2)
+
+    # ports along the top edge
+    vss_x, vdd_x = switch_x + 0.17, switch_x + 4.97
+    precharge_x, prechargeb_x = switch_x - 0.7, switch_x + 6.2
+    via_stack(cell, vss_x, switch_y + 1.0, "met1", "met3", width=0.34, height=1.0)
+    via_stack(cell, vdd_x, switch_y + 1.0, "met1", "met3", width=0.34, height=1.0)
+    nmos.gate_to("top", precharge_x)
+    gate_y = pmos.gate_to("top", prechargeb_x)
+    stub = gate_y - 0.2
+    spine(cell, vss_x, rail_y, stub)
+    spine(cell, vdd_x, switch_y + 0.4, stub)
+    spine(cell, vm_x, strap_y - 0.2, stub)
+    spine(cell, lpf_x, lpf_y - 0.2, stub)
+    for name, x in (("precharge", precharge_x), ("vss", vss_x), ("vm", vm_x), ("vdd", vdd_x),
+                    ("prechargeb", prechargeb_x), ("lpf", lpf_x)):
+        label(cell, "met3", name, x - 0.2, stub, x + 0.2, top_edge)
+    return cell
+
+
+CELLS = {"ravdrive_replica": replica, "ravdrive_lpf": lpf}
 
 if __name__ == "__main__":
     main()
