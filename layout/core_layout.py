@@ -224,14 +224,15 @@ class Transistor:
         left, right = self.gate_edges(finger)
         return left, snap(low - 0.03), right, snap(high + 0.03)
 
-    def wire(self, nets, spines, repeats=2):
+    def wire(self, nets, spines, repeats=2, span=None):
         """Join the columns of each net with met2 straps across the row, taken to a met3 spine at x = spines[net].
 
         nets names the net of each column. The straps take turns up the row, repeats times for each net.
+        Columns of a net with no spine are left to the caller. Every strap reaches at least from span[0] to span[1].
         Returns the lowest and highest strap of each net.
         """
         cell = self.cell
-        order = list(dict.fromkeys(nets))
+        order = [net for net in dict.fromkeys(nets) if net in spines]
         count = len(order) * repeats
         pitch = (self.width - 0.7) / max(count - 1, 1)
         if count > 1 and pitch < 0.44:
@@ -242,7 +243,8 @@ class Transistor:
             y = snap(self.bottom + 0.35 + index * pitch) if count > 1 else snap((self.bottom + self.top) / 2)
             centers = [self.column_x(column) for column, name in enumerate(nets) if name == net]
             spine = spines[net]
-            rect(cell, "met2", min(centers + [spine]) - 0.13, y - 0.15, max(centers + [spine]) + 0.13, y + 0.15)
+            ends = centers + [spine] + list(span or [])
+            rect(cell, "met2", min(ends) - 0.13, y - 0.15, max(ends) + 0.13, y + 0.15)
             for center in centers:
                 via(cell, "via1", center - 0.075, y - 0.075, center + 0.075, y + 0.075)
             via(cell, "via2", spine - 0.1, y - 0.1, spine + 0.1, y + 0.1)
