@@ -379,7 +379,128 @@ def replica():
     return cell
 
 
-CELLS = {"ravdrive_replica": replica}
+def fbamp():
+    cell = gdstk.Cell("ravdrive_fbamp")
+    fb_n_x, fb_p_x = -5.77, 5.77
+    vdd_x, vss_x = -7.3, 7.3
+    sink_x, tail_x = -4.5, 4.5
+    inp_x, inn_x = -3.2, 3.2
+    precharge_x, prechargeb_x = -1.2, 1.2
+    ib_x = -0.645
+
+    # sinks and loads, mirrored halves
+    bottom = 0.85
+    load_n = Transistor(cell, "nfet_lvt", -8.595, bottom, 8, 2, 1, gates="top")
+    sink_n = Transistor(cell, "nfet", -5.515, bottom, 16, 2, 1, gates="top")
+    sink_diode = Transistor(cell, "nfet", -2.435, bottom + 0.5, 15.5, 2, 2, gates="top")
+    sink_p = Transistor(cell, "nfet", 2.935, bottom, 16, 2, 1, gates="top")
+    load_p = Transistor(cell, "nfet_lvt", 6.015, bottom, 8, 2, 1, gates="top")
+    rect(cell, "nsdm", load_n.left - 0.125, bottom - 0.125, load_p.right + 0.125, sink_n.top + 0.125)
+    load_n.wire(["vss", "fb_n"], {"fb_n": fb_n_x})
+    sink_n.wire(["fb_n", "vss"], {"fb_n": fb_n_x})
+    sink_p.wire(["vss", "fb_p"], {"fb_p": fb_p_x})
+    load_p.wire(["fb_p", "vss"], {"fb_p": fb_p_x})
+
+    # sources down to the substrate tap
+    for device, column in ((load_n, 0), (sink_n, 1), (sink_diode, 0), (sink_diode, 2), (sink_p, 0), (load_p, 1)):
+        center = device.column_x(column)
+        rect(cell, "met1", center - 0.13, 0, center + 0.13, device.bottom)
+
+    # diode connections
+    for device, column in ((load_n, 1), (load_p, 0), (sink_diode, 1)):
+        center = device.column_x(column)
+        low, high = device.bar_y("top")
+        rect(cell, "met1", center - 0.13, device.top, center + 0.13, high + 0.03)
+        gate = device.gate_edges(0)[1] if column else device.gate_edges(device.fingers - 1)[0]
+        rect(cell, "met1", min(center, gate), low - 0.03, max(center, gate), high + 0.03)
+
+    # sink gates
+    low, high = sink_n.bar_y("top")
+    rect(cell, "met1", sink_n.gate_edges(0)[0] - 0.03, low - 0.03, sink_p.gate_edges(0)[1] + 0.03, high + 0.03)
+    sink_y = snap((low + high) / 2)
+    via_stack(cell, sink_x, sink_y, "met1", "met3", width=0.4, height=0.4)
+
+    # substrate taps
+    substrate_y = (0, sink_n.top + 0.85)
+    for y in substrate_y:
+        tap(cell, "p", load_n.left, y - 0.17, load_p.right, y + 0.17)
+        via_stack(cell, vss_x, y, "met1", "met3", width=0.4, height=0.34)
+
+    # hold switches
+    hold_n = Transistor(cell, "nfet_lvt", -0.365, substrate_y[1] + 0.85, 1, 0.15, 1, gates="top")
+    hold_p = Transistor(cell, "pfet_lvt", -0.465, hold_n.top + 1.95, 1, 0.35, 1, gates="bottom")
+    for device in (hold_n, hold_p):
+        y = snap((device.bottom + device.top) / 2)
+        for column, target in ((0, fb_n_x), (1, fb_p_x)):
+            center = device.column_x(column)
+            rect(cell, "met2", min(center, target) - 0.13, y - 0.15, max(center, target) + 0.13, y + 0.15)
+
+            # Stand the via1 upright so that its met1 stays as narrow as the column, since a square one comes 0.12 from the other column.
+            via(cell, "via1", center - 0.075, y - 0.085, center + 0.075, y + 0.085)
+            via(cell, "via2", target - 0.1, y - 0.1, target + 0.1, y + 0.1)
+    precharge_y = hold_n.gate_to("top", precharge_x)
+    prechargeb_y = hold_p.gate_to("bottom", prechargeb_x)
+
+    # common-centroid input pair
+    pair_bottom = hold_p.top + 1.7
+    order = ["dummy", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "dummy"]
+    sides = {"dummy": "bottom", "inp": "top", "inn": "bottom"}
+    pair = Transistor(cell, "pfet_lvt", -6.595, pair_bottom, 20, 1, 10, gates=[sides[name] for name in order])
+    columns = ["tail", "tail", "fb_n", "tail", "fb_p", "tail", "fb_p", "tail", "fb_n", "tail", "tail"]
+    reach = pair.wire(columns, {"tail": tail_x, "fb_n": fb_n_x, "fb_p": fb_p_x}, span=(fb_n_x, fb_p_x))
+
+    # Carry both gate bars over fingers 1 to 8 so that inp and inn are loaded alike.
+    for side, x in (("top", inp_x), ("bottom", inn_x)):
+        low, high = pair.bar_y(side)
+        rect(cell, "met1", pair.gate_edges(1)[0] - 0.03, low - 0.03, pair.gate_edges(8)[1] + 0.03, high + 0.03)
+        via_stack(cell, x, snap((low + high) / 2), "met1", "met3", width=0.4, height=0.4)
+    inp_y = snap(sum(pair.bar_y("top")) / 2)
+    inn_y = snap(sum(pair.bar_y("bottom")) / 2)
+
+    # bias mirror
+    mirror_bottom = pair.top + 1.7
+    mirror = Transistor(cell, "pfet", -5.95, mirror_bottom, 10, 1, 9, gates="top")
+    columns = ["sink", "vdd", "tail", "vdd", "ib", "vdd", "tail", "vdd", "sink", "vdd"]
+    mirror_reach = mirror.wire(columns, {"sink": sink_x, "vdd": vdd_x, "tail": tail_x, "ib": ib_x})
+    low, high = mirror.bar_y("top")
+    via_stack(cell, ib_x, snap((low + high) / 2), "met1", "met3", width=0.4, height=0.4)
+
+    # Tie the dummy gates to tail, the net of their drains and sources, since LVS drops only a dummy shorted on all three.
+    low, high = pair.bar_y("bottom")
+    for column, finger in ((0, 0), (10, 9)):
+        center = pair.column_x(column)
+        gate = pair.gate_edges(finger)[column > 0]
+        rect(cell, "met1", center - 0.13, low - 0.03, center + 0.13, pair.bottom)
+        rect(cell, "met1", min(center, gate), low - 0.03, max(center, gate), high + 0.03)
+
+    # well taps
+    well_y = (pair.bottom - 0.85, pair.top + 0.85, mirror.top + 0.85)
+    for y in well_y:
+        tap(cell, "n", vdd_x - 0.2, y - 0.17, pair.right, y + 0.17)
+        via_stack(cell, vdd_x, y, "met1", "met3", width=0.4, height=0.34)
+    rect(cell, "nwell", vdd_x - 0.5, hold_p.bottom - 0.9, pair.right + 0.5, well_y[2] + 0.5)
+
+    # spines and ports
+    top = well_y[2] + 0.6
+    low_edge = -0.6
+    spine(cell, sink_x, sink_y - 0.2, mirror_reach["sink"][1] + 0.2)
+    spine(cell, tail_x, reach["tail"][0] - 0.2, mirror_reach["tail"][1] + 0.2)
+    label(cell, "met3", "vss", vss_x - 0.2, low_edge, vss_x + 0.2, substrate_y[1] + 0.2)
+
+    # Run both fb spines up to the higher of their straps so that fb_p and fb_n stay equal in length.
+    fb_top = max(reach["fb_n"][1], reach["fb_p"][1]) + 0.2
+    label(cell, "met3", "fb_n", fb_n_x - 0.2, low_edge, fb_n_x + 0.2, fb_top)
+    label(cell, "met3", "fb_p", fb_p_x - 0.2, low_edge, fb_p_x + 0.2, fb_top)
+    label(cell, "met3", "precharge", precharge_x - 0.2, low_edge, precharge_x + 0.2, precharge_y + 0.2)
+    label(cell, "met3", "prechargeb", prechargeb_x - 0.2, low_edge, prechargeb_x + 0.2, prechargeb_y + 0.2)
+    label(cell, "met3", "inn", inn_x - 0.2, low_edge, inn_x + 0.2, inn_y + 0.2)
+    label(cell, "met3", "inp", inp_x - 0.2, inp_y - 0.2, inp_x + 0.2, top)
+    label(cell, "met3", "ib", ib_x - 0.2, mirror_reach["ib"][0] - 0.2, ib_x + 0.2, top)
+    label(cell, "met3", "vdd", vdd_x - 0.2, well_y[0] - 0.2, vdd_x + 0.2, top)
+    return cell
+
+
+CELLS = {"ravdrive_replica": replica, "ravdrive_fbamp": fbamp}
 
 if __name__ == "__main__":
     main()
