@@ -227,11 +227,11 @@ class Transistor:
     def wire(self, nets, spines, repeats=2):
         """Join the columns of each net with met2 straps across the row, taken to a met3 spine at x = spines[net].
 
-        nets names the net of each column. The straps take turns up the row, repeats times for each net.
-        Returns the lowest and highest strap of each net.
+        nets names the net of each column, None for a column left unstrapped. The straps take turns up the row,
+        repeats times for each net. Returns the lowest and highest strap of each net.
         """
         cell = self.cell
-        order = list(dict.fromkeys(nets))
+        order = [net for net in dict.fromkeys(nets) if net is not None]
         count = len(order) * repeats
         pitch = (self.width - 0.7) / max(count - 1, 1)
         if count > 1 and pitch < 0.44:
@@ -257,7 +257,7 @@ class Transistor:
         edge = self.gate_edges(runs[0][0])[1] if x < self.left else self.gate_edges(runs[-1][1])[0]
         rect(self.cell, "met1", min(edge, x - 0.2), low - 0.03, max(edge, x + 0.2), high + 0.03)
         middle = snap((low + high) / 2)
-        via_stack(self.cell, x, middle, "met1", layer, width=0.4, height=0.4)
+        via_stack(self.cell, x, middle, "met1", layer, width=0.4, height=0.34)
         return middle
 
 
@@ -377,7 +377,112 @@ def replica():
     return cell
 
 
-CELLS = {"ravdrive_replica": replica}
+def driver_half(cell):
+    """The positive inverter at x > 0, which the driver mirrors about x = 0 for the negative one."""
+
+    # pmos source beside the diode
+    vdd_x = 1.65
+    pmos = Transistor(cell, "pfet", 2.2, 8, 23, 0.35, 4)
+    gate_x = snap(sum(pmos.gate_edges(1)) / 2)
+    pmos_out_x = 4.6
+    pmos.wire(["vdd", "outp", "vdd", "outp", "vdd"], {"vdd": vdd_x, "outp": pmos_out_x}, repeats=4)
+    low = pmos.gate_to("bottom", gate_x)
+    pmos.gate_to("top", gate_x)
+    spine(cell, vdd_x, -1.05, 32.05)
+    tap(cell, "n", vdd_x - 0.145, -0.68, vdd_x + 0.145, 31.68)
+
+    # load under the shunt
+    nmos_out_x = 8.35
+    load = Transistor(cell, "nfet_lvt", 6.0, 0, 13, 0.25, 1, gates="top")
+    load.wire([None, "outp"], {"outp": nmos_out_x}, repeats=4)
+    source_x = load.column_x(0)
+    rect(cell, "met1", source_x - 0.13, -0.85, source_x + 0.13, load.bottom)
+    bottom_head = resistor(cell, 7.0, 16.18, 2, 1.85)[0]
+    resistor_implants(cell, 6.0, 14.1, 8.0, 20.11)
+    bar = load.gate_pad("top", 0)
+    rect(cell, "met1", bar[0], bar[1], bar[2], bottom_head[1] + 0.1)
+    via_stack(cell, 7.0, 15.1, "met1", "met4", width=0.4, height=0.4)
+
+    # the stack's own met3 is under the minimum area
+    rect(cell, "met3", 6.75, 14.85, 7.25, 15.35)
+    via_stack(cell, 7.0, 19.03, "met1", "met3", width=0.4, height=0.4)
+
+    # nmos, eleven replica fingers
+    nmos = Transistor(cell, "nfet_lvt", 8.7, 0, 26, 0.25, 11)
+    vss_x = snap(nmos.right + 0.8)
+    input_x = snap(sum(nmos.gate_edges(5)) / 2)
+    nmos.wire(["outp", "vss"] * 6, {"outp": nmos_out_x, "vss": vss_x}, repeats=8)
+    bottom = nmos.gate_to("bottom", input_x)
+    top = nmos.gate_to("top", input_x, layer="met4")
+    spine(cell, input_x, bottom - 0.2, top + 0.2, width=0.6)
+    for y in (nmos.bottom - 0.85, nmos.top + 0.85):
+        tap(cell, "p", 5.8, y - 0.17, vss_x + 0.2, y + 0.17)
+        via_stack(cell, vss_x, y, "met1", "met3", width=0.4, height=0.34)
+    spine(cell, vss_x, -2.6, nmos.top + 1.05)
+
+    # output plate
+    spine(cell, pmos_out_x, pmos.bottom + 0.15, 16.4, width=0.6)
+    spine(cell, nmos_out_x, nmos.bottom + 0.15, 16.4, width=0.8)
+    rect(cell, "met3", 4.1, 16.2, 9.5, 31.0)
+
+    # bias resistor and coupling capacitor
+    bias_x = 17.2
+    resistor(cell, bias_x, 17.0, 1, 12)
+    resistor_implants(cell, bias_x - 0.5, 14.92, bias_x + 0.5, 31.08)
+    via_stack(cell, bias_x, 30.0, "met1", "met3", width=0.4, height=0.4)
+    mim(cell, 1.0, 33.5, 17, 17)
+    spine(cell, bias_x, 29.8, 33.4)
+    spine(cell, gate_x, low - 0.2, 33.4)
+    rect(cell, "met4", input_x - 0.75, top - 0.2, input_x + 0.75, 34.0)
+
+    # bias and ground buses
+    via_stack(cell, bias_x, 16.0, "met1", "met2", width=0.4, height=0.4)
+    spine(cell, bias_x, -3.35, 16.2, layer="met2", width=0.3)
+    rect(cell, "met2", 0, -3.35, bias_x + 0.15, -3.05)
+    rect(cell, "met2", 0, -2.55, vss_x + 0.2, -2.25)
+    via(cell, "via2", vss_x - 0.1, -2.5, vss_x + 0.1, -2.3)
+    return {"vdd": vdd_x, "vss": vss_x, "input": input_x, "top": top}
+
+
+def driver():
+    cell = gdstk.Cell("ravdrive_driver")
+
+    # positive half and its mirror image
+    half = gdstk.Cell("ravdrive_driver_half")
+    place = driver_half(half)
+    for polygon in half.polygons:
+        cell.add(polygon.copy(), polygon.copy().mirror((0, 0), (0, 1)))
+
+    # bias diode on the axis
+    diode = Transistor(cell, "pfet", -1.105, 1, 30, 0.35, 3)
+    diode.wire(["ib", None, None, "vdd"], {"ib": 0, "vdd": place["vdd"]}, repeats=3)
+    diode.gate_to("top", 0)
+    diode.gate_to("bottom", 0)
+    via(cell, "via2", -0.1, -3.3, 0.1, -3.1)
+
+    # shared well and its taps
+    for y in (-0.85, 31.85):
+        tap(cell, "n", -5.05, y - 0.17, 5.05, y + 0.17)
+        for x in (-place["vdd"], place["vdd"]):
+            via_stack(cell, x, y, "met1", "met3", width=0.4, height=0.34)
+    rect(cell, "nwell", -5.45, -1.3, 5.45, 32.3)
+
+    # common mode across the axis
+    rect(cell, "met4", -7.2, 14.9, 7.2, 15.3)
+
+    # ports
+    input_x = place["input"]
+    label(cell, "met3", "vdd", place["vdd"] - 0.2, -1.05, place["vdd"] + 0.2, 32.05)
+    label(cell, "met3", "vss", place["vss"] - 0.2, -2.6, place["vss"] + 0.2, 27.05)
+    label(cell, "met3", "ib", -0.2, -3.45, 0.2, diode.top + 0.55)
+    label(cell, "met3", "outp", 4.1, 16.2, 9.5, 31.0)
+    label(cell, "met3", "outn", -9.5, 16.2, -4.1, 31.0)
+    label(cell, "met4", "inp", input_x - 0.75, place["top"], input_x + 0.75, 33.0)
+    label(cell, "met4", "inn", -input_x - 0.75, place["top"], -input_x + 0.75, 33.0)
+    return cell
+
+
+CELLS = {"ravdrive_replica": replica, "ravdrive_driver": driver}
 
 if __name__ == "__main__":
     main()
