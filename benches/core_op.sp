@@ -32,11 +32,12 @@ end
 let margin_mv = 1000*smallest
 
 * mirror errors
-* the diode current is the bias line's, and each side and the replica are compared with 11.5 and 2.5 times it
+* the diode current is the bias line's, and each side and the replica are compared with 11.5 and 3.0 times it
+* since the replica is 6 of the 23 units of a side
 let diode = -i(vdiode)
 let side = (-i(vdd_driver) - diode)/2
 let side_error = abs(side/(11.5*diode) - 1)
-let replica_error = abs(-i(vdd_replica)/(2.5*diode) - 1)
+let replica_error = abs(-i(vdd_replica)/(3.0*diode) - 1)
 let largest = side_error
 if replica_error > largest
   let largest = replica_error
