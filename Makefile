@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout gmid slice crossed test check signoff pending clean
+.PHONY: all setup rtl layout plot gmid slice crossed test check signoff pending clean
 
 all: setup rtl layout
 
@@ -32,6 +32,10 @@ $(CORE_GDS) &: layout/core_layout.py $(VENV)/done
 	$(PYTHON) layout/core_layout.py --out build/gds
 
 layout: $(CORE_GDS)
+
+# the core's plot in doc/, committed
+plot: $(CORE_GDS)
+	$(PYTHON) layout/plot_core.py --gds build/gds --out doc/core_layout.png
 
 gmid:
 	$(PYTHON_BASE) gmid/generate.py

@@ -18,7 +18,7 @@ save v(rf_p) v(rf_n) v(xcopy.xslice.vm) v(srcp) v(srcn) v(vdd) i(vdd) v(xcopy.xs
 
 * run length
 * The run stops at a step of 16 LO periods from 280 ns once the mean DC error of each of its last three windows of
-* 32 periods agree within 0.1 mV, and at 800 ns at most. The loop needs about 370 ns at tt and 540 ns at sf_hot.
+* 32 periods agree within 0.5 mV, and at 800 ns at most. The gain then agrees within about 0.003 dB.
 * The window means come from the running integral, since meas would print its results as figures of the bench.
 let step = 16/915e6
 let longest = 800e-9
@@ -44,7 +44,7 @@ while check < longest
     if abs(first - third) > spread
       let spread = abs(first - third)
     end
-    if spread < 0.1e-3
+    if spread < 0.5e-3
       break
     end
   end

@@ -64,7 +64,7 @@ end
 let stop = enable + 125e-9 + 20e-9*counted + windows*32/915e6 + 5e-9
 
 save v(en) v(vdd) v(rfp) v(rfn) v(ready) v(srcp) v(srcn) v(precharge_source) v(xcopy.xslice.vm) v(xcopy.xslice.xcore.lpf) v(xcopy.xslice.ib_drv)
-tran 5p $&stop 0 20p
+tran 5p $&stop 0 30p
 let precharge = v(precharge_source)
 let vm = v(xcopy.xslice.vm)
 let lpf = v(xcopy.xslice.xcore.lpf)

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the slice, with its cause and the fix that the design carries. Every figure here comes from schematic simulation, either of a block bench run while the block was designed or, where one is named, of a bench of signoff/ravdrive.toml. No layout is drawn yet.
+Each entry is a design failure met while building the slice, with its cause and the fix that the design carries. Each figure says whether it comes from the schematic or from the extracted core, and from which run. The core (driver, replica, feedback amplifier and low-pass) is drawn by layout/core_layout.py. The other blocks are simulated as schematics.
 
 Buffer
 ------
@@ -182,6 +182,52 @@ Smooth LO phases tried
 
 CI over its time budget
    The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6, and 24.5 minutes and 178 CPU minutes at commit 98bd5a2. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both.
+
+Run time of the extracted core
+   Magic extracts the core one device per finger, 68 MOS devices a slice against the schematic's 25 instances. A slice run at tt then took 34% more time a point than the schematic (297 s against 212 s for the same 367 ns, the two runs side by side outside CI), and a wake run at tt and wake_count 0 took 40% more (305 s against 218 s). Short runs of the slice deck to 100 ns outside CI showed where it goes. Without the 178 extracted wiring capacitors the run took 1% less time, so the devices cost it. ``option bypass=1`` took 15% less time and lost the RF output altogether, so it is not used. A 30 ps maximum step took 20% fewer points in the slice deck and moved the mixer fundamental at tt from 0.921 to 0.912 of ideal and at ss_cold to 0.847, below the row's 0.85, so the slice deck keeps 20 ps. A feedback amplifier of 17 devices, one finger a device, took 3% less time a slice run, but its single-finger A B B A pair gives fb_n two drain columns and fb_p one (38.6 against 26.3 fF of wiring), so the drawn cell keeps its 27 devices with two fingers a side.
+   The slice run now stops once its last three windows of 32 periods agree within 0.5 mV instead of 0.1 mV, and its measure fails above 1 mV instead of 0.2 mV, against the 30 mV of the dc_error row. At tt the run then stops at about 300 ns with 21,929 points against 28,349, with the gain 0.0005 dB and the DC error 0.06 mV from the stricter stop, and at sf_hot at 455 ns against 542 ns (slice bench outside CI, extracted core). The wake deck takes steps of 30 ps at most. Its figures are the READY time and a gain difference within one run, and at tt and wake_count 0 it took 30,388 points against 37,818 with a gain error of 0.0023 dB against 0.0007 dB (wake bench outside CI, extracted core).
+
+Core layout
+-----------
+
+Gate bar left open
+   The first replica had its nmos gates on a net of their own in LVS. The met1 that carries a gate bar out to its via stack started 0.02 um past the end of the bar's met1. It now starts inside the bar.
+
+Small gate bars
+   A gate bar over one finger had 0.071 um2 of met1 against the 0.083 um2 minimum (met1.6). The bar's met1 now runs 0.03 um past the poly at each end.
+
+Straps against the gate vias
+   The outermost met2 strap of a row came 0.13 um from the met2 of the gate via stack (met2.2). The straps now start 0.35 um inside the ends of the fingers.
+
+Taps too far from the middle of a finger
+   With taps only below them, the upper ends of the 26 um fingers were more than 15 um from a tap (LU.2, LU.3). Every row now has a tap strip at both ends, and the driver has a vertical n tap between the bias diode and each pmos.
+
+Poly contacts near p diffusion
+   A poly contact 0.21 um from a pmos diffusion broke licon.9 with psdm.5a, which ask for 0.235 um. Every gate bar now sits 0.235 um from its diffusion.
+
+Gate vias across the bar
+   A 0.4 x 0.4 um via stack over the driver rows snapped across the gate bar and left its met1 0.125 um from a column (met1.2). The stack is now 0.4 x 0.34 um along the bar.
+
+met3 landings in via stacks
+   The met1 to met4 stacks of the driver's common node and of the low-pass sense node left met3 under its 0.24 um2 minimum area (met3.6). Each has a met3 pad of 0.5 um or more.
+
+Dummies kept by LVS
+   The feedback pair's dummy fingers had their gates on vdd and their diffusions on tail, so netgen kept them as devices. Their gates are now on tail, and netgen drops them as shorted.
+
+Implant spacing in the sink band
+   Each transistor drew its own nsdm 0.125 um past its diffusion, so rows 0.5 um apart left 0.25 um between implants against the 0.38 um of nsdm.1. One nsdm rectangle now covers the band.
+
+Bias diode ratio with wide fingers
+   With one 31 um finger for each device of the driver's bias diode and 23 um fingers in the driver pmos, both move into the kit's widest model bin, and a side drew 11.13 times the diode current against 11.5. The diode devices are now 30 um, which gives 11.5 within 0.13% and the replica within 0.21% (core_op at tt, schematic with the drawn fingers).
+
+MIM overlap counted twice
+   Magic adds the overlap of a MIM's top plate (met4) on its bottom plate (met3) to the wiring capacitance beside the MIM device, about 84 aF/um2. The hold capacitor's node lpf gains 180 fF, 4.5% of its 4 pF, and with the 16 pieces of the series resistor, whose heads add 1.3%, the extracted hold pole lies about 6% below the schematic's. The drawing is left as it is, since the error lowers the loop's bandwidth slightly and is on the safe side for its phase margin.
+
+Loop offsets out of reach
+   The wake_offset case set the feedback pair's and the replica's offsets on the kit's delvto of the devices by name. The extracted cells' devices carry Magic's names, one a finger. The offsets are now sources at the cells' ports in benches/offset_core.spice, 9 mV at pair_p's gate and 5 mV at the replica's output, which the wake_offset deck includes in place of the core. A 9 mV higher delvto on one pfet_01v8_lvt of w 10 and l 1 drew the current of a 7 mV lower gate (ngspice operating points at tt), so the source at the gate takes the same direction and is the larger offset of the two.
+
+Device margins out of reach
+   core_op read vds and vdsat of the driver and replica devices by name. It now reads them off probe devices of one finger each, whose terminals copy the extracted core's nodes. At tt the smallest margin read 502.6 mV through the probes against 503.1 mV read directly (core_op on the schematic, before the driver was redrawn).
 
 Crossed corners
 ---------------

@@ -113,7 +113,7 @@ def settled_slice(time, rf, common, level, windows, periods, tolerance_mv, toler
         raise MeasureError(f"the gain still moves by {max(gains) - min(gains):.4f} dB over the last {windows * step * 1e9:.0f} ns of the run")
 
 
-def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, tolerance_mv=0.2, tolerance_db=0.01):
+def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, tolerance_mv=1.0, tolerance_db=0.01):
     """Gain, DC error and power of the slice, with the gain split into buffer, mixer and driver terms."""
     time = vector(vectors, "time")
     start = time[-1] - periods / LO_HZ
@@ -121,7 +121,7 @@ def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, toler
     level = mean(time, vector(vectors, "srcp") - vector(vectors, "srcn"), start, time[-1])
 
     # the run must end settled
-    # The slice deck stops once its last three windows agree within 0.1 mV, so twice that here only catches a run
+    # The slice deck stops once its last three windows agree within 0.5 mV, so twice that here only catches a run
     # that reached its longest time unsettled.
     settled_slice(time, rf_p - rf_n, (rf_p + rf_n) / 2 - vector(vectors, "vm"), level, settled_windows, settled_periods,
                   tolerance_mv, tolerance_db)

@@ -178,9 +178,9 @@ def test_dc_error_is_absolute_in_both_directions():
     assert measure.slice_figures(synthetic_slice(8.0, vm=0.56), 128)["dc_error_mv"] == pytest.approx(10.0, abs=0.1)
 
 
-@pytest.mark.parametrize("slope", [1e4, -1e4])
+@pytest.mark.parametrize("slope", [2e4, -2e4])
 def test_slice_dc_error_still_moving_fails(slope):
-    # 1 mV in 100 ns, either way
+    # 2 mV in 100 ns, either way
     with pytest.raises(measure.MeasureError, match="DC error still moves"):
         measure.slice_figures(synthetic_slice(8.0, common_slope=slope), 128)
 
