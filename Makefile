@@ -31,7 +31,14 @@ CORE_GDS := $(CORE_CELLS:%=build/gds/%.gds)
 $(CORE_GDS) &: layout/core_layout.py $(VENV)/done
 	$(PYTHON) layout/core_layout.py --out build/gds
 
-layout: $(CORE_GDS)
+# the slice configuration's core netlists, Magic's extraction with the parallel fingers of each device merged
+MERGED := $(CORE_CELLS:%=build/merged/%.spice)
+
+$(MERGED) &: $(CORE_GDS) layout/merge_fingers.py $(CORE_CELLS:%=cells/%.spice)
+	signoff extract signoff/ravdrive_core.toml $(CORE_CELLS)
+	$(PYTHON) layout/merge_fingers.py --out build/merged $(CORE_CELLS:%=build/extracted/%.spice)
+
+layout: $(CORE_GDS) $(MERGED)
 
 # the core's plot in doc/, committed
 plot: $(CORE_GDS)

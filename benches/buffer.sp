@@ -122,8 +122,11 @@ meas ac cm_crossover when loop_mag=1 fall=1
 meas ac cm_phase find loop_phase at=cm_crossover
 meas ac cm_dc find loop_mag at=1k
 
-let phase_margin_deg = 180 + ac2.dm_phase
-let cm_phase_margin_deg = 180 + cm_phase
+* margins from the crossover phase taken into (-360, 0]
+* The continuous phase can rise through +180 where a path turns positive at high frequency, and 180 plus it would
+* then read as a margin above 180.
+let phase_margin_deg = 180 + ac2.dm_phase - 360*ceil(ac2.dm_phase/360)
+let cm_phase_margin_deg = 180 + cm_phase - 360*ceil(cm_phase/360)
 let dm_crossover_mhz = ac2.dm_crossover/1e6
 let cm_crossover_mhz = cm_crossover/1e6
 let dm_dc_db = 20*log10(ac2.dm_dc)

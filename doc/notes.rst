@@ -185,6 +185,7 @@ CI over its time budget
 
 Run time of the extracted core
    Magic extracts the core one device per finger, 68 MOS devices a slice against the schematic's 25 instances. A slice run at tt then took 34% more time a point than the schematic (297 s against 212 s for the same 367 ns, the two runs side by side outside CI), and a wake run at tt and wake_count 0 took 40% more (305 s against 218 s). Short runs of the slice deck to 100 ns outside CI showed where it goes. Without the 178 extracted wiring capacitors the run took 1% less time, so the devices cost it. ``option bypass=1`` took 15% less time and lost the RF output altogether, so it is not used. A 30 ps maximum step took 20% fewer points in the slice deck and moved the mixer fundamental at tt from 0.921 to 0.912 of ideal and at ss_cold to 0.847, below the row's 0.85, so the slice deck keeps 20 ps. A feedback amplifier of 17 devices, one finger a device, took 3% less time a slice run, but its single-finger A B B A pair gives fb_n two drain columns and fb_p one (38.6 against 26.3 fF of wiring), so the drawn cell keeps its 27 devices with two fingers a side.
+   The slice configuration now simulates the core from Magic's extraction with each device's parallel fingers joined into one device of their total width and finger count, with every wiring capacitor kept (layout/merge_fingers.py). That is 26 MOS devices a slice instead of 68. Side by side during a CI run, the slice run at tt took 166 s against 226 s finger by finger, with the gain 0.016 dB and the DC error 0.016 mV apart (slice bench outside CI, extracted core). The kit's corner term of delvto depends on a device's total width, which moves a driver device's threshold shift by 0.4% of the corner's shift, and a device of nf fingers draws one mismatch sample for its whole area, as the schematic does. The core's own configuration keeps Magic's netlists as they are.
    The slice run now stops once its last three windows of 32 periods agree within 0.5 mV instead of 0.1 mV, and its measure fails above 1 mV instead of 0.2 mV, against the 30 mV of the dc_error row. At tt the run then stops at about 300 ns with 21,929 points against 28,349, with the gain 0.0005 dB and the DC error 0.06 mV from the stricter stop, and at sf_hot at 455 ns against 542 ns (slice bench outside CI, extracted core). The wake deck takes steps of 30 ps at most. Its figures are the READY time and a gain difference within one run, and at tt and wake_count 0 it took 30,388 points against 37,818 with a gain error of 0.0023 dB against 0.0007 dB (wake bench outside CI, extracted core).
 
 Core layout
@@ -228,6 +229,12 @@ Loop offsets out of reach
 
 Device margins out of reach
    core_op read vds and vdsat of the driver and replica devices by name. It now reads them off probe devices of one finger each, whose terminals copy the extracted core's nodes. At tt the smallest margin read 502.6 mV through the probes against 503.1 mV read directly (core_op on the schematic, before the driver was redrawn).
+
+Planted faults on drawn cells
+   The planted circuit fault swapped the feedback pair's inputs in cells/ravdrive_fbamp.spice. Once the feedback amplifier is drawn, the benches simulate its extraction and the patched schematic changes only LVS. The same slip drawn in the layout (the pair's drain columns strapped to the wrong outputs) read a regulation error of 664 mV against 2.85 mV in the loop bench at tt, but signoff extract refuses a layout that does not match its schematic, so it cannot reach the merged netlists that the slice configuration simulates. The circuit fault is now in a block that stays schematic (the buffer's compensation capacitor tied to the wrong output), and the layout fault is a slip that LVS passes: rf_p taken over the hold capacitor on met5, which drops the core's ripple rejection at tt from 151.8 dB to 57.5 dB.
+
+Phase margin above 180 degrees
+   With the buffer's compensation capacitor tied to the wrong output, the buffer bench printed a differential phase margin of 384.5 degrees, since the continuous phase at crossover had risen through +180 to +204.5. The bench now takes the crossover phase into (-360, 0] first, which gives 24.5 degrees for that slip and leaves the margin of the buffer as drawn at 84.4 degrees at tt (buffer bench, schematic).
 
 Crossed corners
 ---------------

@@ -99,7 +99,7 @@ The core's four leaf cells are drawn by one script, layout/core_layout.py, with 
 | ravdrive_fbamp | the input pair in one diffusion in common centroid (A A B B B B A A) with a dummy finger at each end, the pmos mirror row, and the sinks and diode loads as mirror images about the pair's axis |
 | ravdrive_lpf | the sense legs at the bottom edge, where rf_p and rf_n come in, the series resistor in 16 straight pieces, and the hold capacitor at the far side, clear of every RF wire |
 
-`signoff extract signoff/ravdrive_core.toml CELL` matches one cell against its schematic in seconds and writes build/extracted/CELL.spice. `signoff run signoff/ravdrive_core.toml` runs Magic and KLayout DRC, netgen LVS and Magic's capacitance extraction of the four cells, then the core bench (benches/core.sp) at the five corners on the extracted cells: the driver's gain at 915 MHz into 0.5 pF a side, which must be at least 2 dB, and the 915 MHz ripple that the driver output leaves on the low-pass output, which must be at least 80 dB down. signoff/ravdrive.toml lists the same four cells with their layouts, so every bench of the slice simulates them extracted (capacitance only), one device per finger. `make plot` draws doc/core_layout.png from build/gds.
+`signoff extract signoff/ravdrive_core.toml CELL` matches one cell against its schematic in seconds and writes build/extracted/CELL.spice. `signoff run signoff/ravdrive_core.toml` runs Magic and KLayout DRC, netgen LVS and Magic's capacitance extraction of the four cells, then the core bench (benches/core.sp) at the five corners on the extracted cells: the driver's gain at 915 MHz into 0.5 pF a side, which must be at least 2 dB, and the 915 MHz ripple that the driver output leaves on the low-pass output, which must be at least 80 dB down. signoff/ravdrive.toml lists the same four cells with their layouts, so every bench of the slice simulates them extracted (capacitance only). Magic extracts one device per finger, which made every slice and wake run a third slower or more, so `make layout` also runs `signoff extract` on the four cells and layout/merge_fingers.py joins the parallel fingers of each device into one device with their total width, finger count and junctions, keeping every wiring capacitor. signoff/ravdrive.toml names these netlists as the cells' `extracted` netlists, which signoff matches against the schematics and against Magic's capacitance before it simulates them. The core's own configuration simulates Magic's netlists as they are. `make plot` draws doc/core_layout.png from build/gds.
 
 ![core layout](doc/core_layout.png)
 
