@@ -230,6 +230,9 @@ Loop offsets out of reach
 Device margins out of reach
    core_op read vds and vdsat of the driver and replica devices by name. It now reads them off probe devices of one finger each, whose terminals copy the extracted core's nodes. At tt the smallest margin read 502.6 mV through the probes against 503.1 mV read directly (core_op on the schematic, before the driver was redrawn).
 
+Mixer fundamental with the extracted driver
+   With the core extracted, the mixer fundamental at ss_cold fell from 0.857 to 0.849 of ideal against the row's 0.85, in the clean-clone CI run at commit c8e30c4. The drawn driver adds 52 fF of wiring to each input, 9.7 fF of it to its own output, which the inverter's gain multiplies, so the mixer's switches see about 0.75 pF where the schematic had 0.66 pF. The switch nmos went from 44 to 50 um, 48 ohm at ss_cold, which gives 0.858 at ss_cold and 0.905 to 0.936 at the other corners, with the supply power at tt up from 7.69 to 7.84 mW (slice bench at the five corners outside CI, extracted core).
+
 Planted faults on drawn cells
    The planted circuit fault swapped the feedback pair's inputs in cells/ravdrive_fbamp.spice. Once the feedback amplifier is drawn, the benches simulate its extraction and the patched schematic changes only LVS. The same slip drawn in the layout (the pair's drain columns strapped to the wrong outputs) read a regulation error of 664 mV against 2.85 mV in the loop bench at tt, but signoff extract refuses a layout that does not match its schematic, so it cannot reach the merged netlists that the slice configuration simulates. The circuit fault is now in a block that stays schematic (the buffer's compensation capacitor tied to the wrong output), and the layout fault is a slip that LVS passes: rf_p taken over the hold capacitor on met5, which drops the core's ripple rejection at tt from 151.8 dB to 57.5 dB.
 

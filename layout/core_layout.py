@@ -648,7 +648,7 @@ def driver_half(cell):
     nmos.wire(["outp", "vss"] * 6, {"outp": nmos_out_x, "vss": vss_x}, repeats=8)
     bottom = nmos.gate_to("bottom", input_x)
     top = nmos.gate_to("top", input_x, layer="met4")
-    spine(cell, input_x, bottom - 0.2, top + 0.2, width=0.6)
+    spine(cell, input_x, bottom - 0.2, top + 0.2, width=0.4)
     for y in (nmos.bottom - 0.85, nmos.top + 0.85):
         tap(cell, "p", 5.8, y - 0.17, vss_x + 0.2, y + 0.17)
         via_stack(cell, vss_x, y, "met1", "met3", width=0.4, height=0.34)
@@ -667,7 +667,7 @@ def driver_half(cell):
     mim(cell, 1.0, 33.5, 17, 17)
     spine(cell, bias_x, 29.8, 33.4)
     spine(cell, gate_x, low - 0.2, 33.4)
-    rect(cell, "met4", input_x - 0.75, top - 0.2, input_x + 0.75, 34.0)
+    rect(cell, "met4", input_x - 0.3, top - 0.2, input_x + 0.3, 34.0)
 
     # bias and ground buses
     via_stack(cell, bias_x, 16.0, "met1", "met2", width=0.4, height=0.4)
