@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 13
      - The CPU budget undercounted again. A waking slice of 800 ns took about 6 CPU minutes under load, three runs of two or three slices at five corners passed 150 CPU minutes, and the extracted core will roughly double a slice run.
      - blocker
-     - One waking slice a run at the locked counts 0 and 15, transients ended once their figures are taken, a measure that fails when the gain has not settled instead of a second settled copy, faults aimed at AC benches.
+     - One waking slice a run at the locked counts 0 and 15, transients ended once their figures are taken, a measure that fails when the gain has not settled instead of a second settled copy, faults aimed at AC benches. The drawn core has 68 MOS fingers, and the slice configuration simulates Magic's extraction of it with each device's parallel fingers merged and every wiring capacitor kept (26 MOS devices), since finger by finger it made every run a third slower or more.
      - Wall and CPU time of .ci/run on a clean clone, recorded with each landing.
    * - 14
      - Precharge falls on the 6th or 7th clock edge, 120 to 140 ns after en, so a floor of 8 left the loop 160 ns against the 250 ns that the offset step needs at the slow corner.

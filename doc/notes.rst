@@ -181,7 +181,7 @@ Smooth LO phases tried
    Each LO phase was tried as a smooth function of time, a tanh of the phase's cosine less cos(pi/4), to take away the eight breakpoints a period of the pulse sources. The slice run at tt took 26% fewer time points (20,048 against 27,066, slice bench runs outside CI on commit cbc3e64 with the LO changed, schematic), but with no breakpoint to align them the time steps no longer repeat from period to period, and at fs_cold the DC error of successive windows of 16 periods scattered by up to 1.6 mV, so the run reached 800 ns without settling to 0.1 mV. The bench LO stays with pulse sources.
 
 CI over its time budget
-   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6, and 24.5 minutes and 178 CPU minutes at commit 98bd5a2. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both.
+   The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6, and 24.5 minutes and 178 CPU minutes at commit 98bd5a2. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both. With the core drawn, the clean-clone run at commit c8e30c4 took 38.0 minutes and 259.6 CPU minutes and failed on the mixer fundamental (see Mixer fundamental with the extracted driver), and the run at commit e63e040 took 33.2 minutes and 224.8 CPU minutes and ended SIGNOFF OPEN. In the second, the 35 slice runs took 101 CPU minutes, the 10 wake runs 48, the 10 wake_offset runs 52 and the off bench about 16, and the off bench, one run of 104,563 points at trtol 1, started 19 minutes in and ended the run. Eight slice runs at tt side by side outside CI took 127 to 158 s each at commit c8e30c4 and 150 to 174 s each for the schematic at commit cf9447f, against 170 to 300 s for the slice runs inside the two CI runs. A 40 ps maximum step in the wake deck gave 30,229 time points at tt and wake_count 0 against 30,349 at 30 ps, since the truncation error sets the steps there, so it stays at 30 ps. The budget stands open in signoff/pending.
 
 Run time of the extracted core
    Magic extracts the core one device per finger, 68 MOS devices a slice against the schematic's 25 instances. A slice run at tt then took 34% more time a point than the schematic (297 s against 212 s for the same 367 ns, the two runs side by side outside CI), and a wake run at tt and wake_count 0 took 40% more (305 s against 218 s). Short runs of the slice deck to 100 ns outside CI showed where it goes. Without the 178 extracted wiring capacitors the run took 1% less time, so the devices cost it. ``option bypass=1`` took 15% less time and lost the RF output altogether, so it is not used. A 30 ps maximum step took 20% fewer points in the slice deck and moved the mixer fundamental at tt from 0.921 to 0.912 of ideal and at ss_cold to 0.847, below the row's 0.85, so the slice deck keeps 20 ps. A feedback amplifier of 17 devices, one finger a device, took 3% less time a slice run, but its single-finger A B B A pair gives fb_n two drain columns and fb_p one (38.6 against 26.3 fF of wiring), so the drawn cell keeps its 27 devices with two fingers a side.
@@ -230,8 +230,14 @@ Loop offsets out of reach
 Device margins out of reach
    core_op read vds and vdsat of the driver and replica devices by name. It now reads them off probe devices of one finger each, whose terminals copy the extracted core's nodes. At tt the smallest margin read 502.6 mV through the probes against 503.1 mV read directly (core_op on the schematic, before the driver was redrawn).
 
+Offset case settling on the extracted core
+   With the replica, feedback amplifier and low-pass extracted, the wake_offset run at ss_cold and offset_sign 1 failed its measure at five windows past READY, since its gain still moved by 0.062 dB over the last 105 ns. After precharge the DC error starts at about 145 mV and falls with a time constant near 200 ns, as it does on the schematic (142 mV, and 0.124 dB of gain error then), because zero correction is not the running balance. The offset case now runs six windows past READY, and gives 0.214 dB at ss_cold and offset_sign 1 (wake_offset bench outside CI, extracted core).
+
 Mixer fundamental with the extracted driver
    With the core extracted, the mixer fundamental at ss_cold fell from 0.857 to 0.849 of ideal against the row's 0.85, in the clean-clone CI run at commit c8e30c4. The drawn driver adds 52 fF of wiring to each input, 9.7 fF of it to its own output, which the inverter's gain multiplies, so the mixer's switches see about 0.75 pF where the schematic had 0.66 pF. The switch nmos went from 44 to 50 um, 48 ohm at ss_cold, which gives 0.858 at ss_cold and 0.905 to 0.936 at the other corners, with the supply power at tt up from 7.69 to 7.84 mW (slice bench at the five corners outside CI, extracted core).
+
+Start-up from the low rail at ss_cold
+   In the clean-clone CI run at commit e63e040 the startup bench at ss_cold read 16.3 mV from the low rail and 0.19 mV from the high rail, against 0.14 to 0.19 mV on the schematic at commit e3d69a6 and the row's 30 mV. The other corners read 0.05 to 0.41 mV. The run ends 4 us after the start, and whether the low-rail start at ss_cold is still settling there or has stopped at another balance was not looked into in this change.
 
 Planted faults on drawn cells
    The planted circuit fault swapped the feedback pair's inputs in cells/ravdrive_fbamp.spice. Once the feedback amplifier is drawn, the benches simulate its extraction and the patched schematic changes only LVS. The same slip drawn in the layout (the pair's drain columns strapped to the wrong outputs) read a regulation error of 664 mV against 2.85 mV in the loop bench at tt, but signoff extract refuses a layout that does not match its schematic, so it cannot reach the merged netlists that the slice configuration simulates. The circuit fault is now in a block that stays schematic (the buffer's compensation capacitor tied to the wrong output), and the layout fault is a slip that LVS passes: rf_p taken over the hold capacitor on met5, which drops the core's ripple rejection at tt from 151.8 dB to 57.5 dB.
@@ -242,7 +248,7 @@ Phase margin above 180 degrees
 Crossed corners
 ---------------
 
-``make crossed`` runs the buffer, loop, core_op, reject, startup and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, on the schematic at commit e3d69a6, gave the figures below.
+``make crossed`` runs the buffer, loop, core_op, reject, startup and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, on the schematic at commit e3d69a6, gave the figures below. It has not been run on the extracted core or with the wider mixer switches.
 
 .. list-table::
    :header-rows: 1

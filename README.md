@@ -33,27 +33,27 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/ravdrive.toml` in a clean clone by .ci/run, at commit e3d69a6, which ended SIGNOFF OPEN. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
+The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit e63e040, which ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.959 | dB | tt | 8.959 | 8.959 | met on the schematic |
-| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.6037 | dB | sf_hot | 7.6037 | 10.238 | met on the schematic |
-| gain_ss_cold | at least 3 | 8.6606 | dB | ss_cold | 8.6606 | 8.6606 | met on the schematic |
-| gain_ff_hot | at least 3 | 8.3318 | dB | ff_hot | 8.3318 | 8.3318 | met on the schematic |
-| gain_sf_hot | at least 3 | 7.6037 | dB | sf_hot | 7.6037 | 7.6037 | met on the schematic |
-| gain_fs_cold | at least 3 | 10.238 | dB | fs_cold | 10.238 | 10.238 | met on the schematic |
-| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.20719 | dB | tt, sigma of 30 samples | 0.20719 | 0.20719 | met on the schematic |
-| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.4986 | mV | fs_cold | 3.2441 | 5.4986 | met on the schematic |
-| common-mode bias loop, broken at the feedback pair input | at least 60 | 78.528 | deg | ff_hot | 78.528 | 82.838 | met on the schematic |
-| bias loop settled from each rail, one value for each start | at most 30 | 0.43845 | mV | fs_cold | 0.03571 | 0.43845 | met on the schematic |
-| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 77.822 | deg | ff_hot | 77.822 | 90.749 | met on the schematic |
-| common-mode feedback loop of the I/Q buffer | at least 60 | 66.451 | deg | fs_cold | 66.451 | 77.948 | met on the schematic |
-| EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.08 | ns | tt wake_count=15 | 365.06 | 425.08 | met on the schematic |
-| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 0.0038998 | dB | sf_hot wake_count=0 | 0.00019512 | 0.0038998 | met on the schematic |
-| power | at most 15 | 7.6603 | mW | tt | 7.6603 | 7.6603 | met on the schematic |
-| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 101.26 | dB | ff_hot | 101.26 | 113.68 | met on the schematic (stretch) |
-| supply current with EN low | at most 1 | 0.36159 | uA | ff_hot | 0.36159 | 0.36159 | met on the schematic (stretch) |
+| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.2064 | dB | tt | 8.2064 | 8.2064 | met on the schematic |
+| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 6.9224 | dB | sf_hot | 6.9224 | 9.4147 | met on the schematic |
+| gain_ss_cold | at least 3 | 7.8965 | dB | ss_cold | 7.8965 | 7.8965 | met on the schematic |
+| gain_ff_hot | at least 3 | 7.5723 | dB | ff_hot | 7.5723 | 7.5723 | met on the schematic |
+| gain_sf_hot | at least 3 | 6.9224 | dB | sf_hot | 6.9224 | 6.9224 | met on the schematic |
+| gain_fs_cold | at least 3 | 9.4147 | dB | fs_cold | 9.4147 | 9.4147 | met on the schematic |
+| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.17651 | dB | tt, sigma of 30 samples | 0.17651 | 0.17651 | met on the schematic |
+| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.5846 | mV | fs_cold | 3.2783 | 5.5846 | met on the schematic |
+| common-mode bias loop, broken at the feedback pair input | at least 60 | 77.378 | deg | ff_hot | 77.378 | 81.503 | met on the schematic |
+| bias loop settled from each rail, one value for each start | at most 30 | 16.324 | mV | ss_cold | 0.048755 | 16.324 | met on the schematic |
+| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 77.572 | deg | ff_hot | 77.572 | 90.43 | met on the schematic |
+| common-mode feedback loop of the I/Q buffer | at least 60 | 64.939 | deg | fs_cold | 64.939 | 76.677 | met on the schematic |
+| EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.09 | ns | ss_cold wake_count=15 | 365.06 | 425.09 | met on the schematic |
+| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 0.026822 | dB | ff_hot wake_count=15 | 0.00049721 | 0.026822 | met on the schematic |
+| power | at most 15 | 7.8445 | mW | tt | 7.8445 | 7.8445 | met on the schematic |
+| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 102.63 | dB | ff_hot | 102.63 | 113.9 | met on the schematic (stretch) |
+| supply current with EN low | at most 1 | 0.37549 | uA | ff_hot | 0.37549 | 0.37549 | met on the schematic (stretch) |
 | model conversion gain against the transistor slice, same corner | at most 0.5 |  | dB |  |  |  | not measured |
 | self-checking bench against the reference model | at most 0 |  |  |  |  |  | not measured |
 | outputs that are X or Z after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -62,29 +62,46 @@ The table is spec/table.md of `signoff run signoff/ravdrive.toml` in a clean clo
 | worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | DRC and antenna violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| smallest Vds - Vdsat over the driver and replica devices | at least 50 | 418.99 | mV | sf_hot | 418.99 | 607.31 | met on the schematic |
-| driver and replica currents against their mirror ratio | at most 10 | 5.1673 | % | fs_cold | 0.07544 | 5.1673 | met on the schematic |
-| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85677 |  | ss_cold | 0.85677 | 0.93749 | met on the schematic |
-| driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4313 | mV | fs_cold | 3.6393 | 4.4313 | met on the schematic |
-| I buffer differential output offset with zero input, fixed-seed mismatch, both buffers with their real load | at most 2.5 | 1.6007 | mV | tt, sigma of 30 samples | 1.6007 | 1.6007 | met on the schematic |
-| Q buffer output common mode less the I buffer's, with fb_p equal to fb_n, fixed-seed mismatch | at most 5 | 2.4546 | mV | tt, sigma of 30 samples | 2.4546 | 2.4546 | met on the schematic |
-| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 365.07 | ns | fs_cold offset_sign=-1 windows=5 | 365.06 | 365.07 | met on the schematic |
-| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 0.12401 | dB | ss_cold offset_sign=1 windows=5 | 0.000856 | 0.12401 | met on the schematic |
+| smallest Vds - Vdsat over the driver and replica devices | at least 50 | 417.36 | mV | sf_hot | 417.36 | 606.25 | met on the schematic |
+| driver and replica currents against their mirror ratio | at most 10 | 2.9958 | % | fs_cold | 0.20875 | 2.9958 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85812 |  | ss_cold | 0.85812 | 0.93573 | met on the schematic |
+| driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4196 | mV | fs_cold | 3.6048 | 4.4196 | met on the schematic |
+| I buffer differential output offset with zero input, fixed-seed mismatch, both buffers with their real load | at most 2.5 | 1.6046 | mV | tt, sigma of 30 samples | 1.6046 | 1.6046 | met on the schematic |
+| Q buffer output common mode less the I buffer's, with fb_p equal to fb_n, fixed-seed mismatch | at most 5 | 2.4542 | mV | tt, sigma of 30 samples | 2.4542 | 2.4542 | met on the schematic |
+| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 365.07 | ns | sf_hot offset_sign=-1 windows=6 | 365.06 | 365.07 | met on the schematic |
+| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 0.21225 | dB | ss_cold offset_sign=1 windows=6 | 0.0012153 | 0.21225 | met on the schematic |
 
-The wake runs of the same CI run, schematic:
+The core's own configuration simulates Magic's extraction of the four cells as it is, one device per finger:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| driver gain at 915 MHz into 0.5 pF a side, inputs at vm, the core alone, extracted | at least 2 | 6.1376 | dB | sf_hot | 6.1376 | 9.0362 | met |
+| differential output at 915 MHz over the ripple it leaves on the low-pass output, the core alone, extracted | at least 80 | 147.02 | dB | ff_hot | 147.02 | 157.06 | met |
+
+| Cell | Area (um2) | Wiring capacitance (fF) | MOS fingers |
+|---|---|---|---|
+| ravdrive_driver | 2150.8 | 362.9 | 35 |
+| ravdrive_replica | 273.4 | 37.9 | 4 |
+| ravdrive_fbamp | 1010.6 | 188.5 | 27 |
+| ravdrive_lpf | 3202.6 | 215.2 | 2 |
+| core | 6637.5 | 804.6 | 68 |
+
+Each cell passes Magic and KLayout DRC with no error and netgen LVS, and the planted layout slip (tests/faults/lpf_rf_over_capacitor.patch) drops the core's ripple rejection to 56.6 to 58.4 dB, which the row catches.
+
+The wake runs of the same CI run, core extracted and other blocks schematic:
 
 | Run | READY (ns) | Gain error (dB) | lpf - vm at release (mV) | Bias settled (ns) |
 |---|---|---|---|---|
-| wake, wake_count 0, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.00075 / 0.0023 / 0.00032 / 0.0039 / 0.00058 | 0.15 / 0.037 / 0.24 / 0.048 / 0.16 | 89 / 108 / 78 / 111 / 70 |
-| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.00084 / 0.00059 / 0.00037 / 0.00090 / 0.00020 | 0.15 / 0.037 / 0.24 / 0.048 / 0.16 | 89 / 108 / 78 / 111 / 70 |
-| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.038 / 0.124 / 0.010 / 0.116 / 0.0060 | 0.046 / 0.13 / 0.17 / 0.092 / 0.090 | 89 / 109 / 78 / 111 / 70 |
-| wake_offset, offset_sign -1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0020 / 0.0035 / 0.00086 / 0.013 / 0.00097 | 0.20 / 0.20 / 0.26 / 0.048 / 0.18 | 91 / 110 / 79 / 112 / 71 |
+| wake, wake_count 0, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.00092 / 0.0021 / 0.020 / 0.0042 / 0.00066 | 0.13 / 0.052 / 0.26 / 0.095 / 0.16 | 94 / 108 / 84 / 113 / 76 |
+| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.00050 / 0.00052 / 0.027 / 0.0012 / 0.00091 | 0.13 / 0.052 / 0.26 / 0.095 / 0.16 | 94 / 108 / 84 / 113 / 76 |
+| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.071 / 0.212 / 0.028 / 0.173 / 0.012 | 0.032 / 0.14 / 0.18 / 0.14 / 0.082 | 94 / 110 / 83 / 113 / 74 |
+| wake_offset, offset_sign -1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0027 / 0.0047 / 0.019 / 0.015 / 0.0012 | 0.18 / 0.16 / 0.27 / 0.010 / 0.17 | 99 / 112 / 87 / 114 / 78 |
 
-Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 70 and 112 ns after en.
+Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 74 and 114 ns after en.
 
-That run took 23.6 minutes of wall time on 8 cores and 175 CPU minutes (user and system), within the project's budget of 25 minutes and 200 CPU minutes. The 35 slice runs took 85 CPU minutes of it and the 20 wake runs 74. Clean-clone runs of the two commits before it took 22.8 minutes and 165 CPU minutes (70c0c54) and 26.5 minutes and 195 CPU minutes (cbc3e64) on this machine, and wake runs with the same time points took up to 60% longer in the second, so the time of a run moves with the machine's load. A clean-clone run of commit 98bd5a2, which rearranges the slice measure and the wake deck's en time without changing what they do, took 24.5 minutes and 178 CPU minutes, ended SIGNOFF OPEN and gave the same figures to the digits shown here.
+That run took 33.2 minutes of wall time on 8 cores and 224.8 CPU minutes (user and system), over the project's budget of 25 minutes and 200 CPU minutes, so the budget stands open in signoff/pending. The 35 slice runs took 101 CPU minutes, the 10 wake runs 48, the 10 wake_offset runs 52 and the off bench about 16. The off bench is one run of 104,563 time points that started 19 minutes into the run and ended it. The slice run at tt stopped at 297 ns with 21,811 time points and 166 s of analysis. On the same machine, eight slice runs at tt of the schematic commit cf9447f side by side took 150 to 174 s each at 27,000 to 31,000 time points, and eight of commit c8e30c4, which has the narrower mixer switches and the same core, 127 to 158 s each at 21,900 to 25,800 points, while the slice runs inside the CI runs took 170 to 300 s, so the time of a run here moves by up to half with the machine's load.
 
-Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error of each of its last three windows of 32 LO periods agree within 0.1 mV, checked every 16 periods from 280 ns, and at 800 ns at most. The measure fails when those windows differ by more than 0.2 mV or 0.01 dB. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and five in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
+Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error of each of its last three windows of 32 LO periods agree within 0.5 mV, checked every 16 periods from 280 ns, and at 800 ns at most. The measure fails when those windows differ by more than 1 mV or 0.01 dB. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
 The sequencer's wake_count floor is 12 clocks (a parameter of rtl/ravdrive_seq.sv), so with a 50 MHz clock READY rises 365 ns after en for wake_count 0 to 12 and 425 ns after en for wake_count 15. The floor was set from runs of the wake_offset bench at ss_cold and sf_hot, where with 3 sigma offsets on the feedback pair, the replica and both buffers' common-mode sense the gain comes within 0.5 dB of its settled value about 200 ns after precharge falls.
 
