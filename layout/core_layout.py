@@ -1,5 +1,4 @@
 import argparse
-import math
 import pathlib
 
 import gdstk
@@ -28,7 +27,6 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "capm": (89, 44),
-    "boundary": (235, 4),
 }
 
 PINS = {
@@ -52,13 +50,12 @@ ENCLOSURE = {
     "via2": (("met2", 0.04, 0.085), ("met3", 0.065, 0.065)),
     "via3": (("met3", 0.06, 0.09), ("met4", 0.065, 0.065)),
 }
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
 
 DEVICES = {
-    "nfet": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None, "lvt": False},
-    "nfet_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "implant": "nsdm", "well": None, "lvt": True},
-    "pfet": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell", "lvt": False},
-    "pfet_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "implant": "psdm", "well": "nwell", "lvt": True},
+    "nfet": {"implant": "nsdm", "lvt": False},
+    "nfet_lvt": {"implant": "nsdm", "lvt": True},
+    "pfet": {"implant": "psdm", "lvt": False},
+    "pfet_lvt": {"implant": "psdm", "lvt": True},
 }
 
 
@@ -116,10 +113,8 @@ def via_stack(cell, x, y, bottom, top, width=0.3, height=0.3):
 
 def label(cell, layer, name, x0, y0, x1, y1):
     """A port: its metal, the pin shape and the text in the cell's top."""
-    rect(cell, layer, x0, y0, x1, y1)
+    x0, y0, x1, y1 = rect(cell, layer, x0, y0, x1, y1)
     pin, text = PINS[layer]
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=pin[0], datatype=pin[1]))
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=text[0], texttype=text[1]))
 
