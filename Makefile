@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout plot gmid slice crossed test check signoff pending clean
+.PHONY: all setup rtl layout plot gmid slice crossed noise test check signoff pending clean
 
 all: setup rtl layout
 
@@ -55,6 +55,13 @@ slice: all
 CROSSED := ss_cold_low_rc,ff_hot_low_supply,tt_high_rc,tt_low_rc
 crossed: all
 	signoff sim studies/crossed.toml buffer loop core_op reject startup slice --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
+
+# output noise floor estimate from .noise of the blocks, outside CI, table committed in doc/
+NOISE_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold
+
+noise: all
+	signoff sim studies/noise.toml noise_buffer noise_driver --corner $(NOISE_CORNERS) --samples 0 -j 2 --out build/noise
+	$(PYTHON) -m ravdrive.noise build/noise/spec --corners $(NOISE_CORNERS) --out doc/noise_floor.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests
