@@ -7,17 +7,18 @@ vdd vdd 0 {vdd}
 * one copy from each rail
 xlow vdd vdd vdd ib_drv_low ib_drv_low lpf_low lpf_low rf_p_low rf_n_low vm_low mx_p_low mx_n_low bench_held_slice
 xhigh vdd vdd vdd ib_drv_high ib_drv_high lpf_high lpf_high rf_p_high rf_n_high vm_high mx_p_high mx_n_high bench_held_slice
-.ic v(lpf_low)=0 v(lpf_high)={vdd}
+.ic v(lpf_low)=0 v(lpf_high)={vdd} v(timer_low)=0 v(timer_high)=0
 
 * settle timers
 * ngspice's resume after a stop kicks the loop by up to 1.5 mV (ff_hot), so the run stops on these timers instead, in
 * one transient. Each timer node rises at 1 V a microsecond while its copy's DC error lies within the band, and is
 * emptied within about a nanosecond whenever the error leaves it. These sources only read the bench's nodes.
+* The band test is held off in the operating point, whose first iterations see every error at zero.
 .param band=1m
 berror_low error_low 0 v=abs((v(rf_p_low) + v(rf_n_low))/2 - v(vm_low))
 berror_high error_high 0 v=abs((v(rf_p_high) + v(rf_n_high))/2 - v(vm_high))
-binside_low inside_low 0 v=0.5*(1 - tanh((v(error_low) - band)/20u))
-binside_high inside_high 0 v=0.5*(1 - tanh((v(error_high) - band)/20u))
+binside_low inside_low 0 v=time > 0 ? 0.5*(1 - tanh((v(error_low) - band)/20u)) : 0
+binside_high inside_high 0 v=time > 0 ? 0.5*(1 - tanh((v(error_high) - band)/20u)) : 0
 btimer_low 0 timer_low i=1u*v(inside_low) - 1m*v(timer_low)*(1 - v(inside_low))
 btimer_high 0 timer_high i=1u*v(inside_high) - 1m*v(timer_high)*(1 - v(inside_high))
 ctimer_low timer_low 0 1p
