@@ -188,6 +188,9 @@ Run time of the extracted core
    The slice configuration now simulates the core from Magic's extraction with each device's parallel fingers joined into one device of their total width and finger count, with every wiring capacitor kept (layout/merge_fingers.py). That is 26 MOS devices a slice instead of 68. Side by side during a CI run, the slice run at tt took 166 s against 226 s finger by finger, with the gain 0.016 dB and the DC error 0.016 mV apart (slice bench outside CI, extracted core). The kit's corner term of delvto depends on a device's total width, which moves a driver device's threshold shift by 0.4% of the corner's shift, and a device of nf fingers draws one mismatch sample for its whole area, as the schematic does. The core's own configuration keeps Magic's netlists as they are.
    The slice run now stops once its last three windows of 32 periods agree within 0.5 mV instead of 0.1 mV, and its measure fails above 1 mV instead of 0.2 mV, against the 30 mV of the dc_error row. At tt the run then stops at about 300 ns with 21,929 points against 28,349, with the gain 0.0005 dB and the DC error 0.06 mV from the stricter stop, and at sf_hot at 455 ns against 542 ns (slice bench outside CI, extracted core). The wake deck takes steps of 30 ps at most. Its figures are the READY time and a gain difference within one run, and at tt and wake_count 0 it took 30,388 points against 37,818 with a gain error of 0.0023 dB against 0.0007 dB (wake bench outside CI, extracted core).
 
+Resume kicks the held loop
+   The first settled stop of the startup deck checked the DC error every 100 ns with ``stop when`` and ``resume``, as the slice deck does. Every resume kicked the settled start from the low rail at ff_hot by up to 1.5 mV about 25 ns later, against its settled 0.28 mV, so it never stayed within the 1 mV band and the run reached its 12 us cap (startup deck outside CI, ff_hot, extracted core). Run in one transient the same deck settles cleanly. The deck now stops on a timer node for each start, which behavioural sources charge while that start's error lies within the band and empty when it leaves it, and a single ``stop when`` on the smaller of the two.
+
 Core layout
 -----------
 
@@ -237,13 +240,25 @@ Mixer fundamental with the extracted driver
    With the core extracted, the mixer fundamental at ss_cold fell from 0.857 to 0.849 of ideal against the row's 0.85, in the clean-clone CI run at commit c8e30c4. The drawn driver adds 52 fF of wiring to each input, 9.7 fF of it to its own output, which the inverter's gain multiplies, so the mixer's switches see about 0.75 pF where the schematic had 0.66 pF. The switch nmos went from 44 to 50 um, 48 ohm at ss_cold, which gives 0.858 at ss_cold and 0.905 to 0.936 at the other corners, with the supply power at tt up from 7.69 to 7.84 mW (slice bench at the five corners outside CI, extracted core).
 
 Start-up from the low rail at ss_cold
-   In the clean-clone CI run at commit e63e040 the startup bench at ss_cold read 16.3 mV from the low rail and 0.19 mV from the high rail, against 0.14 to 0.19 mV on the schematic at commit e3d69a6 and the row's 30 mV. The other corners read 0.05 to 0.41 mV. The run ends 4 us after the start, and whether the low-rail start at ss_cold is still settling there or has stopped at another balance was not looked into in this change.
+   In the clean-clone CI run at commit e63e040 the startup bench at ss_cold read 16.3 mV from the low rail and 0.19 mV from the high rail, against the row's 30 mV. The deck ended at a fixed 4 us, and the start from the low rail was still recovering there. With the low-pass capacitor at vss the feedback pair saturates and the correction sits at its limit, which holds the driver output only 200 mV above vm at ss_cold, so lpf charges towards vm + 200 mV through the low-pass resistor, with a time constant of 2.66 us at ss_cold and 1.83 us at ff_hot. It reaches vm after about 1.4 time constants, and the loop then settles within a few of its own. From the high rail the limit holds the driver 634 mV below vm, and that start finishes a microsecond earlier. Run to 8 us, the deck read 16.1 mV at 4.0 us and 0.19 mV from 4.5 us on, with the start from the low rail entering the 1 mV band at 4.13 us (startup deck outside CI, ss_cold, extracted core).
+   The bench now runs until the DC error of both starts has stayed within 1 mV of vm for 1 us, at 12 us at most, and prints each start's recovery time as well as its DC error at the stop. The startup_recovery row bounds the recovery time at 5 us, which covers 1.47 time constants of 2.7 us, the ramp from vss to the highest vm of 0.67 V at the correction's smallest limit of 0.2 V, with a quarter of a time constant for the loop's own settling. The README gives the figures of the five corners. The deck also takes steps of 10 ns at most instead of 1 ns. The recovery times agree within 10 ns with steps of 1 ns and 2 ns (runs to 8 us at ss_cold and 12 us at ff_hot, extracted core), and the DC error at the stop moves by up to 0.04 mV. At ss_cold the run now stops at 5.13 us after 536 time points against 4,009, and took 9.0 and 10.8 s of analysis against 19.4 and 21.2 s for the 4 us deck, the two decks run one after the other twice on the same machine (extracted core).
 
 Planted faults on drawn cells
    The planted circuit fault swapped the feedback pair's inputs in cells/ravdrive_fbamp.spice. Once the feedback amplifier is drawn, the benches simulate its extraction and the patched schematic changes only LVS. The same slip drawn in the layout (the pair's drain columns strapped to the wrong outputs) read a regulation error of 664 mV against 2.85 mV in the loop bench at tt, but signoff extract refuses a layout that does not match its schematic, so it cannot reach the merged netlists that the slice configuration simulates. The circuit fault is now in a block that stays schematic (the buffer's compensation capacitor tied to the wrong output), and the layout fault is a slip that LVS passes: rf_p taken over the hold capacitor on met5, which drops the core's ripple rejection at tt from 151.8 dB to 57.5 dB.
 
 Phase margin above 180 degrees
    With the buffer's compensation capacitor tied to the wrong output, the buffer bench printed a differential phase margin of 384.5 degrees, since the continuous phase at crossover had risen through +180 to +204.5. The bench now takes the crossover phase into (-360, 0] first, which gives 24.5 degrees for that slip and leaves the margin of the buffer as drawn at 84.4 degrees at tt (buffer bench, schematic).
+
+Output noise floor
+------------------
+
+ngspice has no periodic noise analysis, so the output noise floor is an estimate from .noise of the blocks, made by ``make noise`` outside CI (studies/noise.toml, ravdrive/noise.py). The noise_buffer bench gives one buffer's differential output noise with its feedback network, its 500 ohm sources, the feedback pair stand-in of the buffer bench, and the mixer and driver as load with the LO held. The noise_driver bench gives the driver's differential output noise and gain around the LO with its inputs held at vm through noiseless resistors equal to the mixer switch's on-resistance, which the same deck measures at vm with 100 uA through a held mixer. The estimate folds each buffer's noise at the offset up to the LO with half the mixer's ideal fundamental conversion of 2 sqrt(2)/pi in each sideband, for the I and Q buffers alike, adds 4kT times the on-resistance of one switch a side, takes both through the driver's gain at that sideband, adds the driver's own output noise there, and reports the worse sideband. The floor in dBc/Hz is taken against the output carrier of the slice at tt, 8.2 dB of gain on a 100 mV differential level. The measured mixer fundamental is 0.86 to 0.94 of the ideal one, so the buffer term is up to 1.3 dB high. The buffer bench checks that the kit's res_high_po resistors make noise in .noise, since a lone 6.9 kohm piece must read 4kTR within 5%, and at tt it reads 1.000 of it.
+
+The estimate leaves out the folding of noise around the LO harmonics into the output, the switch noise beyond its on-resistance (the charge injection and the noise sampled on the hold capacitors at each switching), and the LO drivers' phase noise. The table below is the output of ``make noise`` at commit REPLACE_COMMIT, with the driver, replica, feedback amplifier and low-pass extracted and the bias, buffer and mixer as schematics.
+
+.. include:: noise_floor.rst
+
+The buffers set the floor at every corner. At 2 MHz the floor is 53 to 59 nV/sqrt(Hz), -129.8 to -130.7 dBc/Hz, and at 20 MHz, where the buffer's output noise is lower, 33 to 48 nV/sqrt(Hz), -131.6 to -134.9 dBc/Hz. The switches give about 2 nV/sqrt(Hz) and the driver 4 to 6 nV/sqrt(Hz) at the output.
 
 Crossed corners
 ---------------
