@@ -241,7 +241,7 @@ Mixer fundamental with the extracted driver
 
 Start-up from the low rail at ss_cold
    In the clean-clone CI run at commit e63e040 the startup bench at ss_cold read 16.3 mV from the low rail and 0.19 mV from the high rail, against the row's 30 mV. The deck ended at a fixed 4 us, and the start from the low rail was still recovering there. With the low-pass capacitor at vss the feedback pair saturates and the correction sits at its limit, which holds the driver output only 200 mV above vm at ss_cold, so lpf charges towards vm + 200 mV through the low-pass resistor, with a time constant of 2.66 us at ss_cold and 1.83 us at ff_hot. It reaches vm after about 1.4 time constants, and the loop then settles within a few of its own. From the high rail the limit holds the driver 634 mV below vm, and that start finishes a microsecond earlier. Run to 8 us, the deck read 16.1 mV at 4.0 us and 0.19 mV from 4.5 us on, with the start from the low rail entering the 1 mV band at 4.13 us (startup deck outside CI, ss_cold, extracted core).
-   The bench now runs until the DC error of both starts has stayed within 1 mV of vm for 1 us, at 12 us at most, and prints each start's recovery time as well as its DC error at the stop. The startup_recovery row bounds the recovery time at 5 us, which covers 1.47 time constants of 2.7 us, the ramp from vss to the highest vm of 0.67 V at the correction's smallest limit of 0.2 V, with a quarter of a time constant for the loop's own settling. The README gives the figures of the five corners. The deck also takes steps of 10 ns at most instead of 1 ns. The recovery times agree within 10 ns with steps of 1 ns and 2 ns (runs to 8 us at ss_cold and 12 us at ff_hot, extracted core), and the DC error at the stop moves by up to 0.04 mV. At ss_cold the run now stops at 5.13 us after 536 time points against 4,009, and took 9.0 and 10.8 s of analysis against 19.4 and 21.2 s for the 4 us deck, the two decks run one after the other twice on the same machine (extracted core).
+   The bench now runs until the DC error of both starts has stayed within 1 mV of vm for 1 us, at 12 us at most, and prints each start's recovery time as well as its DC error at the stop. The startup_recovery row bounds the recovery time at 5 us, which covers 1.47 time constants of 2.7 us, the ramp from vss to the highest vm of 0.67 V at the correction's smallest limit of 0.2 V, with a quarter of a time constant for the loop's own settling. The README gives the figures of the five corners. The deck also takes steps of 10 ns at most instead of 1 ns. The recovery times agree within 10 ns with steps of 1 ns and 2 ns (runs to 8 us at ss_cold and 12 us at ff_hot, extracted core), and the DC error at the stop moves by up to 0.05 mV. At ss_cold the run now stops at 5.13 us after 536 time points against 4,009, and took 9.0 and 10.8 s of analysis against 19.4 and 21.2 s for the 4 us deck, the two decks run one after the other twice on the same machine (extracted core).
 
 Planted faults on drawn cells
    The planted circuit fault swapped the feedback pair's inputs in cells/ravdrive_fbamp.spice. Once the feedback amplifier is drawn, the benches simulate its extraction and the patched schematic changes only LVS. The same slip drawn in the layout (the pair's drain columns strapped to the wrong outputs) read a regulation error of 664 mV against 2.85 mV in the loop bench at tt, but signoff extract refuses a layout that does not match its schematic, so it cannot reach the merged netlists that the slice configuration simulates. The circuit fault is now in a block that stays schematic (the buffer's compensation capacitor tied to the wrong output), and the layout fault is a slip that LVS passes: rf_p taken over the hold capacitor on met5, which drops the core's ripple rejection at tt from 151.8 dB to 57.5 dB.
@@ -254,7 +254,7 @@ Output noise floor
 
 ngspice has no periodic noise analysis, so the output noise floor is an estimate from .noise of the blocks, made by ``make noise`` outside CI (studies/noise.toml, ravdrive/noise.py). The noise_buffer bench gives one buffer's differential output noise with its feedback network, its 500 ohm sources, the feedback pair stand-in of the buffer bench, and the mixer and driver as load with the LO held. The noise_driver bench gives the driver's differential output noise and gain around the LO with its inputs held at vm through noiseless resistors equal to the mixer switch's on-resistance, which the same deck measures at vm with 100 uA through a held mixer. The estimate folds each buffer's noise at the offset up to the LO with half the mixer's ideal fundamental conversion of 2 sqrt(2)/pi in each sideband, for the I and Q buffers alike, adds 4kT times the on-resistance of one switch a side, takes both through the driver's gain at that sideband, adds the driver's own output noise there, and reports the worse sideband. The floor in dBc/Hz is taken against the output carrier of the slice at tt, 8.2 dB of gain on a 100 mV differential level. The measured mixer fundamental is 0.86 to 0.94 of the ideal one, so the buffer term is up to 1.3 dB high. The buffer bench checks that the kit's res_high_po resistors make noise in .noise, since a lone 6.9 kohm piece must read 4kTR within 5%, and at tt it reads 1.000 of it.
 
-The estimate leaves out the folding of noise around the LO harmonics into the output, the switch noise beyond its on-resistance (the charge injection and the noise sampled on the hold capacitors at each switching), and the LO drivers' phase noise. The table below is the output of ``make noise`` at commit REPLACE_COMMIT, with the driver, replica, feedback amplifier and low-pass extracted and the bias, buffer and mixer as schematics.
+The estimate leaves out the folding of noise around the LO harmonics into the output, the switch noise beyond its on-resistance (the charge injection and the noise sampled on the hold capacitors at each switching), and the LO drivers' phase noise. The table below is the output of ``make noise`` at commit 459e95e, with the driver, replica, feedback amplifier and low-pass extracted and the bias, buffer and mixer as schematics.
 
 .. include:: noise_floor.rst
 
