@@ -1,0 +1,161 @@
+"""The model bench: block runs and one slice run at the corner that signoff sets, the model's terms beside the slice's."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from . import blocks, deck, measure, model, rawfile
+
+CONFIGURATION = "signoff/ravdrive.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the model bench runs under signoff")
+    return [os.environ[name] for name in names]
+
+
+def netlist_cells(netlist):
+    """Every subcircuit that signoff's netlist defines, which the decks' own copies must give way to."""
+    return re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())
+
+
+def figures(text, source):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{source} printed {line.strip()!r}, which is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{source} printed {line.strip()!r}")
+        values[match.group(1)] = value
+    return values
+
+
+def slice_bench(configuration=CONFIGURATION):
+    """Deck and post command of the slice bench, read from the configuration as they stand."""
+    with open(configuration, "rb") as file:
+        settings = tomllib.load(file)
+    for bench in settings.get("bench", []):
+        if bench.get("name") == "slice":
+            if "deck" not in bench or "post" not in bench:
+                raise BenchError(f"the slice bench of {configuration} has no deck or no post")
+            return bench["deck"], bench["post"]
+    raise BenchError(f"{configuration} has no slice bench")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_slice(folder, header, netlist, cells):
+    deck_path, post = slice_bench()
+    deck.run(deck_path, folder, "slice", header, netlist, cells)
+    command = post.replace("$SIGNOFF_DIR", str(folder)).replace("${SIGNOFF_DIR}", str(folder))
+    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], capture_output=True, text=True)
+    (Path(folder) / "slice_post.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"the slice measure failed: {done.stderr.strip() or done.stdout.strip()}")
+    values = figures(done.stdout, "the slice measure")
+    for name in ("gain_db", "buffer_db", "mixer_db", "driver_db", "dc_error_mv"):
+        if name not in values:
+            raise BenchError(f"the slice measure printed no {name}")
+    return values
+
+
+def large_signal(folder, header, netlist, cells, drive):
+    """Short-circuit transconductance of the driver at the signal level, over the last 8 LO periods of its run."""
+    deck.run("benches/model_drive.sp", folder, "model_drive", header, netlist, cells, {"drive": f"{drive:.6g}"})
+    vectors = rawfile.read(Path(folder) / "driver_large.raw")
+    time = measure.vector(vectors, "time")
+    start = time[-1] - 8 / measure.LO_HZ
+    current, _ = measure.fundamental(time, measure.vector(vectors, "current"), start, 8)
+    voltage, _ = measure.fundamental(time, measure.vector(vectors, "input"), start, 8)
+    if voltage <= 0:
+        raise BenchError("the driver run has no input")
+    return current / voltage, measure.mean(time, measure.vector(vectors, "shift_mv"), start, time[-1])
+
+
+def run(folder, header, netlist):
+    folder = Path(folder)
+    cells = netlist_cells(netlist)
+    started = cpu_seconds()
+
+    # block runs
+    deck.run("benches/model_driver.sp", folder, "model_driver", header, netlist, cells)
+    deck.run("benches/model_buffer.sp", folder, "model_buffer", header, netlist, cells)
+    resistance, capacitance = blocks.buffer_output(folder)
+    deck.run("benches/mixer.sp", folder, "mixer", header, netlist, cells,
+             {"rbuffer": f"{resistance:.6g}", "cbuffer": f"{capacitance:.6g}"})
+    parameters = blocks.read(folder, netlist)
+
+    # driver at the signal level
+    # The stepped drive has the fundamental of the model's mixer output, and the loop stand-in sets its bias.
+    buffer_db, mixer_db, _ = model.buffer_and_mixer(parameters)
+    output = parameters.level * 10 ** ((buffer_db + mixer_db) / 20)
+    transconductance, shift = large_signal(folder, header, netlist, cells, output / (2 * model.IDEAL_MIXER))
+    parameters.large_transconductance = transconductance
+    block_seconds = cpu_seconds() - started
+
+    # slice run
+    transistors = run_slice(folder, header, netlist, cells)
+    slice_seconds = cpu_seconds() - started - block_seconds
+
+    terms = model.terms(parameters, blocks.MIXER_LEVEL)
+    bench_ratio, _ = blocks.mixer_ratio(folder)
+    result = {
+        "gain_db": terms.gain_db,
+        "error_db": abs(terms.gain_db - transistors["gain_db"]),
+        "buffer_db": terms.buffer_db,
+        "mixer_db": terms.mixer_db,
+        "driver_db": terms.driver_db,
+        "driver_small_db": terms.driver_small_db,
+        "slice_gain_db": transistors["gain_db"],
+        "slice_buffer_db": transistors["buffer_db"],
+        "slice_mixer_db": transistors["mixer_db"],
+        "slice_driver_db": transistors["driver_db"],
+        "mixer_ratio": terms.mixer_ratio,
+        "mixer_block_ratio": bench_ratio,
+        "mixer_block_model_ratio": terms.bench_mixer_ratio,
+        "driver_shift_mv": shift,
+        "dc_error_mv": terms.dc_error_mv,
+        "slice_dc_error_mv": transistors["dc_error_mv"],
+        "loop_gain_db": terms.loop_gain_db,
+        "gain_sigma_db": terms.gain_sigma_db,
+    }
+    result.update({f"sigma_{name}_db": value for name, value in terms.sigma_items.items()})
+    result["block_cpu_s"] = block_seconds
+    result["slice_cpu_s"] = slice_seconds
+    return result
+
+
+def main():
+    try:
+        folder, header, netlist, _ = environment()
+        result = run(folder, header, netlist)
+    except (BenchError, deck.DeckError, model.ModelError, measure.MeasureError, rawfile.RawFileError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    measure.show(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
