@@ -11,7 +11,7 @@ import numpy
 from . import measure, rawfile
 from .model import IDEAL_MIXER, Blocks, Gates, ModelError, Switch
 
-GRID = 1024
+GRID = 2048
 PERIODS = 8
 MIXER_LEVEL = 0.15
 PHASES = {0: "lo0", 90: "lo90", 180: "lo180", 270: "lo270"}

@@ -74,6 +74,7 @@ class Blocks:
     driver_sensitivity: float
     areas: dict = field(default_factory=dict)
     large_transconductance: float = None
+    large_shift: float = 0.0
 
 
 def driver_gain(blocks, small=False):
@@ -92,24 +93,22 @@ def driver_gain(blocks, small=False):
 
 
 def periodic(capacitance, conductance, current, period):
-    """Periodic steady state of C dV/dt = -G(t) V + I(t) by the trapezoidal rule.
+    """Periodic steady state of C dV/dt = -G(t) V + I(t) over one period of uniform points.
 
-    conductance has one matrix for each point of the period, current one vector; the last point is the first of the
-    next period. The state at the start solves V0 = Phi V0 + psi, with Phi and psi the map of one period."""
+    The backward Euler rule stays stable for a switch whose time constant is far below a grid step, where the
+    trapezoidal rule rings. The state at the start solves V0 = Phi V0 + psi, with Phi and psi the map of one period."""
     points, size, _ = conductance.shape
-    step = period / points
-    capacitance = numpy.diag(capacitance) / step
     if current.shape != (points, size):
         raise ModelError(f"{current.shape} sources for {points} points of {size} states")
+    capacitance = numpy.diag(capacitance) / (period / points)
     transfer = numpy.eye(size)
     offset = numpy.zeros(size)
     maps = []
     for index in range(points):
         following = (index + 1) % points
-        left = capacitance + conductance[following] / 2
-        right = capacitance - conductance[index] / 2
-        forward = numpy.linalg.solve(left, right)
-        push = numpy.linalg.solve(left, (current[index] + current[following]) / 2)
+        left = capacitance + conductance[following]
+        forward = numpy.linalg.solve(left, capacitance)
+        push = numpy.linalg.solve(left, current[following])
         maps.append((forward, push))
         transfer = forward @ transfer
         offset = forward @ offset + push
@@ -239,11 +238,15 @@ def bench_mixer_ratio(blocks, level):
 
 
 def dc_error(blocks):
-    """Open-loop offset of the driver output against vm over 1 + T0, with T0 the loop's dc gain."""
+    """Open-loop offset of the driver output against vm over 1 + T0, with T0 the loop's dc gain.
+
+    The offset sums the driver's own with the inputs at vm, the buffers' common mode against vm through the
+    driver's common-mode gain, and the signal's rectification in the driver, which the loop cancels by the input
+    shift large_shift."""
     loop_gain = -blocks.correction_gain * blocks.driver_common_gain
     if loop_gain <= 0:
         raise ModelError(f"the loop gain {loop_gain:.3g} is not negative feedback")
-    offset = blocks.driver_offset + blocks.driver_common_gain * blocks.buffer_common_error
+    offset = blocks.driver_offset + blocks.driver_common_gain * (blocks.buffer_common_error - blocks.large_shift)
     return abs(offset) / (1 + loop_gain), loop_gain
 
 

@@ -60,6 +60,11 @@ def slice_bench(configuration=CONFIGURATION):
     raise BenchError(f"{configuration} has no slice bench")
 
 
+def agreement(model_db, transistor_db):
+    """The absolute difference of the model's gain from the transistor slice's."""
+    return abs(model_db - transistor_db)
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -112,6 +117,7 @@ def run(folder, header, netlist):
     output = parameters.level * 10 ** ((buffer_db + mixer_db) / 20)
     transconductance, shift = large_signal(folder, header, netlist, cells, output / (2 * model.IDEAL_MIXER))
     parameters.large_transconductance = transconductance
+    parameters.large_shift = shift * 1e-3
     block_seconds = cpu_seconds() - started
 
     # slice run
@@ -122,7 +128,7 @@ def run(folder, header, netlist):
     bench_ratio, _ = blocks.mixer_ratio(folder)
     result = {
         "gain_db": terms.gain_db,
-        "error_db": abs(terms.gain_db - transistors["gain_db"]),
+        "error_db": agreement(terms.gain_db, transistors["gain_db"]),
         "buffer_db": terms.buffer_db,
         "mixer_db": terms.mixer_db,
         "driver_db": terms.driver_db,
