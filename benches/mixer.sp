@@ -1,4 +1,4 @@
-ravdrive mixer at vm, LO drivers in front, driver as load, fed through the buffers' output resistance
+ravdrive mixer at vm, LO drivers in front, driver as load, fed through stand-ins of the buffers
 .include ../cells/ravdrive_bias.spice
 .include ../cells/ravdrive_lodrv.spice
 .include ../cells/ravdrive_mixer.spice
@@ -28,11 +28,19 @@ xbufq_diode ib_bufq ib_bufq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.
 xfb_diode ib_fb ib_fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xreplica vdd 0 ib_drv vm ravdrive_replica
 
-* buffer outputs at vm, I at the static level and Q at zero
-eip source_ip 0 vm 0 1
-ein source_in 0 vm 0 1
-eqp source_qp 0 vm 0 1
-eqn source_qn 0 vm 0 1
+* loop stand-in
+* The buffer outputs follow three times the driver output's common mode against vm through 200 ns, so that the
+* driver sits at the bias that the loop sets in the slice, its rectification of the signal cancelled. The
+* loop settles in about 5 ns, far slower than the LO.
+bsense sense 0 v=3*((v(rf_p) + v(rf_n))/2 - v(vm))
+rfilter sense correction 1meg
+cfilter correction 0 0.2p
+
+* buffer outputs at vm and the correction, I at the static level and Q at zero
+bip source_ip 0 v=v(vm) + v(correction)
+bin source_in 0 v=v(vm) + v(correction)
+bqp source_qp 0 v=v(vm) + v(correction)
+bqn source_qn 0 v=v(vm) + v(correction)
 vip level_ip source_ip dc {level/2}
 vin level_in source_in dc {-level/2}
 xfeed_ip level_ip ip model_feed
@@ -97,8 +105,8 @@ ac lin 1 915e6 915e6
 let output_current = -i(vswitch_out)
 write mixer_output.raw output_current
 
-* 24 LO periods at 915 MHz, the last 8 measured
-tran 5p 26.23n 0 5p
+* 30 LO periods at 915 MHz, the last 8 measured
+tran 5p 32.79n 0 5p
 let ipv = v(ip)
 let inv = v(in)
 let qpv = v(qp)
@@ -106,8 +114,9 @@ let qnv = v(qn)
 let mxp = v(mx_p)
 let mxn = v(mx_n)
 let vmv = v(vm)
+let correction_mv = v(correction)*1000
 let rfp = v(rf_p)
 let rfn = v(rf_n)
-write mixer.raw ipv inv qpv qnv mxp mxn vmv rfp rfn lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b
+write mixer.raw ipv inv qpv qnv mxp mxn vmv rfp rfn correction_mv lo0 lo0b lo90 lo90b lo180 lo180b lo270 lo270b
 .endc
 .end
