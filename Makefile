@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout plot gmid slice crossed test check signoff pending clean
+.PHONY: all setup rtl layout plot gmid slice crossed model band spectrum test check signoff pending clean
 
 all: setup rtl layout
 
@@ -55,6 +55,23 @@ slice: all
 CROSSED := ss_cold_low_rc,ff_hot_low_supply,tt_high_rc,tt_low_rc
 crossed: all
 	signoff sim studies/crossed.toml buffer loop core_op reject startup slice --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
+
+# the model bench at one corner: the model's terms beside the transistor slice's
+model: all
+	signoff sim signoff/ravdrive.toml model --corner $(CORNER) --samples 0 -j 1
+
+# long records of the model, outside CI, written to doc/ by ravdrive/records.py and committed
+$(VENV)/records: requirements-records.txt $(VENV)/done
+	$(PYTHON) -m pip install --quiet --requirement requirements-records.txt
+	touch $@
+
+band: all $(VENV)/records
+	signoff sim signoff/ravdrive.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 2 --out build/records
+	$(PYTHON) -m ravdrive.records band build/records --out doc --transistors doc/band_transistors.csv
+
+spectrum: all $(VENV)/records
+	signoff sim signoff/ravdrive.toml model --corner tt --samples 0 -j 1 --out build/records_tt
+	$(PYTHON) -m ravdrive.records spectrum build/records_tt --out doc
 
 test: all
 	$(PYTHON) -m pytest -q tests

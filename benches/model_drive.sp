@@ -5,7 +5,10 @@ ravdrive model, driver transconductance at the signal level and the bias that th
 .include stimulus.spice
 
 * the per-side step of the mixer output in the I quarters, which the model bench sets from its mixer term
+* follow 0 holds the input common mode at vm + fixed instead, for the driver's describing function at a fixed bias
 .param drive=0.066
+.param follow=1
+.param fixed=0
 
 vdd vdd 0 {vdd}
 
@@ -31,7 +34,8 @@ vshort_n rf_n held dc 0
 hsense sense 0 poly(2) vshort_p vshort_n 0 10k 10k
 rfilter sense filtered 1meg
 cfilter filtered 0 0.5p
-eshift shift vm filtered 0 1
+eshift moved vm filtered 0 {follow}
+vfixed shift moved dc {fixed}
 
 * stepped input, +drive, 0, -drive, 0 on mx_p in the four quarters of each LO period, mx_n opposite
 vstep_high step_high 0 pulse(0 {drive} {tlo/8-tedge/2} {tedge} {tedge} {tlo/4-tedge} {tlo})

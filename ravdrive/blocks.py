@@ -71,7 +71,7 @@ def _table(folder, file):
 
 
 def gates(folder, frequency=measure.LO_HZ):
-    """The last LO period of the switch gates on a uniform grid."""
+    """The last LO period of the switch gates on a uniform grid, from the mixer run at its LO frequency."""
     vectors = _read(folder, "mixer")
     time = _vector(vectors, "time", folder, "mixer")
     period = 1 / frequency
@@ -99,6 +99,23 @@ def mixer_ratio(folder, periods=PERIODS):
     if level <= 1e-3:
         raise ModelError(f"no I level at the mixer's hold nodes ({level * 1e3:.3g} mV)")
     return output / (IDEAL_MIXER * level), level
+
+
+def large_signal(folder, periods=PERIODS):
+    """Short-circuit transconductance of the driver at the signal level and the loop's input shift in mV, over the
+    last periods of its run."""
+    vectors = _read(folder, "driver_large")
+    time = _vector(vectors, "time", folder, "driver_large")
+    start = time[-1] - periods / measure.LO_HZ
+    try:
+        current, _ = measure.fundamental(time, _vector(vectors, "current", folder, "driver_large"), start, periods)
+        voltage, _ = measure.fundamental(time, _vector(vectors, "input", folder, "driver_large"), start, periods)
+        shift = measure.mean(time, _vector(vectors, "shift_mv", folder, "driver_large"), start, time[-1])
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    if voltage <= 0 or current <= 0:
+        raise ModelError(f"{folder}/driver_large.raw has no input or no output current")
+    return current / voltage, shift
 
 
 def device_areas(netlist):
@@ -142,8 +159,10 @@ def buffer_output(folder, frequency=measure.LO_HZ):
 
 
 def read(folder, netlist, level=0.1, frequency=measure.LO_HZ):
-    """The model's parameters from the driver, buffer and mixer runs in folder."""
-    omega = 2 * math.pi * frequency
+    """The model's parameters from the driver, buffer and mixer runs in folder.
+
+    The driver and buffer are taken at frequency, the mixer's capacitances at the mixer run's LO, and its gates
+    from that run with their edges kept and their pulses a quarter of the period at frequency."""
 
     # driver
     input_admittance = _at(folder, "driver_drive", "input_current", frequency) / (_at(folder, "driver_drive", "input_voltage", frequency) / 2)
@@ -153,8 +172,9 @@ def read(folder, netlist, level=0.1, frequency=measure.LO_HZ):
     vm = _scalar(folder, "driver_op", "vm_op")
     common = _scalar(folder, "driver_op", "common_op")
     common_gain = (_scalar(folder, "driver_step", "common_step") - common) / 1e-3
-    gain_high = abs(_at(folder, "driver_high", "gain_high", frequency))
-    sensitivity = 20 * math.log10(gain_high / abs(gain)) / 5e-3
+    gain_high = abs(_at(folder, "driver_high", "gain_high", measure.LO_HZ))
+    gain_lo = _at(folder, "driver_drive", "output_drive", measure.LO_HZ) / _at(folder, "driver_drive", "input_voltage", measure.LO_HZ)
+    sensitivity = 20 * math.log10(gain_high / abs(gain_lo)) / 5e-3
 
     # buffer
     source = _scalar(folder, "buffer_op", "source_level")
@@ -168,8 +188,9 @@ def read(folder, netlist, level=0.1, frequency=measure.LO_HZ):
     # mixer
     nmos_gate, nmos_conductance = _table(folder, "mixer_nmos")
     pmos_gate, pmos_conductance = _table(folder, "mixer_pmos")
-    hold = _at(folder, "mixer_hold", "hold_current", frequency).imag / omega
-    output = _at(folder, "mixer_output", "output_current", frequency).imag / omega
+    lo = 2 * math.pi * measure.LO_HZ
+    hold = _at(folder, "mixer_hold", "hold_current", measure.LO_HZ).imag / lo
+    output = _at(folder, "mixer_output", "output_current", measure.LO_HZ).imag / lo
 
     values = {"driver gain": abs(gain), "buffer gain": buffer_gain, "hold capacitance": hold, "output capacitance": output,
               "load capacitance": load.imag, "driver input capacitance": input_admittance.imag}
@@ -183,7 +204,7 @@ def read(folder, netlist, level=0.1, frequency=measure.LO_HZ):
         buffer_common_error=common_error, correction_gain=correction,
         hold_capacitance=hold, output_capacitance=output,
         switch=Switch(nmos_gate, nmos_conductance, pmos_gate, pmos_conductance),
-        gates=gates(folder, frequency),
+        gates=gates(folder) if frequency == measure.LO_HZ else gates(folder).at(frequency),
         input_admittance=input_admittance, transconductance=gain * total,
         output_admittance=total - load, load_admittance=load,
         driver_common_gain=common_gain, driver_offset=common - vm, driver_sensitivity=sensitivity,

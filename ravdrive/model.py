@@ -51,6 +51,47 @@ class Gates:
     def points(self):
         return len(self.true[0])
 
+    def at(self, frequency):
+        """The gates at another LO frequency, each edge kept and each pulse a quarter of the new period."""
+        period = 1 / frequency
+        return Gates(period=period,
+                     true={phase: _stretch(values, self.period, period) for phase, values in self.true.items()},
+                     complement={phase: _stretch(values, self.period, period) for phase, values in self.complement.items()})
+
+
+def _crossings(values, period):
+    """Rising and falling times of a periodic pulse through its middle level, one of each."""
+    middle = (values.max() + values.min()) / 2
+    above = values >= middle
+    step = period / len(values)
+    times = []
+    for rising in (True, False):
+        index = numpy.flatnonzero(~numpy.roll(above, 1) & above if rising else numpy.roll(above, 1) & ~above)
+        if len(index) != 1:
+            raise ModelError(f"a gate crosses its middle {'upwards' if rising else 'downwards'} {len(index)} times a period")
+        before = values[index[0] - 1]
+        fraction = (middle - before) / (values[index[0]] - before)
+        times.append((index[0] - 1 + fraction) * step)
+    return times
+
+
+def _stretch(values, period, new_period):
+    points = len(values)
+    rising, falling = _crossings(values, period)
+    high = (falling - rising) % period
+    reach = 0.4 * min(high, period - high)
+    old = numpy.arange(points) * period / points
+    new = numpy.arange(points) * new_period / points
+    scale = new_period / period
+    result = numpy.empty(points)
+    distances = [((new - edge * scale + new_period / 2) % new_period) - new_period / 2 for edge in (rising, falling)]
+    nearest = numpy.where(numpy.abs(distances[0]) <= numpy.abs(distances[1]), 0, 1)
+    for which, edge in enumerate((rising, falling)):
+        chosen = nearest == which
+        result[chosen] = numpy.interp((edge + numpy.clip(distances[which][chosen], -reach, reach)) % period,
+                                      old, values, period=period)
+    return result
+
 
 @dataclass
 class Blocks:
@@ -160,15 +201,25 @@ def _network(blocks, feed):
     return conductance, capacitance, current
 
 
+def phasor(values):
+    """Complex amplitude of the first harmonic of one period sampled uniformly from 0."""
+    angle = 2 * math.pi * numpy.arange(len(values)) / len(values)
+    return 2 * numpy.mean(values * numpy.exp(-1j * angle))
+
+
 def fundamental(values, period):
     """Amplitude of the first harmonic of one period sampled uniformly from 0."""
-    points = len(values)
-    angle = 2 * math.pi * numpy.arange(points) / points
-    return 2 * abs(numpy.mean(values * numpy.exp(-1j * angle)))
+    return abs(phasor(values))
 
 
 def mixer_response(blocks, sources, fed):
-    """Hold means and the differential fundamental of the mixer output, the buffers given as sources.
+    """Hold means and the differential fundamental of the mixer output, the buffers given as sources."""
+    states = mixer_states(blocks, sources, fed)
+    return states.mean(axis=0)[:4], fundamental(states[:, 4] - states[:, 5], blocks.gates.period)
+
+
+def mixer_states(blocks, sources, fed):
+    """One period of the mixer network's states in its periodic steady state, the buffers given as sources.
 
     sources holds each buffer output's open-circuit level about vm. With fed, each hold node is fed as the mixer
     bench feeds it. Otherwise the buffers deliver the mean current of a period through their dc resistance, since
@@ -198,9 +249,7 @@ def mixer_response(blocks, sources, fed):
             response[:, index] = (solve(unit).mean(axis=0)[:4] - means) / 1e-3
         currents = numpy.linalg.solve(blocks.buffer_resistance * numpy.eye(4) + response, numpy.array(sources) - means)
         states = solve(currents)
-    holds = states.mean(axis=0)[:4]
-    output = fundamental(states[:, 4] - states[:, 5], period)
-    return holds, output
+    return states
 
 
 @dataclass

@@ -86,16 +86,9 @@ def run_slice(folder, header, netlist, cells):
 
 
 def large_signal(folder, header, netlist, cells, drive):
-    """Short-circuit transconductance of the driver at the signal level, over the last 8 LO periods of its run."""
+    """Short-circuit transconductance of the driver at the signal level, and the loop's input shift in mV."""
     deck.run("benches/model_drive.sp", folder, "model_drive", header, netlist, cells, {"drive": f"{drive:.6g}"})
-    vectors = rawfile.read(Path(folder) / "driver_large.raw")
-    time = measure.vector(vectors, "time")
-    start = time[-1] - 8 / measure.LO_HZ
-    current, _ = measure.fundamental(time, measure.vector(vectors, "current"), start, 8)
-    voltage, _ = measure.fundamental(time, measure.vector(vectors, "input"), start, 8)
-    if voltage <= 0:
-        raise BenchError("the driver run has no input")
-    return current / voltage, measure.mean(time, measure.vector(vectors, "shift_mv"), start, time[-1])
+    return blocks.large_signal(folder)
 
 
 def run(folder, header, netlist):
