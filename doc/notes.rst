@@ -188,6 +188,24 @@ Run time of the extracted core
    The slice configuration now simulates the core from Magic's extraction with each device's parallel fingers joined into one device of their total width and finger count, with every wiring capacitor kept (layout/merge_fingers.py). That is 26 MOS devices a slice instead of 68. Side by side during a CI run, the slice run at tt took 166 s against 226 s finger by finger, with the gain 0.016 dB and the DC error 0.016 mV apart (slice bench outside CI, extracted core). The kit's corner term of delvto depends on a device's total width, which moves a driver device's threshold shift by 0.4% of the corner's shift, and a device of nf fingers draws one mismatch sample for its whole area, as the schematic does. The core's own configuration keeps Magic's netlists as they are.
    The slice run now stops once its last three windows of 32 periods agree within 0.5 mV instead of 0.1 mV, and its measure fails above 1 mV instead of 0.2 mV, against the 30 mV of the dc_error row. At tt the run then stops at about 300 ns with 21,929 points against 28,349, with the gain 0.0005 dB and the DC error 0.06 mV from the stricter stop, and at sf_hot at 455 ns against 542 ns (slice bench outside CI, extracted core). The wake deck takes steps of 30 ps at most. Its figures are the READY time and a gain difference within one run, and at tt and wake_count 0 it took 30,388 points against 37,818 with a gain error of 0.0023 dB against 0.0007 dB (wake bench outside CI, extracted core).
 
+Model
+-----
+
+Driver gain at the signal level
+   The driver's small-signal gain at 915 MHz into 0.5 pF, with its inputs at vm, is 7.50 dB at tt, against the slice's driver term of 6.67 dB (model bench, core extracted). The driver NMOS runs in weak inversion, so the steps of about 72 mV a side that the mixer gives it raise its mean current, and the bias loop moves the driver input 15.8 mV below vm to hold the output at vm. The model takes the driver's short-circuit transconductance from a driver run with that stepped drive and a loop stand-in on its input common mode, which gives 6.73 dB at tt.
+
+Mixer bench without the loop
+   The first mixer bench held the hold sources at vm with no loop. The driver rectified the signal and its output fell to 0.22 V at tt, which changed its input capacitance, and the mixer ratio read 0.844 at ss_cold against 0.858 in the slice. The bench now moves its hold sources with three times the driver output's common-mode error through 200 ns, and reads 0.857 at ss_cold.
+
+Mixer bench fed through resistors
+   Fed through the buffers' dc output resistance alone, about 20 ohm, the hold nodes of the mixer bench recover within about 0.15 ns of each switching (20 ohm with 7.5 pF), while in the slice ip falls 5.5 mV as phase 0 turns on and returns over most of the period (slice bench at tt, core extracted), since the buffers' output impedance at the LO is mostly their own 1.3 pF. Each hold node of the bench is now fed through the buffer's dc resistance in series with 100 nH and 200 ohm in parallel, with the buffer's capacitance at the LO on the node.
+
+First point of a DC sweep
+   The first point of each switch conductance sweep in the mixer deck read about 80 uS with the switch off, whatever voltage the sweep started at, while every later point read about 2 nS off. The sweeps start 0.2 V beyond the range that the gates use, and the model drops their first point.
+
+Planted fault on one hold capacitor
+   A hold capacitor on ip alone at a tenth of its area raised the mixer bench's ratio at tt from 0.923 to 0.931 and left ss_cold at 0.852, since the ratio is taken over the mean of the hold nodes, which falls with that capacitor. The planted fault makes all four hold capacitors a tenth of their area, which gives 0.791 at ss_cold and 0.848 at sf_hot against the row's 0.85 (mixer bench on a patched copy, schematic mixer).
+
 Core layout
 -----------
 

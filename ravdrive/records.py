@@ -58,7 +58,7 @@ def transistor_points(path):
     if path is None or not Path(path).is_file():
         return points
     with open(path) as file:
-        for row in csv.DictReader(file):
+        for row in csv.DictReader(line for line in file if not line.startswith("#")):
             try:
                 points.setdefault(row["corner"], []).append((float(row["frequency_mhz"]), float(row["gain_db"])))
             except (KeyError, ValueError):
@@ -73,6 +73,7 @@ def band(runs, out, transistors):
     extra = transistor_points(transistors)
     figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
     with open(out / "band.csv", "w", newline="") as file:
+        file.write("# written by ravdrive/records.py (make band) from the model bench runs at each corner\n")
         table = csv.writer(file)
         table.writerow(["corner", "frequency_mhz", "buffer_db", "mixer_db", "driver_db", "gain_db"])
         for corner in CORNERS:
@@ -97,7 +98,7 @@ def band(runs, out, transistors):
 def describing_function(folder, parameters, nominal_drive):
     """Driver short-circuit transconductance, complex, against the per-side step of its stepped drive, with the input
     common mode held where the loop sets it at the nominal level, since the loop cannot follow the envelope."""
-    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header, netlist = (folder / "header.spice").resolve(), (folder / "cells.spice").resolve()
     cells = model_bench.netlist_cells(netlist)
     deck.run("benches/model_drive.sp", folder, "record_drive", header, netlist, cells, {"drive": f"{nominal_drive:.6g}"})
     _, shift = blocks.large_signal(folder)
@@ -117,7 +118,7 @@ def describing_function(folder, parameters, nominal_drive):
 
 
 def buffer_transfer(folder):
-    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header, netlist = (folder / "header.spice").resolve(), (folder / "cells.spice").resolve()
     deck.run("benches/model_transfer.sp", folder, "record_transfer", header, netlist, model_bench.netlist_cells(netlist))
     vectors = blocks._read(folder, "buffer_transfer")
     return vectors["source_level"], vectors["output_level"]
@@ -171,6 +172,7 @@ def spectrum(runs, out):
 
     figure, panels = pyplot.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, sharey=True)
     with open(out / "spectrum.csv", "w", newline="") as file:
+        file.write("# written by ravdrive/records.py (make spectrum) from the model bench run at tt\n")
         table = csv.writer(file)
         table.writerow(["case", "offset_mhz", "amplitude_v", "dbc"])
         for panel, (name, lines) in zip(panels, cases.items()):

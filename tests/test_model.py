@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from ravdrive import blocks, deck, model, model_bench
+from ravdrive import blocks, deck, model, model_bench, records
 
 FREQUENCY = 915e6
 PERIOD = 1 / FREQUENCY
@@ -195,3 +195,41 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(model_bench.BenchError):
         model_bench.environment()
+
+
+def test_stretched_gates_keep_a_quarter_of_each_period():
+    gates = square_gates()
+    for frequency in (700e6, 1000e6):
+        stretched = gates.at(frequency)
+        assert stretched.period == pytest.approx(1 / frequency)
+        for phase in (0, 90, 180, 270):
+            assert numpy.mean(stretched.true[phase] > 0.9) == pytest.approx(0.25, abs=2 / POINTS)
+            assert numpy.mean(stretched.complement[phase] > 0.9) == pytest.approx(0.75, abs=2 / POINTS)
+
+
+def test_linear_envelope_gives_one_sideband_or_two_tones():
+    angle = 2 * math.pi * numpy.arange(64) / 64
+    buffer = (numpy.array([-1.0, 1.0]), numpy.array([-1.5, 1.5]))
+    driver = (numpy.array([0.0, 1.0]), numpy.array([0.01, 0.01], dtype=complex))
+    single = records.envelope_spectrum(0.1 * numpy.cos(angle), 0.1 * numpy.sin(angle), buffer, (1.0, -1j), driver, 1e-3)
+    assert single[-1] == pytest.approx(1.5, rel=1e-6)
+    assert max(value for order, value in single.items() if order != -1) < 1e-9
+    double = records.envelope_spectrum(0.1 * numpy.cos(angle), 0 * angle, buffer, (1.0, -1j), driver, 1e-3)
+    assert double[1] == pytest.approx(0.75, rel=1e-6)
+    assert double[-1] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_envelope_beyond_the_driver_runs_fails():
+    angle = 2 * math.pi * numpy.arange(64) / 64
+    buffer = (numpy.array([-1.0, 1.0]), numpy.array([-1.5, 1.5]))
+    driver = (numpy.array([0.0, 0.01]), numpy.array([0.01, 0.01], dtype=complex))
+    with pytest.raises(model.ModelError):
+        records.envelope_spectrum(0.1 * numpy.cos(angle), 0 * angle, buffer, (1.0, -1j), driver, 1e-3)
+
+
+def test_garbled_transistor_points_fail(tmp_path):
+    path = tmp_path / "band.csv"
+    path.write_text("corner,frequency_mhz,gain_db\ntt,700,fast\n")
+    with pytest.raises(model.ModelError):
+        records.transistor_points(path)
+    assert records.transistor_points(tmp_path / "missing.csv") == {}

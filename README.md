@@ -122,6 +122,71 @@ The core's four leaf cells are drawn by one script, layout/core_layout.py, with 
 
 The cells from left to right are the driver, the replica, the feedback amplifier and the low-pass filter.
 
+## Model
+
+ravdrive/model.py gives the conversion gain as the sum of a buffer, a mixer and a driver term, in the same split that the slice bench's measure prints (buffer_db, mixer_db and driver_db). Its parameters come from short runs of the blocks at the same corner, on the same netlist, never from the slice. The model bench (`make model`, or `signoff sim signoff/ravdrive.toml model --corner tt --samples 0 -j 1`) runs the block decks, then the slice deck and its measure as the slice bench has them, and prints the model's gain_db, its terms beside the slice's, and error_db, the absolute difference that the model_agreement row holds to 0.5 dB.
+
+### Terms
+
+The buffer term is 20 log10 of the mean I level at the hold capacitors over the static differential level at the pins. Each buffer is its open-circuit gain A0 behind its dc output resistance Rb a side. Its loop is far slower than the LO, so it delivers the mean current of each period, (A0 v/2 - mean(v_ip))/Rb, and the hold capacitors carry the switching.
+
+The mixer term is 20 log10 of the fundamental of mx_p - mx_n over that mean I level, 2 sqrt(2)/pi for ideal switches. The model solves the mixer's network in its periodic steady state over one LO period of 2048 points by the backward Euler rule: four hold nodes of Ch + Cb, two outputs of Co + Cin with the driver's input conductance Gin, and eight switches whose conductance gn(v_lo) + gp(v_lob) follows the gate waveforms that the LO drivers give. The same network gives the buffers' load, since each output charges from the level of the previous quarter to the next hold node twice a period, a switched-capacitor load of about 1/(2 f C) a side.
+
+The driver term is 20 log10 |Gm| / |Yout + j w CL|, with Gm the driver's short-circuit transconductance at the signal level, Yout its output admittance with the shunt, and CL the 0.5 pF load, each a side. The driver NMOS runs in weak inversion, so the mixer's steps raise its mean current and the loop moves the driver input below vm, by 15.8 mV at tt. Gm is therefore taken from a driver run with a stepped drive of the model's mixer fundamental and a loop stand-in on the input common mode. The small-signal Gm with the inputs at vm gives 0.8 dB more at tt, and is printed as driver_small_db.
+
+The DC error is |Vdrv + Acm (Vbuf - dVin)| / (1 + T0), with Vdrv the driver output against vm with its inputs at vm, Acm the driver's common-mode gain, Vbuf the buffer output common mode against vm, dVin the input shift above, and T0 = -Acorr Acm the loop's dc gain. The gain sigma is the root sum of squares of three items, the I buffer's input pair offset (the kit's mismatch constant over the root of the pair's area, times root 2) at the noise gain 1 + A0 over the I level, half the I to Q common-mode difference of the buffers' sense and correction pairs times the driver's sensitivity S to its input common mode, and the replica's offset over |Acm| times S. The mixer, resistors and driver pair are left out. Both figures are printed and gate nothing.
+
+### Parameters
+
+| Parameter | Block run | tt |
+|---|---|---|
+| A0, open-circuit differential gain of the I buffer | benches/model_buffer.sp, operating point with 100 mV at the sources | 1.4928 |
+| Rb, dc output resistance a side | model_buffer, differential test current at 1 kHz | 19.4 ohm |
+| Cb, output capacitance a side at the LO | model_buffer, the same at 915 MHz | 1.31 pF |
+| Acorr, pair input to buffer output common mode | model_buffer, AC at 1 kHz through the feedback pair | 3.63 |
+| Vbuf | model_buffer, operating point | 0.91 mV |
+| Ch, hold node with the switches off | benches/mixer.sp, AC of a second mixer with its gates held | 6.15 pF |
+| Co, mixer output node with the switches off | mixer, the same at outp | 0.113 pF |
+| gn, gp, switch conductance against each gate | mixer, dc sweeps of one switch with 1 mV across it at vm | 41.9 mS with the nmos gate at 1.8 V |
+| gate waveforms | mixer, last of 30 LO periods of the LO drivers | |
+| Gin, Cin, driver input a side | benches/model_driver.sp, AC at 915 MHz, outputs loaded, inputs at vm | 1.30 mS, 0.734 pF |
+| Yout | model_driver, test current into the outputs, less the load's admittance | 2.30 + j1.56 mS |
+| CL | model_driver, AC of the load alone | 0.500 pF |
+| Acm, Vdrv | model_driver, operating points with the inputs at vm and 1 mV above | -14.90, 0.74 mV |
+| S | model_driver, AC with the inputs at vm + 5 mV | 59 dB/V |
+| Gm and dVin at the signal level | benches/model_drive.sp, outputs held at vm, stepped drive, last 8 of 30 periods | 10.85 mS, -15.8 mV |
+| device areas | the netlist that the runs simulate | |
+
+The mixer deck is also the mixer bench. Its hold nodes are fed from vm +- 75 mV through stand-ins of the buffers (the buffer's Rb in series with 100 nH and 200 ohm in parallel, and Cb on the node), and a loop stand-in holds the driver at its bias. Its figure, the output fundamental over 2 sqrt(2)/pi of the hold nodes' I level, is held to 0.85 by the row mixer_block, and the model solves the same fed network to explain it (mixer_block_model_ratio).
+
+### Results
+
+Model bench runs at commit 3f355f5 (`make band`), the core extracted with its fingers merged, the bias, buffers, LO drivers and mixer schematic:
+
+| Corner | Buffer, model / slice (dB) | Mixer, model / slice (dB) | Driver, model / slice (dB) | Gain, model / slice (dB) | error_db | DC error, model / slice (mV) | Mixer bench, run / model |
+|---|---|---|---|---|---|---|---|
+| tt | 3.155 / 3.128 | -1.594 / -1.593 | 6.732 / 6.672 | 8.292 / 8.206 | 0.085 | 4.50 / 4.55 | 0.923 / 0.924 |
+| ss_cold | 3.289 / 3.261 | -2.221 / -2.241 | 7.057 / 6.877 | 8.124 / 7.897 | 0.228 | 4.29 / 3.28 | 0.857 / 0.859 |
+| ff_hot | 2.640 / 2.574 | -1.465 / -1.489 | 6.525 / 6.488 | 7.700 / 7.572 | 0.127 | 3.87 / 4.55 | 0.936 / 0.938 |
+| sf_hot | 3.248 / 3.222 | -1.721 / -1.736 | 5.546 / 5.436 | 7.073 / 6.922 | 0.151 | 3.65 / 3.64 | 0.908 / 0.911 |
+| fs_cold | 3.050 / 3.025 | -1.519 / -1.530 | 7.931 / 7.919 | 9.461 / 9.415 | 0.047 | 5.32 / 5.58 | 0.933 / 0.932 |
+
+The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's offset, against the 0.177 dB of the 30 mismatch samples of the slice in the CI run above. At ff_hot the buffer run gives A0 = 1.468, 0.18 dB below Rf/(Rin+Rs), and Rb = 40.6 ohm, twice that at tt, and these account for the lower buffer term there. In that run the buffer's rescue devices carry 0.07 uA each and the input pair 47.7 uA a side. One model bench run at tt took 81 s of CPU, 22.5 s for the block runs and 58.7 s for the slice run.
+
+### Records
+
+`make band` runs the model bench at the five corners and writes doc/band.csv and doc/band.png, the model's gain over LO frequencies of 700 to 1000 MHz with the slice's gain at 915 MHz as points. The driver and buffer are taken at each frequency from their AC runs, the driver's signal-level Gm as its small-signal one times their ratio at 915 MHz, and the gate waveforms of the 915 MHz mixer run with their edges kept and each pulse a quarter of the period. Transistor gains at other frequencies are read from doc/band_transistors.csv (corner, frequency_mhz, gain_db) when it exists.
+
+![gain over the LO band](doc/band.png)
+
+`make spectrum` writes doc/spectrum.csv and doc/spectrum.png at tt, the sidebands of a 2 MHz baseband of 100 mV peak at the pins, once as a single sideband (I = cos, Q = sin, which this LO order puts at LO - 2 MHz) and once as two tones at LO +- 2 MHz (I = cos, Q = 0). The model takes the envelope as quasi-static, since 2 MHz lies far below the LO and the buffers' bandwidth and far above the bias loop. It includes the I buffer's static transfer (benches/model_transfer.sp, a dc sweep of +-300 mV), the mixer network with the gate waveforms of all four phases, whose departure from ideal quadrature gives the image, and the driver's short-circuit transconductance against its step amplitude (benches/model_drive.sp at 0.1 to 1.6 times the nominal step), with the input common mode fixed where the loop sets it for a steady tone of the same peak. It leaves out LO feedthrough, mismatch, the Q buffer's own transfer (taken as the I buffer's), the switches' charge injection and the driver's output nonlinearity. At tt the single sideband's image is at -70.3 dBc and its largest intermodulation product at -90.2 dBc, and the two tones' third-order products are at -31.0 dBc.
+
+![two-tone sideband spectrum](doc/spectrum.png)
+
+### Planted fault
+
+tests/faults/mixer_hold_small.patch makes the mixer's four hold capacitors a tenth of their area. On a patched copy the mixer bench reads 0.864 at tt, 0.791 at ss_cold, 0.880 at ff_hot, 0.848 at sf_hot and 0.874 at fs_cold, so the row mixer_block catches it at ss_cold and sf_hot. The model follows it there: the model bench at ss_cold on that copy gives 0.795 for the mixer bench's network against 0.794 from its run, and an error_db of 0.084.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, GNU make, Python 3 with venv (gdstk, NumPy and pytest come from PyPI into build/venv), and `signoff`, the sign-off command installed on the machine, which runs Magic, netgen and KLayout for the layout checks. `signoff run` judges every configuration in signoff/. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -129,6 +194,8 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus V
 ## Use
 
 `make slice` sets everything up on a fresh machine and simulates the slice at typical, printing the conversion gain, the DC error and the supply power (`CORNER=ss_cold make slice` for another corner).
+
+`make model` runs the model bench at typical (`CORNER=ss_cold make model` for another corner). `make band` and `make spectrum` write the model's records in doc/, outside CI.
 
 `make crossed` runs the shortest bench of each block (buffer, loop, core_op, reject, startup and slice) at the crossed corners of studies/crossed.toml, outside CI: ss and -40 C at 1.62 V with low R and C, ff and 85 C at 1.62 V, and tt with high and with low R and C. doc/notes.rst keeps its results.
 
@@ -140,9 +207,9 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus V
 | benches/ | ngspice decks, one per bench of the sign-off configurations |
 | layout/ | the core layout script and its plot |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| ravdrive/ | the gain extraction that the slice and wake benches run after ngspice |
+| ravdrive/ | the gain extraction that the slice and wake benches run after ngspice, the model, its bench and its records |
 | gmid/ | gm/ID tables of the kit's 1.8 V devices, generated by gmid/generate.py |
 | signoff/ | the sign-off configurations of the slice and of the drawn core, the locked limits and the pending list |
 | studies/ | configurations for runs outside CI, such as the crossed corners |
-| tests/ | pytest tests of the gain extraction, their cases, and the planted faults (patches to a copy) |
-| doc/ | the design review table, the design notes and the core layout plot |
+| tests/ | pytest tests of the gain extraction and the model, their cases, and the planted faults (patches to a copy) |
+| doc/ | the design review table, the design notes, the core layout plot and the model's records |
