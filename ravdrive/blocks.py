@@ -26,14 +26,14 @@ MATCHED = {
 }
 
 
-def _read(folder, name):
+def read_raw(folder, name):
     try:
         return rawfile.read(Path(folder) / f"{name}.raw")
     except rawfile.RawFileError as error:
         raise ModelError(str(error)) from None
 
 
-def _vector(vectors, name, folder, file):
+def raw_vector(vectors, name, folder, file):
     try:
         return vectors[name]
     except KeyError:
@@ -41,7 +41,7 @@ def _vector(vectors, name, folder, file):
 
 
 def _scalar(folder, file, name):
-    values = _vector(_read(folder, file), name, folder, file)
+    values = raw_vector(read_raw(folder, file), name, folder, file)
     if len(values) != 1:
         raise ModelError(f"{folder}/{file}.raw holds {len(values)} values of {name} where one is expected")
     return values[0]
@@ -49,9 +49,9 @@ def _scalar(folder, file, name):
 
 def _at(folder, file, name, frequency):
     """A complex vector of an AC run at one frequency, which the run must hold."""
-    vectors = _read(folder, file)
-    frequencies = _vector(vectors, "frequency", folder, file)
-    values = _vector(vectors, name, folder, file)
+    vectors = read_raw(folder, file)
+    frequencies = raw_vector(vectors, "frequency", folder, file)
+    values = raw_vector(vectors, name, folder, file)
     index = int(numpy.argmin(numpy.abs(frequencies - frequency)))
     if abs(frequencies[index] - frequency) > 1e-6 * frequency:
         raise ModelError(f"{folder}/{file}.raw has no point at {frequency / 1e6:g} MHz")
@@ -60,9 +60,9 @@ def _at(folder, file, name, frequency):
 
 def _table(folder, file):
     """Gate voltage and conductance of a switch sweep, less ngspice's first point of the sweep, which is off."""
-    vectors = _read(folder, file)
-    gate = _vector(vectors, "gate", folder, file)[1:]
-    conductance = _vector(vectors, "conductance", folder, file)[1:]
+    vectors = read_raw(folder, file)
+    gate = raw_vector(vectors, "gate", folder, file)[1:]
+    conductance = raw_vector(vectors, "conductance", folder, file)[1:]
     if len(gate) < 10 or numpy.any(numpy.diff(gate) <= 0):
         raise ModelError(f"{folder}/{file}.raw is not a rising sweep of the gate")
     if numpy.max(conductance) <= 0:
@@ -72,8 +72,8 @@ def _table(folder, file):
 
 def gates(folder, frequency=measure.LO_HZ):
     """The last LO period of the switch gates on a uniform grid, from the mixer run at its LO frequency."""
-    vectors = _read(folder, "mixer")
-    time = _vector(vectors, "time", folder, "mixer")
+    vectors = read_raw(folder, "mixer")
+    time = raw_vector(vectors, "time", folder, "mixer")
     period = 1 / frequency
     start = time[-1] - period
     if start < time[0]:
@@ -81,19 +81,19 @@ def gates(folder, frequency=measure.LO_HZ):
     grid = start + numpy.arange(GRID) * period / GRID
     true, complement = {}, {}
     for phase, name in PHASES.items():
-        true[phase] = numpy.interp(grid, time, _vector(vectors, name, folder, "mixer"))
-        complement[phase] = numpy.interp(grid, time, _vector(vectors, name + "b", folder, "mixer"))
+        true[phase] = numpy.interp(grid, time, raw_vector(vectors, name, folder, "mixer"))
+        complement[phase] = numpy.interp(grid, time, raw_vector(vectors, name + "b", folder, "mixer"))
     return Gates(period=period, true=true, complement=complement)
 
 
 def mixer_ratio(folder, periods=PERIODS):
     """Output fundamental over 2 sqrt(2)/pi of the mean I level at the hold nodes, over the last periods of the run."""
-    vectors = _read(folder, "mixer")
-    time = _vector(vectors, "time", folder, "mixer")
+    vectors = read_raw(folder, "mixer")
+    time = raw_vector(vectors, "time", folder, "mixer")
     start = time[-1] - periods / measure.LO_HZ
     try:
-        level = measure.mean(time, _vector(vectors, "ipv", folder, "mixer") - _vector(vectors, "inv", folder, "mixer"), start, time[-1])
-        output, _ = measure.fundamental(time, _vector(vectors, "mxp", folder, "mixer") - _vector(vectors, "mxn", folder, "mixer"), start, periods)
+        level = measure.mean(time, raw_vector(vectors, "ipv", folder, "mixer") - raw_vector(vectors, "inv", folder, "mixer"), start, time[-1])
+        output, _ = measure.fundamental(time, raw_vector(vectors, "mxp", folder, "mixer") - raw_vector(vectors, "mxn", folder, "mixer"), start, periods)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
     if level <= 1e-3:
@@ -104,13 +104,13 @@ def mixer_ratio(folder, periods=PERIODS):
 def large_signal(folder, periods=PERIODS):
     """Short-circuit transconductance of the driver at the signal level and the loop's input shift in mV, over the
     last periods of its run."""
-    vectors = _read(folder, "driver_large")
-    time = _vector(vectors, "time", folder, "driver_large")
+    vectors = read_raw(folder, "driver_large")
+    time = raw_vector(vectors, "time", folder, "driver_large")
     start = time[-1] - periods / measure.LO_HZ
     try:
-        current, _ = measure.fundamental(time, _vector(vectors, "current", folder, "driver_large"), start, periods)
-        voltage, _ = measure.fundamental(time, _vector(vectors, "input", folder, "driver_large"), start, periods)
-        shift = measure.mean(time, _vector(vectors, "shift_mv", folder, "driver_large"), start, time[-1])
+        current, _ = measure.fundamental(time, raw_vector(vectors, "current", folder, "driver_large"), start, periods)
+        voltage, _ = measure.fundamental(time, raw_vector(vectors, "input", folder, "driver_large"), start, periods)
+        shift = measure.mean(time, raw_vector(vectors, "shift_mv", folder, "driver_large"), start, time[-1])
     except measure.MeasureError as error:
         raise ModelError(str(error)) from None
     if voltage <= 0 or current <= 0:
@@ -145,9 +145,9 @@ def device_areas(netlist):
 
 def buffer_output(folder, frequency=measure.LO_HZ):
     """The buffer's dc output resistance and its output capacitance at the LO, per side."""
-    impedance = _read(folder, "buffer_impedance")
-    frequencies = _vector(impedance, "frequency", folder, "buffer_impedance")
-    test = _vector(impedance, "output_test", folder, "buffer_impedance")
+    impedance = read_raw(folder, "buffer_impedance")
+    frequencies = raw_vector(impedance, "frequency", folder, "buffer_impedance")
+    test = raw_vector(impedance, "output_test", folder, "buffer_impedance")
     if not frequencies[0] < 1e4 < frequency < frequencies[-1]:
         raise ModelError(f"{folder}/buffer_impedance.raw does not span dc to the LO")
     resistance = test[0].real

@@ -107,11 +107,11 @@ def describing_function(folder, parameters, nominal_drive):
         drive = scale * nominal_drive
         deck.run("benches/model_drive.sp", folder, "record_drive", header, netlist, cells,
                  {"drive": f"{drive:.6g}", "follow": "0", "fixed": f"{shift * 1e-3:.6g}"})
-        vectors = blocks._read(folder, "driver_large")
-        time = vectors["time"]
+        vectors = blocks.read_raw(folder, "driver_large")
+        time = blocks.raw_vector(vectors, "time", folder, "driver_large")
         start = time[-1] - blocks.PERIODS / measure.LO_HZ
-        current, current_phase = measure.fundamental(time, vectors["current"], start, blocks.PERIODS)
-        voltage, voltage_phase = measure.fundamental(time, vectors["input"], start, blocks.PERIODS)
+        current, current_phase = measure.fundamental(time, blocks.raw_vector(vectors, "current", folder, "driver_large"), start, blocks.PERIODS)
+        voltage, voltage_phase = measure.fundamental(time, blocks.raw_vector(vectors, "input", folder, "driver_large"), start, blocks.PERIODS)
         drives.append(drive)
         values.append(current / voltage * numpy.exp(1j * (current_phase - voltage_phase)))
     return numpy.array(drives), numpy.array(values)
@@ -120,8 +120,9 @@ def describing_function(folder, parameters, nominal_drive):
 def buffer_transfer(folder):
     header, netlist = (folder / "header.spice").resolve(), (folder / "cells.spice").resolve()
     deck.run("benches/model_transfer.sp", folder, "record_transfer", header, netlist, model_bench.netlist_cells(netlist))
-    vectors = blocks._read(folder, "buffer_transfer")
-    return vectors["source_level"], vectors["output_level"]
+    vectors = blocks.read_raw(folder, "buffer_transfer")
+    return (blocks.raw_vector(vectors, "source_level", folder, "buffer_transfer"),
+            blocks.raw_vector(vectors, "output_level", folder, "buffer_transfer"))
 
 
 def envelope_spectrum(i_levels, q_levels, buffer, mixer, driver, load):
