@@ -206,6 +206,9 @@ First point of a DC sweep
 Planted fault on one hold capacitor
    A hold capacitor on ip alone at a tenth of its area raised the mixer bench's ratio at tt from 0.923 to 0.931 and left ss_cold at 0.852, since the ratio is taken over the mean of the hold nodes, which falls with that capacitor. The planted fault makes all four hold capacitors a tenth of their area, which gives 0.791 at ss_cold and 0.848 at sf_hot against the row's 0.85 (mixer bench on a patched copy, schematic mixer).
 
+Driver driven by the model's mixer waveform
+   The driver run was tried with one period of the model's mixer outputs, repeated as a piecewise-linear source, in place of ideal steps of the same fundamental. The driver term moved by 0.009 dB at tt and 0.003 dB at ss_cold, and the run took 13.5 s of CPU instead of about 4 s (model bench, core extracted), so the driver run keeps the ideal steps.
+
 Core layout
 -----------
 

@@ -94,28 +94,32 @@ def large_signal(folder, header, netlist, cells, drive):
 def run(folder, header, netlist):
     folder = Path(folder)
     cells = netlist_cells(netlist)
-    started = cpu_seconds()
+    seconds = {}
+
+    def timed(name, step):
+        started = cpu_seconds()
+        value = step()
+        seconds[name] = cpu_seconds() - started
+        return value
 
     # block runs
-    deck.run("benches/model_driver.sp", folder, "model_driver", header, netlist, cells)
-    deck.run("benches/model_buffer.sp", folder, "model_buffer", header, netlist, cells)
+    timed("driver", lambda: deck.run("benches/model_driver.sp", folder, "model_driver", header, netlist, cells))
+    timed("buffer", lambda: deck.run("benches/model_buffer.sp", folder, "model_buffer", header, netlist, cells))
     resistance, capacitance = blocks.buffer_output(folder)
-    deck.run("benches/mixer.sp", folder, "mixer", header, netlist, cells,
-             {"rbuffer": f"{resistance:.6g}", "cbuffer": f"{capacitance:.6g}"})
+    timed("mixer", lambda: deck.run("benches/mixer.sp", folder, "mixer", header, netlist, cells,
+                                    {"rbuffer": f"{resistance:.6g}", "cbuffer": f"{capacitance:.6g}"}))
     parameters = blocks.read(folder, netlist)
 
     # driver at the signal level
     # The stepped drive has the fundamental of the model's mixer output, and the loop stand-in sets its bias.
     buffer_db, mixer_db, _ = model.buffer_and_mixer(parameters)
     output = parameters.level * 10 ** ((buffer_db + mixer_db) / 20)
-    transconductance, shift = large_signal(folder, header, netlist, cells, output / (2 * model.IDEAL_MIXER))
+    transconductance, shift = timed("drive", lambda: large_signal(folder, header, netlist, cells, output / (2 * model.IDEAL_MIXER)))
     parameters.large_transconductance = transconductance
     parameters.large_shift = shift * 1e-3
-    block_seconds = cpu_seconds() - started
 
     # slice run
-    transistors = run_slice(folder, header, netlist, cells)
-    slice_seconds = cpu_seconds() - started - block_seconds
+    transistors = timed("slice", lambda: run_slice(folder, header, netlist, cells))
 
     terms = model.terms(parameters, blocks.MIXER_LEVEL)
     bench_ratio, _ = blocks.mixer_ratio(folder)
@@ -140,8 +144,7 @@ def run(folder, header, netlist):
         "gain_sigma_db": terms.gain_sigma_db,
     }
     result.update({f"sigma_{name}_db": value for name, value in terms.sigma_items.items()})
-    result["block_cpu_s"] = block_seconds
-    result["slice_cpu_s"] = slice_seconds
+    result.update({f"{name}_cpu_s": value for name, value in seconds.items()})
     return result
 
 
