@@ -130,7 +130,7 @@ ravdrive/model.py gives the conversion gain as the sum of a buffer, a mixer and 
 
 The buffer term is 20 log10 of the mean I level at the hold capacitors over the static differential level at the pins. Each buffer is its open-circuit gain A0 behind its dc output resistance Rb a side. Its loop is far slower than the LO, so it delivers the mean current of each period, (A0 v/2 - mean(v_ip))/Rb, and the hold capacitors carry the switching.
 
-The mixer term is 20 log10 of the fundamental of mx_p - mx_n over that mean I level, 2 sqrt(2)/pi for ideal switches. The model solves the mixer's network in its periodic steady state over one LO period of 2048 points by the backward Euler rule: four hold nodes of Ch + Cb, two outputs of Co + Cin with the driver's input conductance Gin, and eight switches whose conductance gn(v_lo) + gp(v_lob) follows the gate waveforms that the LO drivers give. The same network gives the buffers' load, since each output charges from the level of the previous quarter to the next hold node twice a period, a switched-capacitor load of about 1/(2 f C) a side.
+The mixer term is 20 log10 of the fundamental of mx_p - mx_n over that mean I level, 2 sqrt(2)/pi for ideal switches. The model solves the mixer's network in its periodic steady state over one LO period of 2048 points by the backward Euler rule. The network has four hold nodes of Ch + Cb, two outputs of Co + Cin with the driver's input conductance Gin, and eight switches whose conductance gn(v_lo) + gp(v_lob) follows the gate waveforms that the LO drivers give. The same network gives the buffers' load, since each output charges from the level of the previous quarter to the next hold node twice a period, a switched-capacitor load of about 1/(2 f C) a side.
 
 The driver term is 20 log10 |Gm| / |Yout + j w CL|, with Gm the driver's short-circuit transconductance at the signal level, Yout its output admittance with the shunt, and CL the 0.5 pF load, each a side. The driver NMOS runs in weak inversion, so the mixer's steps raise its mean current and the loop moves the driver input below vm, by 15.8 mV at tt. Gm is therefore taken from a driver run with a stepped drive of the model's mixer fundamental and a loop stand-in on the input common mode. The small-signal Gm with the inputs at vm gives 0.8 dB more at tt, and is printed as driver_small_db.
 
@@ -175,7 +175,7 @@ The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's off
 
 ### Records
 
-`make band` runs the model bench at the five corners and writes doc/band.csv and doc/band.png, the model's gain over LO frequencies of 700 to 1000 MHz with the slice's gain at 915 MHz as points. The driver and buffer are taken at each frequency from their AC runs, the driver's signal-level Gm as its small-signal one times their ratio at 915 MHz, and the gate waveforms of the 915 MHz mixer run with their edges kept and each pulse a quarter of the period. Transistor gains at other frequencies are read from doc/band_transistors.csv (corner, frequency_mhz, gain_db) when it exists.
+Both records come from model bench runs at commit 3f355f5. `make band` runs the model bench at the five corners and writes doc/band.csv and doc/band.png, the model's gain over LO frequencies of 700 to 1000 MHz with the slice's gain at 915 MHz as points. The driver and buffer are taken at each frequency from their AC runs, the driver's signal-level Gm as its small-signal one times their ratio at 915 MHz, and the gate waveforms of the 915 MHz mixer run with their edges kept and each pulse a quarter of the period. Transistor gains at other frequencies are read from doc/band_transistors.csv (corner, frequency_mhz, gain_db) when it exists.
 
 ![gain over the LO band](doc/band.png)
 
@@ -185,7 +185,7 @@ The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's off
 
 ### Planted fault
 
-tests/faults/mixer_hold_small.patch makes the mixer's four hold capacitors a tenth of their area. On a patched copy the mixer bench reads 0.864 at tt, 0.791 at ss_cold, 0.880 at ff_hot, 0.848 at sf_hot and 0.874 at fs_cold, so the row mixer_block catches it at ss_cold and sf_hot. The model follows it there: the model bench at ss_cold on that copy gives 0.795 for the mixer bench's network against 0.794 from its run, and an error_db of 0.084.
+tests/faults/mixer_hold_small.patch makes the mixer's four hold capacitors a tenth of their area. On a patched copy the mixer bench reads 0.864 at tt, 0.791 at ss_cold, 0.880 at ff_hot, 0.848 at sf_hot and 0.874 at fs_cold, so the row mixer_block catches it at ss_cold and sf_hot. The model follows it, since the model bench at ss_cold on that copy gives 0.795 for the mixer bench's network against 0.794 from its run, and an error_db of 0.084.
 
 ## Tools
 
