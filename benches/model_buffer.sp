@@ -29,8 +29,10 @@ vprechargeb prechargeb 0 {vdd}
 xfbamp vdd 0 pair_input vm fb_p fb_n ib_fb precharge prechargeb ravdrive_fbamp
 
 * baseband sources, 500 ohm each, the static differential level set by one source
+* The model bench sets baseband to the slice run's level.
+.param baseband=0.1
 vcommon common 0 0.6
-vlevel level 0 dc 0.1
+vlevel level 0 dc {baseband}
 esource_p source_p common level 0 0.5
 esource_n source_n common level 0 -0.5
 rsource_p source_p inp 500

@@ -70,6 +70,16 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def slice_level(folder):
+    """The static differential level of the slice run's baseband sources, which the model takes as its own."""
+    vectors = rawfile.read(Path(folder) / "slice.raw")
+    time = measure.vector(vectors, "time")
+    level = measure.mean(time, measure.vector(vectors, "srcp") - measure.vector(vectors, "srcn"), time[0], time[-1])
+    if level <= 1e-3:
+        raise BenchError(f"the slice run's baseband level is {level * 1e3:.3g} mV")
+    return level
+
+
 def run_slice(folder, header, netlist, cells):
     deck_path, post = slice_bench()
     deck.run(deck_path, folder, "slice", header, netlist, cells)
@@ -102,13 +112,18 @@ def run(folder, header, netlist):
         seconds[name] = cpu_seconds() - started
         return value
 
+    # slice run, first, for the baseband level that its deck sets
+    transistors = timed("slice", lambda: run_slice(folder, header, netlist, cells))
+    level = slice_level(folder)
+
     # block runs
     timed("driver", lambda: deck.run("benches/model_driver.sp", folder, "model_driver", header, netlist, cells))
-    timed("buffer", lambda: deck.run("benches/model_buffer.sp", folder, "model_buffer", header, netlist, cells))
+    timed("buffer", lambda: deck.run("benches/model_buffer.sp", folder, "model_buffer", header, netlist, cells,
+                                     {"baseband": f"{level:.6g}"}))
     resistance, capacitance = blocks.buffer_output(folder)
     timed("mixer", lambda: deck.run("benches/mixer.sp", folder, "mixer", header, netlist, cells,
                                     {"rbuffer": f"{resistance:.6g}", "cbuffer": f"{capacitance:.6g}"}))
-    parameters = blocks.read(folder, netlist)
+    parameters = blocks.read(folder, netlist, level=level)
 
     # driver at the signal level
     # The stepped drive has the fundamental of the model's mixer output, and the loop stand-in sets its bias.
@@ -117,9 +132,6 @@ def run(folder, header, netlist):
     transconductance, shift = timed("drive", lambda: large_signal(folder, header, netlist, cells, output / (2 * model.IDEAL_MIXER)))
     parameters.large_transconductance = transconductance
     parameters.large_shift = shift * 1e-3
-
-    # slice run
-    transistors = timed("slice", lambda: run_slice(folder, header, netlist, cells))
 
     terms = model.terms(parameters, blocks.MIXER_LEVEL)
     bench_ratio, _ = blocks.mixer_ratio(folder)
@@ -142,6 +154,7 @@ def run(folder, header, netlist):
         "slice_dc_error_mv": transistors["dc_error_mv"],
         "loop_gain_db": terms.loop_gain_db,
         "gain_sigma_db": terms.gain_sigma_db,
+        "level_mv": level * 1e3,
     }
     result.update({f"sigma_{name}_db": value for name, value in terms.sigma_items.items()})
     result.update({f"{name}_cpu_s": value for name, value in seconds.items()})
