@@ -124,7 +124,7 @@ The cells from left to right are the driver, the replica, the feedback amplifier
 
 ## Model
 
-ravdrive/model.py gives the conversion gain as the sum of a buffer, a mixer and a driver term, in the same split that the slice bench's measure prints (buffer_db, mixer_db and driver_db). Its parameters come from short runs of the blocks at the same corner, on the same netlist, never from the slice. The model bench (`make model`, or `signoff sim signoff/ravdrive.toml model --corner tt --samples 0 -j 1`) runs the block decks, then the slice deck and its measure as the slice bench has them, and prints the model's gain_db, its terms beside the slice's, and error_db, the absolute difference that the model_agreement row holds to 0.5 dB.
+ravdrive/model.py gives the conversion gain as the sum of a buffer, a mixer and a driver term, in the same split that the slice bench's measure prints (buffer_db, mixer_db and driver_db). Its parameters come from short runs of the blocks at the same corner, on the same netlist, never from the slice. The model bench (`make model`, or `signoff sim signoff/ravdrive.toml model --corner tt --samples 0 -j 1`) runs the slice deck and its measure as the slice bench has them, takes the static baseband level from that run, then runs the block decks, and prints the model's gain_db, its terms beside the slice's, and error_db, the absolute difference that the model_agreement row holds to 0.5 dB.
 
 ### Terms
 
@@ -171,7 +171,7 @@ Model bench runs at commit 3f355f5 (`make band`), the core extracted with its fi
 | sf_hot | 3.248 / 3.222 | -1.721 / -1.736 | 5.546 / 5.436 | 7.073 / 6.922 | 0.151 | 3.65 / 3.64 | 0.908 / 0.911 |
 | fs_cold | 3.050 / 3.025 | -1.519 / -1.530 | 7.931 / 7.919 | 9.461 / 9.415 | 0.047 | 5.32 / 5.58 | 0.933 / 0.932 |
 
-The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's offset, against the 0.177 dB of the 30 mismatch samples of the slice in the CI run above. At ff_hot the buffer run gives A0 = 1.468, 0.18 dB below Rf/(Rin+Rs), and Rb = 40.6 ohm, twice that at tt, and these account for the lower buffer term there. In that run the buffer's rescue devices carry 0.07 uA each and the input pair 47.7 uA a side. One model bench run at tt at commit 7c20b38 took 96 s of CPU (user and system of `signoff sim`), 25.2 s of it in the block runs (driver 0.5 s, buffer 2.0 s, mixer 18.4 s, driver at the signal level 4.3 s) and 62.4 s in the slice run, whose analysis took 61.3 s for 21,811 time points, while other runs shared the machine.
+The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's offset, against the 0.177 dB of the 30 mismatch samples of the slice in the CI run above. At ff_hot the buffer run gives A0 = 1.468, 0.18 dB below Rf/(Rin+Rs), and Rb = 40.6 ohm, twice that at tt, and these account for the lower buffer term there. In that run the buffer's rescue devices carry 0.07 uA each and the input pair 47.7 uA a side. One model bench run at tt at commit 24d89d9 took 88 s of CPU (user and system of `signoff sim`), 54.0 s of it in the slice run and 26.8 s in the block runs (driver 0.6 s, buffer 1.5 s, mixer 20.5 s, driver at the signal level 4.2 s), while other runs shared the machine.
 
 ### Records
 
