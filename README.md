@@ -171,7 +171,7 @@ Model bench runs at commit 3f355f5 (`make band`), the core extracted with its fi
 | sf_hot | 3.248 / 3.222 | -1.721 / -1.736 | 5.546 / 5.436 | 7.073 / 6.922 | 0.151 | 3.65 / 3.64 | 0.908 / 0.911 |
 | fs_cold | 3.050 / 3.025 | -1.519 / -1.530 | 7.931 / 7.919 | 9.461 / 9.415 | 0.047 | 5.32 / 5.58 | 0.933 / 0.932 |
 
-The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's offset, against the 0.177 dB of the 30 mismatch samples of the slice in the CI run above. At ff_hot the buffer run gives A0 = 1.468, 0.18 dB below Rf/(Rin+Rs), and Rb = 40.6 ohm, twice that at tt, and these account for the lower buffer term there. In that run the buffer's rescue devices carry 0.07 uA each and the input pair 47.7 uA a side. One model bench run at tt at commit 24d89d9 took 88 s of CPU (user and system of `signoff sim`), 54.0 s of it in the slice run and 26.8 s in the block runs (driver 0.6 s, buffer 1.5 s, mixer 20.5 s, driver at the signal level 4.2 s), while other runs shared the machine.
+The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's offset, against the 0.177 dB of the 30 mismatch samples of the slice in the CI run above. At ff_hot the buffer run gives A0 = 1.468, 0.18 dB below Rf/(Rin+Rs), and Rb = 40.6 ohm, twice that at tt, and these account for the lower buffer term there. The buffer deck at ff_hot, rerun with its device currents printed, shows the rescue devices at 0.07 uA each and the input pair at 47.7 uA a side. One model bench run at tt at commit 24d89d9 took 88 s of CPU (user and system of `signoff sim`), 54.0 s of it in the slice run and 26.8 s in the block runs (driver 0.6 s, buffer 1.5 s, mixer 20.5 s, driver at the signal level 4.2 s), while other runs shared the machine.
 
 ### Records
 
