@@ -191,6 +191,27 @@ Run time of the extracted core
 Resume kicks the held loop
    The first settled stop of the startup deck checked the DC error every 100 ns with ``stop when`` and ``resume``, as the slice deck does. Every resume kicked the settled start from the low rail at ff_hot by up to 1.5 mV about 25 ns later, against its settled 0.28 mV, so it never stayed within the 1 mV band and the run reached its 12 us cap (startup deck outside CI, ff_hot, extracted core). Run in one transient the same deck settles cleanly. The deck now stops on a timer node for each start, which behavioural sources charge while that start's error lies within the band and empty when it leaves it, and a single ``stop when`` on the smaller of the two.
 
+Model
+-----
+
+Driver gain at the signal level
+   The driver's small-signal gain at 915 MHz into 0.5 pF, with its inputs at vm, is 7.50 dB at tt, against the slice's driver term of 6.67 dB (model bench, core extracted). The driver NMOS runs in weak inversion, so the steps of about 72 mV a side that the mixer gives it raise its mean current, and the bias loop moves the driver input 15.8 mV below vm to hold the output at vm. The model takes the driver's short-circuit transconductance from a driver run with that stepped drive and a loop stand-in on its input common mode, which gives 6.73 dB at tt.
+
+Mixer bench without the loop
+   The first mixer bench held the hold sources at vm with no loop. The driver rectified the signal and its output fell to 0.22 V at tt, which changed its input capacitance, and the mixer ratio read 0.844 at ss_cold against 0.858 in the slice. The bench now moves its hold sources with three times the driver output's common-mode error through 200 ns, and reads 0.857 at ss_cold.
+
+Mixer bench fed through resistors
+   Fed through the buffers' dc output resistance alone, about 20 ohm, the hold nodes of the mixer bench recover within about 0.15 ns of each switching (20 ohm with 7.5 pF), while in the slice ip falls 5.5 mV as phase 0 turns on and returns over most of the period (slice bench at tt, core extracted), since the buffers' output impedance at the LO is mostly their own 1.3 pF. Each hold node of the bench is now fed through the buffer's dc resistance in series with 100 nH and 200 ohm in parallel, with the buffer's capacitance at the LO on the node.
+
+First point of a DC sweep
+   The first point of each switch conductance sweep in the mixer deck read about 80 uS with the switch off, whatever voltage the sweep started at, while every later point read about 2 nS off. The sweeps start 0.2 V beyond the range that the gates use, and the model drops their first point.
+
+Planted fault on one hold capacitor
+   A hold capacitor on ip alone at a tenth of its area raised the mixer bench's ratio at tt from 0.923 to 0.931 and left ss_cold at 0.852, since the ratio is taken over the mean of the hold nodes, which falls with that capacitor. The planted fault makes all four hold capacitors a tenth of their area, which gives 0.791 at ss_cold and 0.848 at sf_hot against the row's 0.85 (mixer bench on a patched copy, schematic mixer).
+
+Driver driven by the model's mixer waveform
+   The driver run was tried with one period of the model's mixer outputs, repeated as a piecewise-linear source, in place of ideal steps of the same fundamental. The driver term moved by 0.009 dB at tt and 0.003 dB at ss_cold, and the run took 13.5 s of CPU instead of about 4 s (model bench, core extracted), so the driver run keeps the ideal steps.
+
 Core layout
 -----------
 
