@@ -3,9 +3,9 @@
 .param tedge=62.5p
 
 * bias reference, a kit pmos mirror on its own supply
-.subckt bench_reference ibias
+.subckt bench_reference ibias scale=1
 vsupply supply 0 1.8
-iset diode 0 20u
+iset diode 0 {20u*scale}
 xdiode diode diode supply supply sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource ibias diode supply supply sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
@@ -47,9 +47,10 @@ xcn rf_n 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 .ends
 
 * one slice with its reference, baseband sources, load and logic inputs
-.subckt bench_slice vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rf_p rf_n srcp srcn
-xreference ibias bench_reference
-xbaseband bb_ip bb_in bb_qp bb_qn srcp srcn bench_baseband
+* common is the baseband common mode and scale multiplies the reference current.
+.subckt bench_slice vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rf_p rf_n srcp srcn common=0.6 scale=1
+xreference ibias bench_reference scale={scale}
+xbaseband bb_ip bb_in bb_qp bb_qn srcp srcn bench_baseband common={common}
 xload rf_p rf_n bench_load
 rbias bias_source seq_bias_en 100
 rprecharge precharge_source seq_precharge 100

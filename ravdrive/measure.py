@@ -101,30 +101,47 @@ def gain_track(time, difference, level, start, stop, periods, frequency=LO_HZ):
     return gains
 
 
-def settled_slice(time, rf, common, level, windows, periods, tolerance_mv, tolerance_db):
-    """Fail unless the DC error and the gain of the last few windows of the run agree."""
-    step = periods / LO_HZ
-    first, _ = window(time, time[-1] - windows * step, windows * periods)
-    errors = [mean(time, common, first + index * step, first + (index + 1) * step) * 1e3 for index in range(windows)]
+def run_constant(vectors, name):
+    """A value that the deck writes into the raw file as a vector that holds it at every point."""
+    values = vector(vectors, name)
+    if len(values) == 0 or not numpy.all(numpy.isfinite(values)) or numpy.ptp(values) > 1e-9 * abs(values[0]):
+        raise MeasureError(f"the raw file's {name} is not one finite value")
+    return float(values[0])
+
+
+def settled_slice(time, rf, common, end, frequency, windows, periods, tolerance_mv, tolerance_db):
+    """Fail unless the DC error and the gain of the windows that end at 'end' agree, as the slice deck's stop demands."""
+    step = periods / frequency
+    first, _ = window(time, end - windows * step, windows * periods, frequency)
+    bounds = [first + index * step for index in range(windows + 1)]
+    errors = [mean(time, common, bounds[index], bounds[index + 1]) * 1e3 for index in range(windows)]
+    span = f"the {windows} windows of {periods} periods that end at {end * 1e9:.1f} ns"
     if max(errors) - min(errors) > tolerance_mv:
-        raise MeasureError(f"the DC error still moves by {max(errors) - min(errors):.3f} mV over the last {windows * step * 1e9:.0f} ns of the run")
-    gains = gain_track(time, rf, level, first, time[-1], periods)
-    if max(gains) - min(gains) > tolerance_db:
-        raise MeasureError(f"the gain still moves by {max(gains) - min(gains):.4f} dB over the last {windows * step * 1e9:.0f} ns of the run")
+        raise MeasureError(f"the DC error still moves by {max(errors) - min(errors):.3f} mV over {span}")
+    amplitudes = [fundamental(time, rf, bounds[index], periods, frequency)[0] for index in range(windows)]
+    if min(amplitudes) <= 0:
+        raise MeasureError("no RF at the output")
+    spread = 20 * math.log10(max(amplitudes) / min(amplitudes))
+    if spread > tolerance_db:
+        raise MeasureError(f"the gain still moves by {spread:.4f} dB over {span}")
 
 
-def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, tolerance_mv=1.0, tolerance_db=0.01):
+def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, tolerance_mv=0.5, tolerance_db=0.01):
     """Gain, DC error and power of the slice, with the gain split into buffer, mixer and driver terms."""
     time = vector(vectors, "time")
-    start = time[-1] - periods / LO_HZ
+    frequency = run_constant(vectors, "frequency")
+    if frequency <= 0:
+        raise MeasureError(f"the LO frequency {frequency:g} Hz is not positive")
+    end = run_constant(vectors, "window_end")
+    start = time[-1] - periods / frequency
     rf_p, rf_n = vector(vectors, "rfp"), vector(vectors, "rfn")
     level = mean(time, vector(vectors, "srcp") - vector(vectors, "srcn"), start, time[-1])
 
     # the run must end settled
-    # The slice deck stops once its last three windows agree within 0.5 mV, so twice that here only catches a run
-    # that reached its longest time unsettled.
-    settled_slice(time, rf_p - rf_n, (rf_p + rf_n) / 2 - vector(vectors, "vm"), level, settled_windows, settled_periods,
-                  tolerance_mv, tolerance_db)
+    # The slice deck stops once the same windows agree within the same tolerances, so this fails only a run that
+    # reached its longest time unsettled.
+    settled_slice(time, rf_p - rf_n, (rf_p + rf_n) / 2 - vector(vectors, "vm"), end, frequency, settled_windows,
+                  settled_periods, tolerance_mv, tolerance_db)
 
     common = mean(time, (rf_p + rf_n) / 2, start, time[-1])
     supply = mean(time, vector(vectors, "vdd"), start, time[-1])
@@ -134,13 +151,13 @@ def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, toler
     ip_in = mean(time, ip - in_, start, time[-1])
     if abs(ip_in) < 1e-6:
         raise MeasureError("no I level at the buffer output")
-    mixer, _ = fundamental(time, vector(vectors, "mxp") - vector(vectors, "mxn"), start, periods)
-    rf, _ = fundamental(time, rf_p - rf_n, start, periods)
+    mixer, _ = fundamental(time, vector(vectors, "mxp") - vector(vectors, "mxn"), start, periods, frequency)
+    rf, _ = fundamental(time, rf_p - rf_n, start, periods, frequency)
     if mixer <= 0 or rf <= 0:
         raise MeasureError("no RF at the mixer or driver output")
     ideal = 2 * math.sqrt(2) / math.pi * abs(ip_in)
     return {
-        "gain_db": gain_db(time, rf_p - rf_n, level, start, periods),
+        "gain_db": gain_db(time, rf_p - rf_n, level, start, periods, frequency),
         "dc_error_mv": abs(common - mean(time, vector(vectors, "vm"), start, time[-1])) * 1e3,
         "supply_mw": abs(current) * supply * 1e3,
         "mixer_ratio": mixer / ideal,

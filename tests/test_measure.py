@@ -136,17 +136,18 @@ def test_raw_file_without_the_needed_vectors_fails(carrier_raw):
 
 
 def synthetic_slice(gain, level=0.1, common=0.55, vm=0.54, current=6e-3, supply=1.8, iq_common=0.0, common_slope=0.0,
-                    gain_slope=0.0):
-    time = uneven_time(300 * PERIOD, 60000)
+                    gain_slope=0.0, frequency=FREQUENCY, periods=300):
+    time = uneven_time(periods / frequency, 60000)
     amplitude = 10 ** ((gain + gain_slope * time) / 20) * level
-    rf = amplitude * numpy.cos(2 * math.pi * FREQUENCY * time)
+    rf = amplitude * numpy.cos(2 * math.pi * frequency * time)
     common = common + common_slope * time
     flat = numpy.ones_like(time)
-    mixer = ideal_mixer(time, 0.15, 0.0)
+    quarter = numpy.floor((time * frequency % 1) * 4).astype(int) % 4
+    mixer = numpy.choose(quarter, [0.15, 0.0, -0.15, 0.0])
     return {"time": time, "rfp": common + rf / 2, "rfn": common - rf / 2, "vm": vm * flat, "srcp": (0.6 + level / 2) * flat,
             "srcn": (0.6 - level / 2) * flat, "vdd": supply * flat, "ivdd": -current * flat, "ip": (0.55 + 0.075) * flat,
             "in": (0.55 - 0.075) * flat, "qp": (0.55 + iq_common) * flat, "qn": (0.55 + iq_common) * flat,
-            "mxp": 0.55 + mixer / 2, "mxn": 0.55 - mixer / 2}
+            "mxp": 0.55 + mixer / 2, "mxn": 0.55 - mixer / 2, "frequency": frequency * flat, "window_end": time[-1] * flat}
 
 
 def test_slice_figures_of_a_known_slice():
@@ -159,6 +160,51 @@ def test_slice_figures_of_a_known_slice():
     assert figures["buffer_db"] == pytest.approx(20 * math.log10(1.5), abs=0.01)
     assert figures["mixer_db"] == pytest.approx(20 * math.log10(2 * math.sqrt(2) / math.pi), abs=0.02)
     assert figures["buffer_db"] + figures["mixer_db"] + figures["driver_db"] == pytest.approx(8.0, abs=0.02)
+
+
+@pytest.mark.parametrize("frequency", [0.7e9, 1.0e9])
+def test_slice_figures_at_the_lo_band_edges(frequency):
+    figures = measure.slice_figures(synthetic_slice(8.0, frequency=frequency), 128)
+    assert figures["gain_db"] == pytest.approx(8.0, abs=0.02)
+    assert figures["mixer_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_slice_lo_frequency_comes_from_the_run():
+    vectors = synthetic_slice(8.0, frequency=0.7e9)
+    vectors["frequency"] = numpy.full_like(vectors["time"], FREQUENCY)
+    with pytest.raises(measure.MeasureError, match="gain still moves"):
+        measure.slice_figures(vectors, 128)
+
+
+def test_slice_without_lo_frequency_fails():
+    vectors = synthetic_slice(8.0)
+    del vectors["frequency"]
+    with pytest.raises(measure.MeasureError, match="frequency"):
+        measure.slice_figures(vectors, 128)
+
+
+@pytest.mark.parametrize("garble", ["ramp", "zero", "nan"])
+def test_slice_garbled_lo_frequency_fails(garble):
+    vectors = synthetic_slice(8.0)
+    time = vectors["time"]
+    vectors["frequency"] = {"ramp": FREQUENCY * (1 + time / time[-1]), "zero": 0 * time, "nan": numpy.nan * time}[garble]
+    with pytest.raises(measure.MeasureError, match="frequency"):
+        measure.slice_figures(vectors, 128)
+
+
+def test_slice_without_window_end_fails():
+    vectors = synthetic_slice(8.0)
+    del vectors["window_end"]
+    with pytest.raises(measure.MeasureError, match="window_end"):
+        measure.slice_figures(vectors, 128)
+
+
+@pytest.mark.parametrize("end", [1e-6, 50e-9])
+def test_slice_windows_outside_the_run_fail(end):
+    vectors = synthetic_slice(8.0)
+    vectors["window_end"] = numpy.full_like(vectors["time"], end)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.slice_figures(vectors, 128)
 
 
 @pytest.mark.parametrize("iq_common", [0.012, -0.012])
@@ -178,30 +224,54 @@ def test_dc_error_is_absolute_in_both_directions():
     assert measure.slice_figures(synthetic_slice(8.0, vm=0.56), 128)["dc_error_mv"] == pytest.approx(10.0, abs=0.1)
 
 
-@pytest.mark.parametrize("slope", [2e4, -2e4])
+@pytest.mark.parametrize("slope", [2e4, -2e4, 1e4, -1e4])
 def test_slice_dc_error_still_moving_fails(slope):
-    # 2 mV in 100 ns, either way
+    # 1.4 mV and 0.7 mV between the first and last of three windows of 32 periods, either way
     with pytest.raises(measure.MeasureError, match="DC error still moves"):
         measure.slice_figures(synthetic_slice(8.0, common_slope=slope), 128)
 
 
-def test_slice_dc_error_settled_within_the_tolerance_passes():
-    figures = measure.slice_figures(synthetic_slice(8.0, common_slope=1e3), 128)
-    assert figures["dc_error_mv"] == pytest.approx(10.0 + 1e3 * 1e3 * (300 - 32) * PERIOD, abs=0.1)
+@pytest.mark.parametrize("slope", [3e3, -3e3])
+def test_slice_dc_error_settled_within_the_tolerance_passes(slope):
+    # 0.2 mV between the first and last of three windows of 32 periods
+    figures = measure.slice_figures(synthetic_slice(8.0, common_slope=slope), 128)
+    assert figures["dc_error_mv"] == pytest.approx(abs(10.0 + slope * 1e3 * (300 - 64) * PERIOD), abs=0.1)
 
 
-@pytest.mark.parametrize("slope", [2e8, -2e8])
+@pytest.mark.parametrize("slope", [1e6, -1e6, 2e5, -2e5])
 def test_slice_gain_still_moving_fails(slope):
-    # 0.02 dB in 100 ns, either way
+    # 0.07 dB and 0.014 dB between the first and last of three windows of 32 periods, either way
     with pytest.raises(measure.MeasureError, match="gain still moves"):
         measure.slice_figures(synthetic_slice(8.0, gain_slope=slope), 128)
+
+
+@pytest.mark.parametrize("slope", [1e5, -1e5])
+def test_slice_gain_settled_within_the_tolerance_passes(slope):
+    # 0.007 dB between the first and last of three windows of 32 periods
+    figures = measure.slice_figures(synthetic_slice(8.0, gain_slope=slope), 128)
+    assert figures["gain_db"] == pytest.approx(8.0 + slope * (300 - 64) * PERIOD, abs=0.002)
+
+
+def test_slice_settled_check_takes_the_windows_that_the_deck_ended():
+    # the gain settles 70 ns before the end of the run, and moves until then
+    vectors = synthetic_slice(8.0)
+    time = vectors["time"]
+    settle = time[-1] - 70e-9
+    ramp = 10 ** (0.1 * numpy.clip((settle - time) / 100e-9, 0, None) / 20)
+    vectors["rfp"], vectors["rfn"] = 0.55 + (vectors["rfp"] - 0.55) * ramp, 0.55 + (vectors["rfn"] - 0.55) * ramp
+    measure.slice_figures(vectors, 64, settled_periods=16)
+    vectors["window_end"] = numpy.full_like(time, settle)
+    with pytest.raises(measure.MeasureError, match="gain still moves"):
+        measure.slice_figures(vectors, 64, settled_periods=16)
 
 
 def test_slice_too_short_for_the_settled_check_fails():
     vectors = synthetic_slice(8.0)
     keep = vectors["time"] <= 80 * PERIOD
+    vectors = {name: values[keep] for name, values in vectors.items()}
+    vectors["window_end"] = numpy.full_like(vectors["time"], vectors["time"][-1])
     with pytest.raises(measure.MeasureError, match="outside the run"):
-        measure.slice_figures({name: values[keep] for name, values in vectors.items()}, 64)
+        measure.slice_figures(vectors, 64)
 
 
 def synthetic_wake(time_constant=40e-9, stop=900e-9, release=145e-9, ready=310e-9, lpf_offset=1.5e-3):
@@ -269,3 +339,40 @@ def test_wake_without_precharge_vector_fails():
     del vectors["precharge"]
     with pytest.raises(measure.MeasureError):
         measure.wake_figures(vectors, 32)
+
+
+def run_slice_stop(folder, parameters):
+    """The slice deck's own control section on a stand-in circuit, with its parameters set after the stand-in's."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed to run the slice deck's stop")
+    deck = (Path(__file__).parents[1] / "benches" / "slice.sp").read_text()
+    control = deck[deck.index(".control"):]
+    lines = "".join(f".param {name}={value}\n" for name, value in parameters.items())
+    (folder / "stop.sp").write_text((CASES / "slice_stop.sp").read_text() + lines + control)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "stop.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    return rawfile.read(folder / "slice.raw")
+
+
+@pytest.mark.parametrize("parameters, frequency", [({}, 915e6), ({"flo": "700meg"}, 700e6),
+                                                   ({"flo": "1000meg", "swing": 0.2}, 1e9)])
+def test_slice_deck_stops_at_the_first_window_end_that_its_measure_accepts(tmp_path, parameters, frequency):
+    vectors = run_slice_stop(tmp_path, parameters)
+    end = vectors["window_end"][0]
+    assert vectors["frequency"][0] == pytest.approx(frequency)
+    assert 280e-9 + 16 / frequency < end < 800e-9
+    assert 0 <= vectors["time"][-1] - end < 1e-10
+    measure.slice_figures(vectors, 64)
+    vectors["window_end"] = vectors["window_end"] - 16 / frequency
+    with pytest.raises(measure.MeasureError, match="gain still moves"):
+        measure.slice_figures(vectors, 64)
+
+
+def test_slice_deck_unsettled_at_its_longest_time_fails_its_measure(tmp_path):
+    vectors = run_slice_stop(tmp_path, {"settle": "2u"})
+    end = vectors["window_end"][0]
+    assert 800e-9 - 16 / FREQUENCY < end <= 800e-9
+    with pytest.raises(measure.MeasureError, match="gain still moves"):
+        measure.slice_figures(vectors, 64)
