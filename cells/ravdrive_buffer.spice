@@ -59,9 +59,11 @@ xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26
 xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48
 
 * input pair
-* 500 um2 a side for 0.69 mV of input offset sigma, weak inversion at gm/ID about 16
-xpair_p first_p sa tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=20 ad=72.5 as=79.75 pd=505.8 ps=556.38
-xpair_n first_n sb tail tail sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=20 ad=72.5 as=79.75 pd=505.8 ps=556.38
+* 500 um2 a side for 0.69 mV of input offset sigma, gm/ID about 12.5 at tt
+* L 2 raises the source-gate voltage, which keeps the pair's drains out of triode at ff_hot with the baseband common
+* mode at 0.5 V, where the second stage's gate on the side that sinks the mixer's load current sits highest.
+xpair_p first_p sa tail tail sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38
+xpair_n first_n sb tail tail sky130_fd_pr__pfet_01v8_lvt w=250 l=2 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38
 
 * first stage loads
 * 48 uA at 3 uA/um and l 2, gm/ID about 9, so their offset refers to the input at a little over half
@@ -78,9 +80,10 @@ xrescue_p first_p rescue tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=
 xrescue_n first_n rescue tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * second stage
-* gm/ID about 14 at l 0.25, nfet_01v8_lvt tt table
-xsecond_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.25 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
-xsecond_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.25 nf=4 ad=3.77 as=5.655 pd=27.16 ps=40.74
+* gm/ID about 17 at l 0.25 and tt
+* The width keeps that gate low while one side sinks the 240 uA and about 140 uA more from the mixer's load.
+xsecond_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.25 nf=8 ad=7.54 as=9.425 pd=54.32 ps=67.9
+xsecond_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.25 nf=8 ad=7.54 as=9.425 pd=54.32 ps=67.9
 
 * miller compensation
 * 1.3 pF with 2.3 kohm, whose zero near 60 MHz gives the common-mode loop its margin over the slower cmfb node
@@ -90,7 +93,8 @@ xcc_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 xcc_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 
 * lead capacitors
-* 0.84 pF, so that rf x clead = (rin + 500) x cin with the pair's 1.2 pF and the feedback factor stays flat
+* 0.84 pF, so that rf x clead = (rin + 500) x cin with a pair of 1.2 pF. The present pair has 1.64 pF, so the
+* feedback factor falls from 0.4 at dc to 0.34 at high frequency, which the buffer bench's margins include.
 xlead_p sa sensen sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 xlead_n sb sensep sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
 
