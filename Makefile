@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout plot gmid slice crossed test check signoff pending clean
+.PHONY: all setup rtl layout plot gmid slice crossed ranges test check signoff pending clean
 
 all: setup rtl layout
 
@@ -55,6 +55,11 @@ slice: all
 CROSSED := ss_cold_low_rc,ff_hot_low_supply,tt_high_rc,tt_low_rc
 crossed: all
 	signoff sim studies/crossed.toml buffer loop core_op reject startup slice --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
+
+# the slice at the ends of the pins' operating range at every corner, outside CI
+# It writes doc/ranges.csv and the ranges table of doc/notes.rst, which are committed.
+ranges: all
+	$(PYTHON) -m ravdrive.ranges --out build/ranges --jobs 2
 
 test: all
 	$(PYTHON) -m pytest -q tests
