@@ -32,9 +32,9 @@ xfb_load_n fb_n fb_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.3
 xreplica vdd 0 ib_drv vm ravdrive_replica
 
 * operating range and load
-* load_ohms is the mixer's switched-capacitor load on each buffer output, about 1/(2 f C) with C the driver input
-* that each mixer output carries, and the mean ip - in over the mean current that the mixer takes from ip and in
-* in the slice bench gives 510 ohm at tt and 477 ohm at ff_hot with the baseband common mode at 0.5 V.
+* load_ohms is the mixer's switched-capacitor load on each buffer output, 1/(2 f C) with C the capacitance that
+* each mixer output carries. The mean ip - in over the mean current that the mixer takes from ip less that from in
+* gives 529 ohm at tt and 492 ohm at ff_hot with the baseband common mode at 0.5 V (slice bench, extracted core).
 .param baseband_common=0.6
 .param level=0.1
 .param load_ohms=500

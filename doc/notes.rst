@@ -245,6 +245,14 @@ Planted faults on drawn cells
 Phase margin above 180 degrees
    With the buffer's compensation capacitor tied to the wrong output, the buffer bench printed a differential phase margin of 384.5 degrees, since the continuous phase at crossover had risen through +180 to +204.5. The bench now takes the crossover phase into (-360, 0] first, which gives 24.5 degrees for that slip and leaves the margin of the buffer as drawn at 84.4 degrees at tt (buffer bench, schematic).
 
+Operating range
+---------------
+
+``make ranges`` runs the slice bench at the ends of the pins' operating range at each of the five corners, one end at a time with the rest at their defaults: the baseband common mode at 0.5 and 0.7 V (``baseband_common``, 0.6 V by default), the ibias reference 10% low and high (``ibias_scale``, 1 by default) and the LO at 0.7 and 1.0 GHz (``flo``, 915 MHz by default). These are parameters of the slice deck, which ``signoff sim ... --at NAME=VALUE`` sets, and the deck writes the LO frequency into slice.raw for the measure. The 30 runs take about 30 minutes two at a time and are not part of CI. They write doc/ranges.csv, which also holds the driver gain, DC error, supply power and stop time of each run, and the tables below.
+
+.. ranges table, written by make ranges
+.. end of the ranges table
+
 Crossed corners
 ---------------
 
