@@ -73,7 +73,8 @@ xfirst_load_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32
 * rescue devices
 * With the outputs near vdd the input pair starves and the tail rises to vdd. These devices then feed the first stage
 * from the tail, which turns the second stage on. Their gate bias sits near the load gate voltage, about 0.15 V above
-* the summing nodes, so in operation they carry under 0.1 uA. A static bias keeps them out of the cmfb loop.
+* the summing nodes, so in operation the two carry 0.04 to 3.6 uA of the 96 uA tail over the corners and the
+* baseband common-mode range (buffer_load bench). A static bias keeps them out of the cmfb loop.
 xrescue_source rescue ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrescue_diode rescue rescue vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrescue_p first_p rescue tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74

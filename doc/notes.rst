@@ -24,6 +24,170 @@ CMFB pairs in triode at ff_hot
 Common-mode margin with the real hold capacitors
    The mixer's 2 pF hold capacitors cut the CMFB phase margin to 60.6 degrees. Raising the Miller zero resistor from 393 ohm to about 1 kohm restored 66.5 degrees at the worst corner.
 
+Gain lost to the mixer's load at ff_hot
+   The I buffer's gain in the slice (buffer_db, the mean of ip - in over the static level at the sources) was 3.13 dB at tt against 3.52 dB for Rf/(Rin + Rs), and at ff_hot 1.67 dB with the baseband common mode at 0.5 V and 2.88 dB at 0.7 V (slice bench, extracted core, commit e7dc238). The buffer bench holds the mixer in one phase and shows 40 dB of differential loop gain at ff_hot, but with the LO running the mixer is a switched-capacitor load. Each mixer output carries its capacitance from one buffer output to the next every quarter period, so the mixer takes a mean current of about 2 f C (ip - vm) from ip. Zero-volt sources in series with the mixer's I inputs read 140 and -131 uA at tt and 127 and -119 uA at ff_hot with the common mode at 0.5 V, which is 529 and 492 ohm a side, or 1.03 and 1.11 pF at 915 MHz (slice bench with the sources added, same commit). The rescue devices carried 0.02 uA each in the same runs, so they take no part.
+   To sink that current the second stage of the low side carries 385 to 405 uA against its 240 uA load, and its gate, the first stage's output, stands about 100 mV above the other side's. At ff_hot with the common mode at 0.5 V that gate was at 0.68 V, while the low-threshold pair's source sat only 0.28 V above its summing node at 0.50 V, so the pair's drain had 0.11 V and left saturation. The first stage's gain fell to about 9 against about 40 at tt, the summing nodes stood 11.0 mV apart against 2.7 mV at tt, and the noise gain of 2.5 took 27 mV off the 150 mV of I level. A lower common mode lowers the summing node and the pair's source with it, so the loss grew towards the low end of the range, a defect of the buffer's headroom rather than of its load.
+   The buffer_load bench (studies/ranges.toml) reproduces the loss with the I buffer alone and 500 ohm on each output, 3.11 dB at tt and 1.83, 2.61 and 2.88 dB at ff_hot with the common mode at 0.5, 0.6 and 0.7 V. The pair now has l 2 at the same 500 um2 (w 250), which raises its source-gate voltage, and the second stage is twice as wide (w 52), which lowers its gate. Each change alone gave 2.84 and 2.72 dB at ff_hot and 0.5 V. The pair's larger gate capacitance (1.64 pF against 1.23 pF at tt) leaves the lead capacitors 0.25 pF short of a flat feedback factor, and the buffer bench's margins include that.
+   The buffer as now drawn gives the figures below with 500 ohm on each output (buffer_load bench, commit 2a6a883, schematic, 500 ohm a side). The loop gain is the differential loop's at 1 kHz with the load, against 50.7 to 56.9 dB without it (buffer bench, same commit). The output resistance is the closed loop's at 1 kHz, a side, with the load in parallel. A model of the slice can take the buffer gain from the table and the load as 1/(2 f C) a side, with C = 1.03 pF at tt and 1.11 pF at ff_hot. The buffer gain moves by 0.06 dB or less between the LO at 0.7 and at 1.0 GHz (make ranges), since the loop gain with the load stays above 26 dB. Before the change the same bench gave 1.83 dB, a loop gain of 12.8 dB and 82 ohm at ff_hot and 0.5 V, and 3.11 dB, 23.8 dB and 26 ohm at tt and 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode (V)
+     - Buffer gain (dB)
+     - Loop gain (dB)
+     - Output resistance (ohm)
+     - Summing nodes apart (mV)
+     - Pair drain margin (mV)
+   * - tt
+     - 0.5
+     - 3.33
+     - 29.0
+     - 13.6
+     - 1.31
+     - 307
+   * - tt
+     - 0.6
+     - 3.34
+     - 29.7
+     - 12.6
+     - 1.24
+     - 366
+   * - tt
+     - 0.7
+     - 3.34
+     - 30.1
+     - 12.2
+     - 1.22
+     - 424
+   * - ss_cold
+     - 0.5
+     - 3.40
+     - 26.3
+     - 18.0
+     - 1.26
+     - 509
+   * - ss_cold
+     - 0.6
+     - 3.41
+     - 27.4
+     - 16.1
+     - 1.20
+     - 568
+   * - ss_cold
+     - 0.7
+     - 3.41
+     - 28.2
+     - 14.8
+     - 1.17
+     - 627
+   * - ff_hot
+     - 0.5
+     - 3.11
+     - 26.4
+     - 18.7
+     - 2.18
+     - 122
+   * - ff_hot
+     - 0.6
+     - 3.19
+     - 28.4
+     - 14.8
+     - 1.69
+     - 180
+   * - ff_hot
+     - 0.7
+     - 3.21
+     - 29.3
+     - 13.3
+     - 1.51
+     - 237
+   * - sf_hot
+     - 0.5
+     - 3.39
+     - 27.2
+     - 16.2
+     - 1.52
+     - 365
+   * - sf_hot
+     - 0.6
+     - 3.40
+     - 27.7
+     - 15.5
+     - 1.48
+     - 424
+   * - sf_hot
+     - 0.7
+     - 3.40
+     - 27.9
+     - 15.3
+     - 1.49
+     - 483
+   * - fs_cold
+     - 0.5
+     - 3.23
+     - 30.4
+     - 11.8
+     - 1.15
+     - 261
+   * - fs_cold
+     - 0.6
+     - 3.24
+     - 31.3
+     - 10.6
+     - 1.06
+     - 320
+   * - fs_cold
+     - 0.7
+     - 3.25
+     - 32.0
+     - 9.9
+     - 1.01
+     - 378
+
+   In the slice the buffer gain is now 3.19 to 3.44 dB over the five corners and 3.11 to 3.47 dB over the operating range (slice bench at commit 48909a9, and make ranges, extracted core). At tt the conversion gain rose from 8.21 to 8.40 dB. The tail's margin above its saturation voltage at ss_cold with the common mode at 0.7 V fell from 170 to 77 mV (buffer_load bench), the buffer's phase margins are 74.5 to 91.7 degrees differential and 69.6 to 80.6 degrees common mode over the corners (buffer bench), and over 30 samples at tt the output offset sigma is 1.75 mV and the I to Q common-mode difference 2.45 mV (buffer_match bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Buffer gain (dB)
+     - Mixer fundamental (of ideal)
+     - DC error (mV)
+     - Power (mW)
+   * - tt
+     - 8.40
+     - 3.35
+     - 0.925
+     - 4.95
+     - 7.85
+   * - ss_cold
+     - 8.05
+     - 3.44
+     - 0.858
+     - 3.75
+     - 6.22
+   * - ff_hot
+     - 8.12
+     - 3.19
+     - 0.935
+     - 5.10
+     - 9.74
+   * - sf_hot
+     - 7.11
+     - 3.43
+     - 0.909
+     - 3.85
+     - 6.74
+   * - fs_cold
+     - 9.59
+     - 3.24
+     - 0.931
+     - 5.86
+     - 9.00
+
 LO drivers and mixer
 --------------------
 
@@ -188,6 +352,9 @@ Run time of the extracted core
    The slice configuration now simulates the core from Magic's extraction with each device's parallel fingers joined into one device of their total width and finger count, with every wiring capacitor kept (layout/merge_fingers.py). That is 26 MOS devices a slice instead of 68. Side by side during a CI run, the slice run at tt took 166 s against 226 s finger by finger, with the gain 0.016 dB and the DC error 0.016 mV apart (slice bench outside CI, extracted core). The kit's corner term of delvto depends on a device's total width, which moves a driver device's threshold shift by 0.4% of the corner's shift, and a device of nf fingers draws one mismatch sample for its whole area, as the schematic does. The core's own configuration keeps Magic's netlists as they are.
    The slice run now stops once its last three windows of 32 periods agree within 0.5 mV instead of 0.1 mV, and its measure fails above 1 mV instead of 0.2 mV, against the 30 mV of the dc_error row. At tt the run then stops at about 300 ns with 21,929 points against 28,349, with the gain 0.0005 dB and the DC error 0.06 mV from the stricter stop, and at sf_hot at 455 ns against 542 ns (slice bench outside CI, extracted core). The wake deck takes steps of 30 ps at most. Its figures are the READY time and a gain difference within one run, and at tt and wake_count 0 it took 30,388 points against 37,818 with a gain error of 0.0023 dB against 0.0007 dB (wake bench outside CI, extracted core).
 
+Slice run stopped in a state its measure refused
+   The slice run stopped once the mean DC error of its last three windows of 32 periods agreed within 0.5 mV, while its measure also demanded the gain of the same span within 0.01 dB. At ff_hot with the baseband common mode at 0.5 V the DC error agreed within 0.40 mV at 280 ns, where the gain still moved by 0.0140 dB, and at 0.7 V within 0.37 mV at 315 ns, where the gain moved by 0.0108 dB (windows taken from slice bench runs at commit e7dc238, extracted core). The deck now stops only when both agree, the DC error within 0.5 mV and the gain within 0.01 dB, over its last three windows. It takes the windows on exact multiples of 16 LO periods, each running integral interpolated between the two points about the step as the measure interpolates, and writes the end of the windows (window_end) and the LO frequency into slice.raw. The measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. The two ff_hot cases now stop at 315 and 332 ns and pass. At tt the run still stops at 297.5 ns, and every vector of slice.raw is the same bit for bit as at commit 7077b1d. A pytest test runs the deck's own control section on a stand-in circuit and checks that the run stops at the first window end that the measure accepts.
+
 Core layout
 -----------
 
@@ -251,7 +418,151 @@ Operating range
 ``make ranges`` runs the slice bench at the ends of the pins' operating range at each of the five corners, one end at a time with the rest at their defaults: the baseband common mode at 0.5 and 0.7 V (``baseband_common``, 0.6 V by default), the ibias reference 10% low and high (``ibias_scale``, 1 by default) and the LO at 0.7 and 1.0 GHz (``flo``, 915 MHz by default). These are parameters of the slice deck, which ``signoff sim ... --at NAME=VALUE`` sets, and the deck writes the LO frequency into slice.raw for the measure. The 30 runs take about 30 minutes two at a time and are not part of CI. They write doc/ranges.csv, which also holds the driver gain, DC error, supply power and stop time of each run, and the tables below.
 
 .. ranges table, written by make ranges
+
+.. list-table:: Conversion gain (dB), slice bench at commit 2a6a883, extracted core and schematic blocks
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - baseband_common=0.5
+     - 8.39
+     - 8.04
+     - 8.05
+     - 7.10
+     - 9.57
+   * - baseband_common=0.7
+     - 8.40
+     - 8.05
+     - 8.14
+     - 7.11
+     - 9.59
+   * - ibias_scale=0.9
+     - 7.73
+     - 7.45
+     - 7.44
+     - 6.44
+     - 8.94
+   * - ibias_scale=1.1
+     - 8.99
+     - 8.57
+     - 8.73
+     - 7.70
+     - 10.17
+   * - flo=700meg
+     - 10.20
+     - 10.18
+     - 9.70
+     - 9.12
+     - 11.14
+   * - flo=1000meg
+     - 7.73
+     - 7.25
+     - 7.53
+     - 6.37
+     - 9.02
+
+.. list-table:: I buffer gain in the slice (dB), slice bench at commit 2a6a883, extracted core and schematic blocks
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - baseband_common=0.5
+     - 3.34
+     - 3.44
+     - 3.11
+     - 3.43
+     - 3.22
+   * - baseband_common=0.7
+     - 3.35
+     - 3.45
+     - 3.22
+     - 3.43
+     - 3.25
+   * - ibias_scale=0.9
+     - 3.34
+     - 3.43
+     - 3.18
+     - 3.42
+     - 3.22
+   * - ibias_scale=1.1
+     - 3.36
+     - 3.46
+     - 3.20
+     - 3.44
+     - 3.25
+   * - flo=700meg
+     - 3.38
+     - 3.47
+     - 3.24
+     - 3.46
+     - 3.27
+   * - flo=1000meg
+     - 3.34
+     - 3.44
+     - 3.18
+     - 3.42
+     - 3.23
+
+.. list-table:: Mixer fundamental (of ideal), slice bench at commit 2a6a883, extracted core and schematic blocks
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_cold
+   * - baseband_common=0.5
+     - 0.925
+     - 0.858
+     - 0.935
+     - 0.909
+     - 0.931
+   * - baseband_common=0.7
+     - 0.924
+     - 0.858
+     - 0.935
+     - 0.909
+     - 0.931
+   * - ibias_scale=0.9
+     - 0.928
+     - 0.866
+     - 0.937
+     - 0.913
+     - 0.932
+   * - ibias_scale=1.1
+     - 0.922
+     - 0.850
+     - 0.933
+     - 0.906
+     - 0.930
+   * - flo=700meg
+     - 0.935
+     - 0.886
+     - 0.943
+     - 0.925
+     - 0.941
+   * - flo=1000meg
+     - 0.918
+     - 0.844
+     - 0.932
+     - 0.901
+     - 0.929
+
 .. end of the ranges table
+
+Every run of the last ``make ranges`` passed its measure. The conversion gain spans 6.37 to 11.14 dB, against the gain rows' 3 dB, and moves mostly with the LO frequency and with ibias, through the driver. At ff_hot it moves by 0.10 dB over the common-mode range, where it moved by 1.04 dB before the buffer change (Gain lost to the mixer's load at ff_hot). The DC error stays within 3.42 to 6.13 mV and the supply power within 5.71 to 10.26 mW.
+
+Mixer fundamental at 1.0 GHz at ss_cold
+   With the LO at 1.0 GHz the mixer fundamental at ss_cold is 0.844 of ideal against the 0.85 that the mixer_fundamental row holds at 915 MHz, and with ibias 10% high it is 0.850 (make ranges at commit 2a6a883, extracted core). A quarter period is 250 ps there against 273 ps at 915 MHz, so the LO drivers' edges, which do not scale with the period, take a larger share of each pulse. The cause was not looked into further. Every locked corner holds at 915 MHz, and the case stands in signoff/pending.
 
 Crossed corners
 ---------------

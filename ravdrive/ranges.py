@@ -83,7 +83,8 @@ def write_csv(rows, commit):
 def write_tables(rows, commit):
     lines = [BEGIN, "\n"]
     for figure, title, digits in TABLES:
-        lines += [f".. list-table:: {title}, slice bench at commit {commit}, extracted core\n", "   :header-rows: 1\n", "\n",
+        lines += [f".. list-table:: {title}, slice bench at commit {commit}, extracted core and schematic blocks\n",
+                  "   :header-rows: 1\n", "\n",
                   "   * - Condition\n"] + [f"     - {corner}\n" for corner in CORNERS]
         for name, values in CONDITIONS:
             for value in values:
@@ -110,8 +111,10 @@ def commit_of(root):
     return head.stdout.strip() + ("+changes" if changed.stdout.strip() else "")
 
 
-def simulate(out, jobs):
-    """Each condition's runs at every corner, 'jobs' at a time."""
+def simulate(out, jobs, commit):
+    """Each condition's runs at every corner, 'jobs' at a time, with the commit that they simulate."""
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "commit").write_text(commit + "\n")
     for name, values in CONDITIONS:
         command = ["signoff", "sim", "studies/ranges.toml", "slice", "--corner", ",".join(CORNERS), "--samples", "0",
                    "-j", str(jobs), "--at", f"{name}={','.join(values)}", "--out", str(Path(out) / name)]
@@ -126,10 +129,13 @@ def main(arguments=None):
     parser.add_argument("--collect", action="store_true", help="only collect runs already made")
     options = parser.parse_args(arguments)
     root = Path.cwd()
-    commit = commit_of(root)
     if not options.collect:
-        simulate(options.out, options.jobs)
+        simulate(options.out, options.jobs, commit_of(root))
     try:
+        commit_file = Path(options.out) / "commit"
+        if not commit_file.is_file():
+            raise RangesError(f"{commit_file}: no record of the commit that the runs simulate")
+        commit = commit_file.read_text().strip()
         rows = collect(options.out)
     except (RangesError, rawfile.RawFileError) as error:
         print(f"ranges failed: {error}", file=sys.stderr)

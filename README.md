@@ -101,7 +101,7 @@ Precharge falls 125 ns after en in every run. The bias lines settle to within 2 
 
 That run took 33.2 minutes of wall time on 8 cores and 224.8 CPU minutes (user and system), over the project's budget of 25 minutes and 200 CPU minutes, so the budget stands open in signoff/pending. The 35 slice runs took 101 CPU minutes, the 10 wake runs 48, the 10 wake_offset runs 52 and the off bench about 16. The off bench is one run of 104,563 time points that started 19 minutes into the run and ended it. The slice run at tt stopped at 297 ns with 21,811 time points and 166 s of analysis. On the same machine, eight slice runs at tt of the schematic commit cf9447f side by side took 150 to 174 s each at 27,000 to 31,000 time points, and eight of commit c8e30c4, which has the narrower mixer switches and the same core, 127 to 158 s each at 21,900 to 25,800 points, while the slice runs inside the CI runs took 170 to 300 s, so the time of a run here moves by up to half with the machine's load.
 
-Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error of each of its last three windows of 32 LO periods agree within 0.5 mV, checked every 16 periods from 280 ns, and at 800 ns at most. The measure fails when those windows differ by more than 1 mV or 0.01 dB. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
+Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
 The sequencer's wake_count floor is 12 clocks (a parameter of rtl/ravdrive_seq.sv), so with a 50 MHz clock READY rises 365 ns after en for wake_count 0 to 12 and 425 ns after en for wake_count 15. The floor was set from runs of the wake_offset bench at ss_cold and sf_hot, where with 3 sigma offsets on the feedback pair, the replica and both buffers' common-mode sense the gain comes within 0.5 dB of its settled value about 200 ns after precharge falls.
 
@@ -130,6 +130,8 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus V
 
 `make slice` sets everything up on a fresh machine and simulates the slice at typical, printing the conversion gain, the DC error and the supply power (`CORNER=ss_cold make slice` for another corner).
 
+The slice deck takes the LO frequency (`flo`, 915 MHz), the baseband common mode (`baseband_common`, 0.6 V) and a scale of the ibias reference (`ibias_scale`, 1) as parameters, which `signoff sim signoff/ravdrive.toml slice --at baseband_common=0.5` sets. `make ranges` runs the slice at the ends of the pins' ranges (common mode 0.5 and 0.7 V, ibias 10% low and high, LO at 0.7 and 1.0 GHz) at every corner, two runs at a time and outside CI, and writes doc/ranges.csv and a table of doc/notes.rst. studies/ranges.toml holds its configuration and the buffer_load bench, the I buffer with the mixer's switched-capacitor load as a resistor.
+
 `make crossed` runs the shortest bench of each block (buffer, loop, core_op, reject, startup and slice) at the crossed corners of studies/crossed.toml, outside CI: ss and -40 C at 1.62 V with low R and C, ff and 85 C at 1.62 V, and tt with high and with low R and C. doc/notes.rst keeps its results.
 
 `make check` sets everything up, runs the pytest tests of the gain extraction, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI (.ci/run) installs the distribution packages and calls it.
@@ -140,7 +142,7 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus V
 | benches/ | ngspice decks, one per bench of the sign-off configurations |
 | layout/ | the core layout script and its plot |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| ravdrive/ | the gain extraction that the slice and wake benches run after ngspice |
+| ravdrive/ | the gain extraction that the slice and wake benches run after ngspice, and the collection of make ranges |
 | gmid/ | gm/ID tables of the kit's 1.8 V devices, generated by gmid/generate.py |
 | signoff/ | the sign-off configurations of the slice and of the drawn core, the locked limits and the pending list |
 | studies/ | configurations for runs outside CI, such as the crossed corners |
