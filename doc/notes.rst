@@ -26,167 +26,167 @@ Common-mode margin with the real hold capacitors
 
 Gain lost to the mixer's load at ff_hot
    The I buffer's gain in the slice (buffer_db, the mean of ip - in over the static level at the sources) was 3.13 dB at tt against 3.52 dB for Rf/(Rin + Rs), and at ff_hot 1.67 dB with the baseband common mode at 0.5 V and 2.88 dB at 0.7 V (slice bench, extracted core, commit e7dc238). The buffer bench holds the mixer in one phase and shows 40 dB of differential loop gain at ff_hot, but with the LO running the mixer is a switched-capacitor load. Each mixer output carries its capacitance from one buffer output to the next every quarter period, so the mixer takes a mean current of about 2 f C (ip - vm) from ip. Zero-volt sources in series with the mixer's I inputs read 140 and -131 uA at tt and 127 and -119 uA at ff_hot with the common mode at 0.5 V, which is 529 and 492 ohm a side, or 1.03 and 1.11 pF at 915 MHz (slice bench with the sources added, same commit). The rescue devices carried 0.02 uA each in the same runs, so they take no part.
-   To sink that current the second stage of the low side carries 385 to 405 uA against its 240 uA load, and its gate, the first stage's output, stands about 100 mV above the other side's. At ff_hot with the common mode at 0.5 V that gate was at 0.68 V, while the low-threshold pair's source sat only 0.28 V above its summing node at 0.50 V, so the pair's drain had 0.11 V and left saturation. The first stage's gain fell to about 9 against about 40 at tt, the summing nodes stood 11.0 mV apart against 2.7 mV at tt, and the noise gain of 2.5 took 27 mV off the 150 mV of I level. A lower common mode lowers the summing node and the pair's source with it, so the loss grew towards the low end of the range, a defect of the buffer's headroom rather than of its load.
+   To sink that current the second stage of the side below the common mode carries 385 to 405 uA against its 240 uA load, and its gate, the first stage's output, stands about 100 mV above the other side's. At ff_hot with the common mode at 0.5 V that gate was at 0.68 V, while the low-threshold pair's source sat only 0.28 V above its summing node at 0.50 V, so the pair's drain had 0.11 V and left saturation. The first stage's gain fell to about 9 against about 40 at tt, the summing nodes stood 11.0 mV apart against 2.7 mV at tt, and the noise gain of 2.5 took 27 mV off the 150 mV of I level. A lower common mode lowers the summing node and the pair's source with it, so the loss grew towards the low end of the range, a defect of the buffer's headroom rather than of its load.
    The buffer_load bench (studies/ranges.toml) reproduces the loss with the I buffer alone and 500 ohm on each output, 3.11 dB at tt and 1.83, 2.61 and 2.88 dB at ff_hot with the common mode at 0.5, 0.6 and 0.7 V. The pair now has l 2 at the same 500 um2 (w 250), which raises its source-gate voltage, and the second stage is twice as wide (w 52), which lowers its gate. Each change alone gave 2.84 and 2.72 dB at ff_hot and 0.5 V. The pair's larger gate capacitance (1.64 pF against 1.23 pF at tt) leaves the lead capacitors 0.25 pF short of a flat feedback factor, and the buffer bench's margins include that.
-   The buffer as now drawn gives the figures below with 500 ohm on each output (buffer_load bench, commit 2a6a883, schematic, 500 ohm a side). The loop gain is the differential loop's at 1 kHz with the load, against 50.7 to 56.9 dB without it (buffer bench, same commit). The output resistance is the closed loop's at 1 kHz, a side, with the load in parallel. A model of the slice can take the buffer gain from the table and the load as 1/(2 f C) a side, with C = 1.03 pF at tt and 1.11 pF at ff_hot. The buffer gain moves by 0.06 dB or less between the LO at 0.7 and at 1.0 GHz (make ranges), since the loop gain with the load stays above 26 dB. Before the change the same bench gave 1.83 dB, a loop gain of 12.8 dB and 82 ohm at ff_hot and 0.5 V, and 3.11 dB, 23.8 dB and 26 ohm at tt and 0.6 V.
+   The buffer as it is now gives the figures below with 500 ohm on each output (buffer_load bench, commit 2a6a883, schematic). The loop gain is the differential loop's at 1 kHz with the load, against 50.7 to 56.9 dB without it (buffer bench, same commit). The output resistance is the closed loop's at 1 kHz, a side, with the load in parallel. A model of the slice can take the buffer gain from the table and the load as 1/(2 f C) a side, with C = 1.03 pF at tt and 1.11 pF at ff_hot. The buffer gain moves by 0.06 dB or less between the LO at 0.7 and at 1.0 GHz (make ranges), since the loop gain with the load stays above 26 dB. Before the change the same bench gave 1.83 dB, a loop gain of 12.8 dB and 82 ohm at ff_hot and 0.5 V, and 3.11 dB, 23.8 dB and 26 ohm at tt and 0.6 V.
 
-.. list-table::
-   :header-rows: 1
+   .. list-table::
+      :header-rows: 1
 
-   * - Corner
-     - Common mode (V)
-     - Buffer gain (dB)
-     - Loop gain (dB)
-     - Output resistance (ohm)
-     - Summing nodes apart (mV)
-     - Pair drain margin (mV)
-   * - tt
-     - 0.5
-     - 3.33
-     - 29.0
-     - 13.6
-     - 1.31
-     - 307
-   * - tt
-     - 0.6
-     - 3.34
-     - 29.7
-     - 12.6
-     - 1.24
-     - 366
-   * - tt
-     - 0.7
-     - 3.34
-     - 30.1
-     - 12.2
-     - 1.22
-     - 424
-   * - ss_cold
-     - 0.5
-     - 3.40
-     - 26.3
-     - 18.0
-     - 1.26
-     - 509
-   * - ss_cold
-     - 0.6
-     - 3.41
-     - 27.4
-     - 16.1
-     - 1.20
-     - 568
-   * - ss_cold
-     - 0.7
-     - 3.41
-     - 28.2
-     - 14.8
-     - 1.17
-     - 627
-   * - ff_hot
-     - 0.5
-     - 3.11
-     - 26.4
-     - 18.7
-     - 2.18
-     - 122
-   * - ff_hot
-     - 0.6
-     - 3.19
-     - 28.4
-     - 14.8
-     - 1.69
-     - 180
-   * - ff_hot
-     - 0.7
-     - 3.21
-     - 29.3
-     - 13.3
-     - 1.51
-     - 237
-   * - sf_hot
-     - 0.5
-     - 3.39
-     - 27.2
-     - 16.2
-     - 1.52
-     - 365
-   * - sf_hot
-     - 0.6
-     - 3.40
-     - 27.7
-     - 15.5
-     - 1.48
-     - 424
-   * - sf_hot
-     - 0.7
-     - 3.40
-     - 27.9
-     - 15.3
-     - 1.49
-     - 483
-   * - fs_cold
-     - 0.5
-     - 3.23
-     - 30.4
-     - 11.8
-     - 1.15
-     - 261
-   * - fs_cold
-     - 0.6
-     - 3.24
-     - 31.3
-     - 10.6
-     - 1.06
-     - 320
-   * - fs_cold
-     - 0.7
-     - 3.25
-     - 32.0
-     - 9.9
-     - 1.01
-     - 378
+      * - Corner
+        - Common mode (V)
+        - Buffer gain (dB)
+        - Loop gain (dB)
+        - Output resistance (ohm)
+        - Summing nodes apart (mV)
+        - Pair drain margin above Vdsat (mV)
+      * - tt
+        - 0.5
+        - 3.33
+        - 29.0
+        - 13.6
+        - 1.31
+        - 307
+      * - tt
+        - 0.6
+        - 3.34
+        - 29.7
+        - 12.6
+        - 1.24
+        - 366
+      * - tt
+        - 0.7
+        - 3.34
+        - 30.1
+        - 12.2
+        - 1.22
+        - 424
+      * - ss_cold
+        - 0.5
+        - 3.40
+        - 26.3
+        - 18.0
+        - 1.26
+        - 509
+      * - ss_cold
+        - 0.6
+        - 3.41
+        - 27.4
+        - 16.1
+        - 1.20
+        - 568
+      * - ss_cold
+        - 0.7
+        - 3.41
+        - 28.2
+        - 14.8
+        - 1.17
+        - 627
+      * - ff_hot
+        - 0.5
+        - 3.11
+        - 26.4
+        - 18.7
+        - 2.18
+        - 122
+      * - ff_hot
+        - 0.6
+        - 3.19
+        - 28.4
+        - 14.8
+        - 1.69
+        - 180
+      * - ff_hot
+        - 0.7
+        - 3.21
+        - 29.3
+        - 13.3
+        - 1.51
+        - 237
+      * - sf_hot
+        - 0.5
+        - 3.39
+        - 27.2
+        - 16.2
+        - 1.52
+        - 365
+      * - sf_hot
+        - 0.6
+        - 3.40
+        - 27.7
+        - 15.5
+        - 1.48
+        - 424
+      * - sf_hot
+        - 0.7
+        - 3.40
+        - 27.9
+        - 15.3
+        - 1.49
+        - 483
+      * - fs_cold
+        - 0.5
+        - 3.23
+        - 30.4
+        - 11.8
+        - 1.15
+        - 261
+      * - fs_cold
+        - 0.6
+        - 3.24
+        - 31.3
+        - 10.6
+        - 1.06
+        - 320
+      * - fs_cold
+        - 0.7
+        - 3.25
+        - 32.0
+        - 9.9
+        - 1.01
+        - 378
 
    In the slice the buffer gain is now 3.19 to 3.44 dB over the five corners and 3.11 to 3.47 dB over the operating range (slice bench at commit 48909a9, and make ranges, extracted core). At tt the conversion gain rose from 8.21 to 8.40 dB. The tail's margin above its saturation voltage at ss_cold with the common mode at 0.7 V fell from 170 to 77 mV (buffer_load bench), the buffer's phase margins are 74.5 to 91.7 degrees differential and 69.6 to 80.6 degrees common mode over the corners (buffer bench), and over 30 samples at tt the output offset sigma is 1.75 mV and the I to Q common-mode difference 2.45 mV (buffer_match bench).
 
-.. list-table::
-   :header-rows: 1
+   .. list-table::
+      :header-rows: 1
 
-   * - Corner
-     - Gain (dB)
-     - Buffer gain (dB)
-     - Mixer fundamental (of ideal)
-     - DC error (mV)
-     - Power (mW)
-   * - tt
-     - 8.40
-     - 3.35
-     - 0.925
-     - 4.95
-     - 7.85
-   * - ss_cold
-     - 8.05
-     - 3.44
-     - 0.858
-     - 3.75
-     - 6.22
-   * - ff_hot
-     - 8.12
-     - 3.19
-     - 0.935
-     - 5.10
-     - 9.74
-   * - sf_hot
-     - 7.11
-     - 3.43
-     - 0.909
-     - 3.85
-     - 6.74
-   * - fs_cold
-     - 9.59
-     - 3.24
-     - 0.931
-     - 5.86
-     - 9.00
+      * - Corner
+        - Gain (dB)
+        - Buffer gain (dB)
+        - Mixer fundamental (of ideal)
+        - DC error (mV)
+        - Power (mW)
+      * - tt
+        - 8.40
+        - 3.35
+        - 0.925
+        - 4.95
+        - 7.85
+      * - ss_cold
+        - 8.05
+        - 3.44
+        - 0.858
+        - 3.75
+        - 6.22
+      * - ff_hot
+        - 8.12
+        - 3.19
+        - 0.935
+        - 5.10
+        - 9.74
+      * - sf_hot
+        - 7.11
+        - 3.43
+        - 0.909
+        - 3.85
+        - 6.74
+      * - fs_cold
+        - 9.59
+        - 3.24
+        - 0.931
+        - 5.86
+        - 9.00
 
 LO drivers and mixer
 --------------------
