@@ -146,7 +146,7 @@ Gain lost to the mixer's load at ff_hot
         - 1.01
         - 378
 
-   In the slice the buffer gain is now 3.19 to 3.44 dB over the five corners and 3.11 to 3.47 dB over the operating range (slice bench at commit 48909a9, and make ranges, extracted core). At tt the conversion gain rose from 8.21 to 8.40 dB. The tail's margin above its saturation voltage at ss_cold with the common mode at 0.7 V fell from 170 to 77 mV (buffer_load bench), the buffer's phase margins are 74.5 to 91.7 degrees differential and 69.6 to 80.6 degrees common mode over the corners (buffer bench), and over 30 samples at tt the output offset sigma is 1.75 mV and the I to Q common-mode difference 2.45 mV (buffer_match bench). The slice's gain sigma over 30 samples at tt is 0.189 dB (slice bench at commit f113f19, extracted core), and the bias loop's phase margin is 77.5 to 81.5 degrees with a regulation error of 3.7 to 4.4 mV over the corners (loop bench). The wake-up gain error is 0.023 dB at ff_hot for wake_count 0 and 15 (wake bench), and 0.177 and 0.005 dB at ss_cold for offset_sign 1 and -1 (wake_offset bench), both extracted core. The startup bench reads 0.13 to 0.43 mV at the other four corners and 0.37 and 14.9 mV at ss_cold, whose low-rail start is the one described in Start-up from the low rail at ss_cold. The wake rows were not run at the other corners with this buffer.
+   In the slice the buffer gain is now 3.19 to 3.44 dB over the five corners and 3.11 to 3.47 dB over the operating range (slice bench at commit 48909a9, and make ranges, extracted core). At tt the conversion gain rose from 8.21 to 8.40 dB. The tail's margin above its saturation voltage at ss_cold with the common mode at 0.7 V fell from 170 to 77 mV (buffer_load bench), the buffer's phase margins are 74.5 to 91.7 degrees differential and 69.6 to 80.6 degrees common mode over the corners (buffer bench), and over 30 samples at tt the output offset sigma is 1.75 mV and the I to Q common-mode difference 2.45 mV (buffer_match bench). The slice's gain sigma over 30 samples at tt is 0.189 dB (slice bench at commit f113f19, extracted core), and the bias loop's phase margin is 77.5 to 81.5 degrees with a regulation error of 3.7 to 4.4 mV over the corners (loop bench). The wake-up gain error is 0.023 dB at ff_hot for wake_count 0 and 15 (wake bench), and 0.177 and 0.005 dB at ss_cold for offset_sign 1 and -1 (wake_offset bench), both extracted core. The startup bench reads 0.13 to 0.43 mV at the other four corners and 0.37 and 14.9 mV from its two starts at ss_cold, against the 16.3 mV from the low rail described in Start-up from the low rail at ss_cold (startup bench, extracted core). The wake rows were not run at the other corners with this buffer.
 
    .. list-table::
       :header-rows: 1
