@@ -74,7 +74,7 @@ $(VENV)/records: requirements-records.txt $(VENV)/done
 
 band: all $(VENV)/records
 	signoff sim signoff/ravdrive.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 2 --out build/records
-	$(PYTHON) -m ravdrive.records band build/records --out doc --transistors doc/band_transistors.csv
+	$(PYTHON) -m ravdrive.records band build/records --out doc --transistors doc/ranges.csv
 
 spectrum: all $(VENV)/records
 	signoff sim signoff/ravdrive.toml model --corner tt --samples 0 -j 1 --out build/records_tt

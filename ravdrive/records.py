@@ -53,15 +53,20 @@ def band_gains(folder):
 
 
 def transistor_points(path):
-    """Transistor gains at chosen LO frequencies, corner, frequency_mhz and gain_db a row, if the file exists."""
+    """Transistor gains at the LO band edges, from the flo rows of make ranges' CSV, if the file exists."""
     points = {}
     if path is None or not Path(path).is_file():
         return points
     with open(path) as file:
         for row in csv.DictReader(line for line in file if not line.startswith("#")):
             try:
-                points.setdefault(row["corner"], []).append((float(row["frequency_mhz"]), float(row["gain_db"])))
-            except (KeyError, ValueError):
+                name, value = row["condition"].split("=")
+                if name != "flo":
+                    continue
+                if not value.endswith("meg"):
+                    raise ValueError(value)
+                points.setdefault(row["corner"], []).append((float(value[:-3]), float(row["gain_db"])))
+            except (KeyError, ValueError, AttributeError):
                 raise model.ModelError(f"{path}: unreadable row {row}") from None
     return points
 
@@ -199,7 +204,7 @@ def main(arguments=None):
     parser.add_argument("record", choices=["band", "spectrum"])
     parser.add_argument("runs", help="the --out folder of the model bench runs")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--transistors", help="CSV of transistor gains: corner, frequency_mhz, gain_db")
+    parser.add_argument("--transistors", help="make ranges' CSV, whose flo rows give transistor gains at the band edges")
     options = parser.parse_args(arguments)
     try:
         if options.record == "band":

@@ -227,9 +227,19 @@ def test_envelope_beyond_the_driver_runs_fails():
         records.envelope_spectrum(0.1 * numpy.cos(angle), 0 * angle, buffer, (1.0, -1j), driver, 1e-3)
 
 
+def test_transistor_points_take_the_flo_rows(tmp_path):
+    path = tmp_path / "ranges.csv"
+    path.write_text("# generated\ncorner,condition,gain_db\ntt,baseband_common=0.5,8.4\ntt,flo=1000meg,7.7\n"
+                    "ss_cold,flo=700meg,10.2\ntt,flo=700meg,10.1\n")
+    points = records.transistor_points(path)
+    assert points == {"tt": [(1000.0, 7.7), (700.0, 10.1)], "ss_cold": [(700.0, 10.2)]}
+
+
 def test_garbled_transistor_points_fail(tmp_path):
-    path = tmp_path / "band.csv"
-    path.write_text("corner,frequency_mhz,gain_db\ntt,700,fast\n")
-    with pytest.raises(model.ModelError):
-        records.transistor_points(path)
+    path = tmp_path / "ranges.csv"
+    for text in ("corner,condition,gain_db\ntt,flo=700meg,fast\n", "corner,condition,gain_db\ntt,flo=0.7g,9\n",
+                 "corner,frequency_mhz,gain_db\ntt,700,9\n"):
+        path.write_text(text)
+        with pytest.raises(model.ModelError):
+            records.transistor_points(path)
     assert records.transistor_points(tmp_path / "missing.csv") == {}
