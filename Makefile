@@ -54,7 +54,7 @@ slice: all
 # each block's shortest bench at the crossed corners, outside CI
 CROSSED := ss_cold_low_rc,ff_hot_low_supply,tt_high_rc,tt_low_rc
 crossed: all
-	signoff sim studies/crossed.toml buffer loop core_op reject startup slice --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
+	signoff sim studies/crossed.toml buffer loop core_op reject startup mixer slice --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
 
 # output noise floor estimate from .noise of the blocks, outside CI, table committed in doc/
 NOISE_CORNERS := tt,ss_cold,ff_hot,sf_hot,fs_cold

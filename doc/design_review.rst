@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working cases by hand from the kit's parameter files. A second reading of the plan and the specification raised two more cases (11 and 12). After the first landing the wake-up, budget and CPU paragraphs of the plan were revised and reviewed again (cases 13 to 18), and a review of that landing's netlists, decks and CI run raised cases 19 to 25. The failing cases below were worked by hand on the plan. Each is a case that failed in the plan as first written, with the fix that the design carries and the bench, row or run that covers it. Rows of the project's own configuration are named as ``bench.figure``.
+The plan was reviewed before design work by reviewers who had no part in it, working cases by hand from the kit's parameter files. A second reading of the plan and the specification raised two more cases (11 and 12). After the first landing the wake-up, budget and CPU paragraphs of the plan were revised and reviewed again (cases 13 to 18), and a review of that landing's netlists, decks and CI run raised cases 19 to 25. A review of the drawn core's landing, from its clean-clone CI run and runs of single benches on the same build, raised cases 26 to 30. The failing cases below were worked by hand on the plan. Each is a case that failed in the plan as first written, with the fix that the design carries and the bench, row or run that covers it. Rows of the project's own configuration are named as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,28 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - minor
      - One held slice in the bench stimulus, with the feedback pair input, the driver and replica supplies and the driver bias line as ports, serves all four.
      - The four benches at every corner.
+   * - 26
+     - The startup bench ended at 4 us. From the low rail at ss_cold the correction sat at its limit, 200 mV above vm, while lpf charged through 480 kohm, and the driver output reached vm at about 3.9 us. The row read 16.5 mV at 4.0 us and passed on the edge of the recovery ramp.
+     - major
+     - The startup run stops once both starts have stayed within 1 mV of vm for 1 us, at 12 us at most, and prints each start's recovery time. A project row bounds it at 5 us, the 4.0 us ramp of lpf from vss to the highest vm at the correction's smallest limit and the largest low-pass time constant, with a quarter of a time constant for the loop's own settling.
+     - ``startup`` at every corner, rows startup and startup_recovery (recovery 2.2 to 4.1 us, the most from the low rail at ss_cold).
+   * - 27
+     - The slice run stopped when its DC error had settled, but its measure also demanded the gain within 0.01 dB. At ff_hot with the baseband common mode at 0.5 and 0.7 V the run stopped at 280 and 315 ns with the gain still moving by 0.014 and 0.011 dB, and the measure failed.
+     - major
+     - The run stops only when the DC error agrees within 0.5 mV and the gain within 0.01 dB over the last three windows of 32 LO periods, and the measure checks the same windows with the same tolerances, reading their end and the LO frequency from the run.
+     - ``slice`` at every corner and in the 30 runs of ``make ranges``. A pytest test runs the deck's own stop on a stand-in circuit and checks that it stops at the first window end that the measure accepts.
+   * - 28
+     - The I buffer's gain in the slice was 2.57 dB at ff_hot against 3.02 to 3.26 dB at the other corners, and at ff_hot 1.68 dB with the baseband common mode at 0.5 V and 2.88 dB at 0.7 V. No run stood behind the pin table's ranges.
+     - major
+     - The mixer's switched capacitance loads each buffer output with about 500 ohm. Sinking that current raised the second stage's gate until one input pair drain left saturation at ff_hot and a low common mode. The input pair is now 250 x 2 um (the same area) and the second stage twice as wide, and at ff_hot the slice gain moves 0.10 dB over the common-mode range against 1.04 dB before. The model carries the load as the mean current of the mixer's network through the buffer's output resistance. ``make ranges`` runs the slice at the ends of the common-mode range, at ibias 10% low and high and at the LO band edges at every corner.
+     - Model bench at every corner, row model_agreement, with the buffer term beside the slice's. ``make ranges``, recorded in doc/ranges.csv and doc/notes.rst. The one range case below a row's limit, the mixer fundamental at 1.0 GHz at ss_cold, stands in signoff/pending.
+   * - 29
+     - The crossed corners were last run on the schematic before the core was drawn and the mixer switches were widened.
+     - minor
+     - ``make crossed`` was run again on the extracted core with the changed buffer, and now includes the mixer bench. Every row holds at the four crossings except the mixer fundamental at ss, -40 C and 1.62 V with low R and C, 0.8496 in the slice and 0.8492 in the mixer bench, which stands in signoff/pending.
+     - ``make crossed`` at commit b2c78c3, recorded in doc/notes.rst.
+   * - 30
+     - The same CI run took 10.8 minutes and 74.3 CPU minutes on one machine and 33.2 minutes and 224.8 CPU minutes on another, and the tt slice run 53.7 s and 166 s for the same points. A budget in minutes moves threefold between machines.
+     - minor
+     - CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, and .ci/run prints both and their ratio.
+     - .ci/run on a clean clone, recorded with each landing.

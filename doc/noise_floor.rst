@@ -1,4 +1,4 @@
-.. Written by make noise (python -m ravdrive.noise) from the noise_buffer and noise_driver benches.
+.. Written by make noise (python -m ravdrive.noise) from the noise_buffer and noise_driver benches of studies/noise.toml, core extracted, bias, buffer and mixer schematic.
 
 .. list-table::
    :header-rows: 1
@@ -15,101 +15,101 @@
      - Floor (dBc/Hz)
    * - tt
      - 2
-     - 39.3
+     - 45.5
      - 23.8
      - 2.30
-     - 57.5
+     - 66.6
      - 2.04
      - 4.9
-     - 57.7
-     - -130.0
+     - 66.8
+     - -128.7
    * - tt
      - 20
-     - 27.4
+     - 32.8
      - 23.8
      - 2.34
-     - 40.7
+     - 48.7
      - 2.07
      - 5.0
-     - 41.1
-     - -132.9
+     - 49.0
+     - -131.4
    * - ss_cold
      - 2
-     - 35.0
+     - 39.4
      - 41.9
      - 2.38
-     - 53.0
+     - 59.7
      - 2.47
      - 4.1
-     - 53.2
-     - -130.7
+     - 59.8
+     - -129.6
    * - ss_cold
      - 20
-     - 20.9
+     - 24.2
      - 41.9
      - 2.42
-     - 32.2
+     - 37.4
      - 2.52
      - 4.1
-     - 32.6
-     - -134.9
+     - 37.7
+     - -133.7
    * - ff_hot
      - 2
-     - 41.9
+     - 49.9
      - 19.8
      - 2.19
-     - 58.3
+     - 69.6
      - 1.93
      - 5.6
-     - 58.6
-     - -129.8
+     - 69.8
+     - -128.3
    * - ff_hot
      - 20
-     - 33.7
+     - 41.9
      - 19.8
      - 2.22
-     - 47.6
+     - 59.2
      - 1.96
      - 5.7
-     - 48.0
-     - -131.6
+     - 59.5
+     - -129.7
    * - sf_hot
      - 2
-     - 44.7
+     - 51.0
      - 30.7
      - 1.95
-     - 55.4
+     - 63.1
      - 2.14
      - 5.0
-     - 55.6
-     - -130.3
+     - 63.3
+     - -129.2
    * - sf_hot
      - 20
-     - 27.5
+     - 32.1
      - 30.7
      - 1.98
-     - 34.6
+     - 40.4
      - 2.18
      - 5.1
-     - 35.1
-     - -134.3
+     - 40.8
+     - -133.0
    * - fs_cold
      - 2
-     - 32.7
+     - 39.1
      - 17.9
      - 2.75
-     - 57.1
+     - 68.4
      - 1.87
      - 4.6
-     - 57.3
-     - -130.0
+     - 68.6
+     - -128.5
    * - fs_cold
      - 20
-     - 25.4
+     - 31.8
      - 17.9
      - 2.79
-     - 45.0
+     - 56.3
      - 1.89
      - 4.7
-     - 45.3
-     - -132.1
+     - 56.5
+     - -130.1

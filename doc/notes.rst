@@ -355,6 +355,9 @@ Run time of the extracted core
 Resume kicks the held loop
    The first settled stop of the startup deck checked the DC error every 100 ns with ``stop when`` and ``resume``, as the slice deck does. Every resume kicked the settled start from the low rail at ff_hot by up to 1.5 mV about 25 ns later, against its settled 0.28 mV, so it never stayed within the 1 mV band and the run reached its 12 us cap (startup deck outside CI, ff_hot, extracted core). Run in one transient the same deck settles cleanly. The deck now stops on a timer node for each start, which behavioural sources charge while that start's error lies within the band and empty when it leaves it, and a single ``stop when`` on the smaller of the two.
 
+Slice run stopped in a state its measure refused
+   The slice run stopped once the mean DC error of its last three windows of 32 periods agreed within 0.5 mV, while its measure also demanded the gain of the same span within 0.01 dB. At ff_hot with the baseband common mode at 0.5 V the DC error agreed within 0.40 mV at 280 ns, where the gain still moved by 0.0140 dB, and at 0.7 V within 0.37 mV at 315 ns, where the gain moved by 0.0108 dB (windows taken from slice bench runs at commit e7dc238, extracted core). The deck now stops only when both agree, the DC error within 0.5 mV and the gain within 0.01 dB, over its last three windows. It takes the windows on exact multiples of 16 LO periods, each running integral interpolated between the two points about the step as the measure interpolates, and writes the end of the windows (window_end) and the LO frequency into slice.raw. The measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. The two ff_hot cases now stop at 315 and 332 ns and pass. At tt the run still stops at 297.5 ns, and every vector of slice.raw is the same bit for bit as at commit 7077b1d. A pytest test runs the deck's own control section on a stand-in circuit and checks that the run stops at the first window end that the measure accepts.
+
 Model
 -----
 
@@ -375,9 +378,6 @@ Planted fault on one hold capacitor
 
 Driver driven by the model's mixer waveform
    The driver run was tried with one period of the model's mixer outputs, repeated as a piecewise-linear source, in place of ideal steps of the same fundamental. The driver term moved by 0.009 dB at tt and 0.003 dB at ss_cold, and the run took 13.5 s of CPU instead of about 4 s (model bench, core extracted), so the driver run keeps the ideal steps.
-
-Slice run stopped in a state its measure refused
-   The slice run stopped once the mean DC error of its last three windows of 32 periods agreed within 0.5 mV, while its measure also demanded the gain of the same span within 0.01 dB. At ff_hot with the baseband common mode at 0.5 V the DC error agreed within 0.40 mV at 280 ns, where the gain still moved by 0.0140 dB, and at 0.7 V within 0.37 mV at 315 ns, where the gain moved by 0.0108 dB (windows taken from slice bench runs at commit e7dc238, extracted core). The deck now stops only when both agree, the DC error within 0.5 mV and the gain within 0.01 dB, over its last three windows. It takes the windows on exact multiples of 16 LO periods, each running integral interpolated between the two points about the step as the measure interpolates, and writes the end of the windows (window_end) and the LO frequency into slice.raw. The measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. The two ff_hot cases now stop at 315 and 332 ns and pass. At tt the run still stops at 297.5 ns, and every vector of slice.raw is the same bit for bit as at commit 7077b1d. A pytest test runs the deck's own control section on a stand-in circuit and checks that the run stops at the first window end that the measure accepts.
 
 Core layout
 -----------
@@ -442,11 +442,11 @@ Output noise floor
 
 ngspice has no periodic noise analysis, so the output noise floor is an estimate from .noise of the blocks, made by ``make noise`` outside CI (studies/noise.toml, ravdrive/noise.py). The noise_buffer bench gives one buffer's differential output noise with its feedback network, its 500 ohm sources, the feedback pair stand-in of the buffer bench, and the mixer and driver as load with the LO held. The noise_driver bench gives the driver's differential output noise and gain around the LO with its inputs held at vm through noiseless resistors equal to the mixer switch's on-resistance, which the same deck measures at vm with 100 uA through a held mixer. The estimate folds each buffer's noise at the offset up to the LO with half the mixer's ideal fundamental conversion of 2 sqrt(2)/pi in each sideband, for the I and Q buffers alike, adds 4kT times the on-resistance of one switch a side, takes both through the driver's gain at that sideband, adds the driver's own output noise there, and reports the worse sideband. The floor in dBc/Hz is taken against the output carrier of the slice at tt, 8.2 dB of gain on a 100 mV differential level. The measured mixer fundamental is 0.86 to 0.94 of the ideal one, so the buffer term is up to 1.3 dB high. The buffer bench checks that the kit's res_high_po resistors make noise in .noise, since a lone 6.9 kohm piece must read 4kTR within 5%, and at tt it reads 1.000 of it.
 
-The estimate leaves out the folding of noise around the LO harmonics into the output, the switch noise beyond its on-resistance (the charge injection and the noise sampled on the hold capacitors at each switching), and the LO drivers' phase noise. The table below is the output of ``make noise`` at commit 459e95e, with the driver, replica, feedback amplifier and low-pass extracted and the bias, buffer and mixer as schematics.
+The estimate leaves out the folding of noise around the LO harmonics into the output, the switch noise beyond its on-resistance (the charge injection and the noise sampled on the hold capacitors at each switching), and the LO drivers' phase noise. The table below is the output of ``make noise`` at commit b2c78c3, with the driver, replica, feedback amplifier and low-pass extracted and the bias, buffer and mixer as schematics.
 
 .. include:: noise_floor.rst
 
-The buffers set the floor at every corner. At 2 MHz the floor is 53 to 59 nV/sqrt(Hz), -129.8 to -130.7 dBc/Hz, and at 20 MHz, where the buffer's output noise is lower, 33 to 48 nV/sqrt(Hz), -131.6 to -134.9 dBc/Hz. The switches give about 2 nV/sqrt(Hz) and the driver 4 to 6 nV/sqrt(Hz) at the output.
+The buffers set the floor at every corner. At 2 MHz the floor is 60 to 70 nV/sqrt(Hz), -128.3 to -129.6 dBc/Hz, and at 20 MHz, where the buffer's output noise is lower, 38 to 59 nV/sqrt(Hz), -129.7 to -133.7 dBc/Hz. The switches give about 2 nV/sqrt(Hz) and the driver 4 to 6 nV/sqrt(Hz) at the output. With the buffer's input pair at l 2 (Gain lost to the mixer's load at ff_hot) the floor is 1.0 to 1.9 dB above that of the pair at l 1 (53 to 59 nV/sqrt(Hz) at 2 MHz, make noise at commit 459e95e), and the buffer output noise at tt and 2 MHz went from 39.3 to 45.5 nV/sqrt(Hz).
 
 Operating range
 ---------------
@@ -603,7 +603,7 @@ Mixer fundamental at 1.0 GHz at ss_cold
 Crossed corners
 ---------------
 
-``make crossed`` runs the buffer, loop, core_op, reject, startup and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, on the schematic at commit e3d69a6, gave the figures below. It has not been run on the extracted core or with the wider mixer switches.
+``make crossed`` runs the buffer, loop, core_op, reject, startup, mixer and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, at commit b2c78c3 with the core extracted and the bias, buffers, LO drivers and mixer as schematics, gave the figures below (the mixer bench was added to the target after that run and was run alone at the same commit).
 
 .. list-table::
    :header-rows: 1
@@ -614,53 +614,58 @@ Crossed corners
      - tt, high R and C
      - tt, low R and C
    * - gain (dB)
-     - 8.85
-     - 7.67
-     - 8.73
-     - 8.97
+     - 8.24
+     - 7.44
+     - 8.18
+     - 8.43
    * - DC error (mV)
-     - 3.15
-     - 3.83
-     - 4.66
-     - 4.52
-   * - mixer fundamental (of ideal)
-     - 0.849
-     - 0.910
-     - 0.929
-     - 0.924
+     - 3.47
+     - 4.34
+     - 5.07
+     - 4.74
+   * - mixer fundamental in the slice and in the mixer bench (of ideal)
+     - 0.8496, 0.8492
+     - 0.906, 0.906
+     - 0.928, 0.927
+     - 0.922, 0.921
    * - loop phase margin (deg)
-     - 74.8
-     - 77.9
-     - 83.3
-     - 77.5
+     - 74.2
+     - 76.9
+     - 82.0
+     - 76.1
    * - loop unity-gain frequency (MHz)
-     - 6.80
-     - 4.56
-     - 3.23
-     - 5.56
+     - 6.11
+     - 4.20
+     - 3.04
+     - 5.12
    * - buffer phase margin, differential and common mode (deg)
-     - 79.1, 63.9
-     - 77.5, 67.7
-     - 90.2, 79.0
-     - 78.0, 64.9
-   * - start-up DC error (mV)
-     - 0.19
-     - 0.44
-     - 0.24
-     - 0.24
+     - 78.1, 66.2
+     - 74.2, 70.5
+     - 89.4, 82.1
+     - 75.7, 68.0
+   * - start-up DC error, largest of both starts (mV)
+     - 0.37
+     - 0.48
+     - 0.28
+     - 0.28
+   * - start-up recovery, longest of both starts (us)
+     - 2.48
+     - 2.35
+     - 3.89
+     - 2.34
    * - rejection (dB)
-     - 106.4
-     - 101.5
-     - 109.9
-     - 103.6
+     - 108.5
+     - 102.9
+     - 110.4
+     - 105.3
    * - driver headroom (mV), mirror error (%)
-     - 588, 0.96
-     - 436, 2.42
-     - 508, 0.08
-     - 508, 0.08
+     - 587, 2.59
+     - 434, 1.86
+     - 506, 0.21
+     - 506, 0.21
 
 Mixer fundamental at slow and cold with low R and C
-   The mixer fundamental is 0.849 of ideal at ss, -40 C and 1.62 V with low R and C, against the 0.85 that the mixer_fundamental row holds at the locked corners (0.857 at ss_cold with high R and C). The low-corner hold capacitors share more charge with the driver input at each switching. The case stands in signoff/pending. Every other row holds at the four crossings.
+   The mixer fundamental is 0.8496 of ideal in the slice and 0.8492 in the mixer bench at ss, -40 C and 1.62 V with low R and C, against the 0.85 that the mixer_fundamental and mixer_block rows hold at the locked corners (0.858 and 0.857 at ss_cold with high R and C), in the make crossed run at commit b2c78c3 on the extracted core. On the schematic at commit e3d69a6 it was 0.849. The low-corner hold capacitors share more charge with the driver input at each switching. The switch widening for the extracted driver (Mixer fundamental with the extracted driver) and the buffer change (Gain lost to the mixer's load at ff_hot) left it where it was. The case stands in signoff/pending. Every other row holds at the four crossings.
 
 Loop margin with a halved low-pass resistor
    The first run of the crossed corners was made with the low-pass resistor halved (see Zero correction is not balance) and the low-offset buffer. It gave 38 degrees of loop phase margin at ss, -40 C and 1.62 V with low R and C, 47 degrees at tt with low R and C and 51 degrees at ff, 85 C and 1.62 V, with the crossover at 9.9 to 14.9 MHz. The resistor went back to 480 kohm, which gives the margins in the table.

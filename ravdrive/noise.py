@@ -187,7 +187,7 @@ COLUMNS = [
 
 def table(rows):
     lines = [
-        ".. Written by make noise (python -m ravdrive.noise) from the noise_buffer and noise_driver benches.",
+        ".. Written by make noise (python -m ravdrive.noise) from the noise_buffer and noise_driver benches of studies/noise.toml, core extracted, bias, buffer and mixer schematic.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -171,31 +171,31 @@ The mixer deck is also the mixer bench. Its hold nodes are fed from vm +- 75 mV 
 
 ### Results
 
-Model bench runs at commit 3f355f5 (`make band`), the core extracted with its fingers merged, the bias, buffers, LO drivers and mixer schematic:
+Model bench runs at commit b2c78c3 (the runs of `make band`), the core extracted with its fingers merged, the bias, buffers, LO drivers and mixer schematic:
 
 | Corner | Buffer, model / slice (dB) | Mixer, model / slice (dB) | Driver, model / slice (dB) | Gain, model / slice (dB) | error_db | DC error, model / slice (mV) | Mixer bench, run / model |
 |---|---|---|---|---|---|---|---|
-| tt | 3.155 / 3.128 | -1.594 / -1.593 | 6.732 / 6.672 | 8.292 / 8.206 | 0.085 | 4.50 / 4.55 | 0.923 / 0.924 |
-| ss_cold | 3.289 / 3.261 | -2.221 / -2.241 | 7.057 / 6.877 | 8.124 / 7.897 | 0.228 | 4.29 / 3.28 | 0.857 / 0.859 |
-| ff_hot | 2.640 / 2.574 | -1.465 / -1.489 | 6.525 / 6.488 | 7.700 / 7.572 | 0.127 | 3.87 / 4.55 | 0.936 / 0.938 |
-| sf_hot | 3.248 / 3.222 | -1.721 / -1.736 | 5.546 / 5.436 | 7.073 / 6.922 | 0.151 | 3.65 / 3.64 | 0.908 / 0.911 |
-| fs_cold | 3.050 / 3.025 | -1.519 / -1.530 | 7.931 / 7.919 | 9.461 / 9.415 | 0.047 | 5.32 / 5.58 | 0.933 / 0.932 |
+| tt | 3.367 / 3.352 | -1.599 / -1.594 | 6.701 / 6.641 | 8.469 / 8.399 | 0.070 | 4.74 / 4.95 | 0.923 / 0.924 |
+| ss_cold | 3.459 / 3.444 | -2.225 / -2.241 | 7.028 / 6.846 | 8.263 / 8.049 | 0.214 | 4.60 / 3.75 | 0.857 / 0.859 |
+| ff_hot | 3.206 / 3.193 | -1.479 / -1.497 | 6.460 / 6.422 | 8.187 / 8.118 | 0.069 | 4.32 / 5.10 | 0.934 / 0.937 |
+| sf_hot | 3.447 / 3.431 | -1.724 / -1.737 | 5.525 / 5.413 | 7.248 / 7.107 | 0.141 | 3.89 / 3.85 | 0.907 / 0.910 |
+| fs_cold | 3.253 / 3.238 | -1.526 / -1.534 | 7.892 / 7.882 | 9.619 / 9.586 | 0.032 | 5.55 / 5.86 | 0.932 / 0.932 |
 
-The model's gain sigma is 0.131 dB at tt, 0.104 dB of it from the I buffer's offset, against the 0.177 dB of the 30 mismatch samples of the slice in the CI run above. At ff_hot the buffer run gives A0 = 1.468, 0.18 dB below Rf/(Rin+Rs), and Rb = 40.6 ohm, twice that at tt, and these account for the lower buffer term there. The buffer deck at ff_hot, rerun with its device currents printed, shows the rescue devices at 0.07 uA each and the input pair at 47.7 uA a side. One model bench run at tt at commit 24d89d9 took 88 s of CPU (user and system of `signoff sim`), 54.0 s of it in the slice run and 26.8 s in the block runs (driver 0.6 s, buffer 1.5 s, mixer 20.5 s, driver at the signal level 4.2 s), while other runs shared the machine.
+The driver term is the largest error, 0.18 dB high at ss_cold. The model's gain sigma is 0.129 dB at tt, 0.101 dB of it from the I buffer's offset and 0.079 dB from the I to Q common-mode difference. The buffer term follows the buffer's load in the slice, the mean current of the mixer's switched capacitance through the buffer's output resistance (doc/notes.rst, Gain lost to the mixer's load at ff_hot). One model bench run at tt took 99 s of CPU in these runs, 77 s of it in the slice run and 23 s in the block runs (driver 0.5 s, buffer 1.7 s, mixer 18.0 s, driver at the signal level 3.0 s), with five runs side by side on 8 cores.
 
 ### Records
 
-Both records come from model bench runs at commit 3f355f5. `make band` runs the model bench at the five corners and writes doc/band.csv and doc/band.png, the model's gain over LO frequencies of 700 to 1000 MHz with the slice's gain at 915 MHz as points. The driver and buffer are taken at each frequency from their AC runs, the driver's signal-level Gm as its small-signal one times their ratio at 915 MHz, and the gate waveforms of the 915 MHz mixer run with their edges kept and each pulse a quarter of the period. Transistor gains at other frequencies are read from doc/band_transistors.csv (corner, frequency_mhz, gain_db) when it exists.
+Both records come from the model bench runs at commit b2c78c3 above. `make band` runs the model bench at the five corners and writes doc/band.csv and doc/band.png, the model's gain over LO frequencies of 700 to 1000 MHz with the slice's gain as points, at 915 MHz from the same runs and at 700 and 1000 MHz from make ranges (doc/ranges.csv). The driver and buffer are taken at each frequency from their AC runs, the driver's signal-level Gm as its small-signal one times their ratio at 915 MHz, and the gate waveforms of the 915 MHz mixer run with their edges kept and each pulse a quarter of the period. The model lies 0.03 to 0.17 dB above the transistor points at 700 MHz and 0.02 to 0.25 dB above them at 1000 MHz, the most at ss_cold.
 
 ![gain over the LO band](doc/band.png)
 
-`make spectrum` writes doc/spectrum.csv and doc/spectrum.png at tt, the sidebands of a 2 MHz baseband of 100 mV peak at the pins, once as a single sideband (I = cos, Q = sin, which this LO order puts at LO - 2 MHz) and once as two tones at LO +- 2 MHz (I = cos, Q = 0). The model takes the envelope as quasi-static, since 2 MHz lies far below the LO and the buffers' bandwidth and far above the bias loop. It includes the I buffer's static transfer (benches/model_transfer.sp, a dc sweep of +-300 mV), the mixer network with the gate waveforms of all four phases, whose departure from ideal quadrature gives the image, and the driver's short-circuit transconductance against its step amplitude (benches/model_drive.sp at 0.1 to 1.6 times the nominal step), with the input common mode fixed where the loop sets it for a steady tone of the same peak. It leaves out LO feedthrough, mismatch, the Q buffer's own transfer (taken as the I buffer's), the switches' charge injection and the driver's output nonlinearity. At tt the single sideband's image is at -70.3 dBc and its largest intermodulation product at -90.2 dBc, and the two tones' third-order products are at -31.0 dBc.
+`make spectrum` writes doc/spectrum.csv and doc/spectrum.png at tt, the sidebands of a 2 MHz baseband of 100 mV peak at the pins, once as a single sideband (I = cos, Q = sin, which this LO order puts at LO - 2 MHz) and once as two tones at LO +- 2 MHz (I = cos, Q = 0). The model takes the envelope as quasi-static, since 2 MHz lies far below the LO and the buffers' bandwidth and far above the bias loop. It includes the I buffer's static transfer (benches/model_transfer.sp, a dc sweep of +-300 mV), the mixer network with the gate waveforms of all four phases, whose departure from ideal quadrature gives the image, and the driver's short-circuit transconductance against its step amplitude (benches/model_drive.sp at 0.1 to 1.6 times the nominal step), with the input common mode fixed where the loop sets it for a steady tone of the same peak. It leaves out LO feedthrough, mismatch, the Q buffer's own transfer (taken as the I buffer's), the switches' charge injection and the driver's output nonlinearity. At tt the single sideband's image is at -69.9 dBc and its largest intermodulation product at -89.5 dBc, and the two tones' third-order products are at -30.6 dBc.
 
 ![two-tone sideband spectrum](doc/spectrum.png)
 
 ### Planted fault
 
-tests/faults/mixer_hold_small.patch makes the mixer's four hold capacitors a tenth of their area. On a patched copy the mixer bench reads 0.864 at tt, 0.791 at ss_cold, 0.880 at ff_hot, 0.848 at sf_hot and 0.874 at fs_cold, so the row mixer_block catches it at ss_cold and sf_hot. The model follows it, since the model bench at ss_cold on that copy gives 0.795 for the mixer bench's network against 0.794 from its run, and an error_db of 0.084.
+tests/faults/mixer_hold_small.patch makes the mixer's four hold capacitors a tenth of their area. On a patched copy of commit b2c78c3 the mixer bench reads 0.864 at tt, 0.791 at ss_cold, 0.880 at ff_hot, 0.848 at sf_hot and 0.874 at fs_cold (schematic mixer), so the row mixer_block catches it at ss_cold and sf_hot, and signoff plants it as the fault mixer_hold_small. The model follows it, since the model bench at ss_cold on a patched copy of commit 0005d71, before the buffer change, gave 0.795 for the mixer bench's network against 0.794 from its run, and an error_db of 0.084.
 
 ## Tools
 
