@@ -79,6 +79,9 @@ xswitch_wires 0 switch_ip switch_in switch_qp switch_qn switch_outp switch_outn 
 
 .control
 set num_threads=1
+* Without a shunt the first operating point failed gmin and source stepping at every corner and fell back to a
+* transient one. A 100 Gohm shunt on every node (10 pA at 1 V) lets it converge, as in the wake deck.
+option gminsteps=100 rshunt=1e11
 
 * switch conductance against each gate, the other gate off
 * The complement gate is swept below vdd, since the deck cannot read vdd here.

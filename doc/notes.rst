@@ -370,8 +370,8 @@ Mixer bench without the loop
 Mixer bench fed through resistors
    Fed through the buffers' dc output resistance alone, about 20 ohm, the hold nodes of the mixer bench recover within about 0.15 ns of each switching (20 ohm with 7.5 pF), while in the slice ip falls 5.5 mV as phase 0 turns on and returns over most of the period (slice bench at tt, core extracted), since the buffers' output impedance at the LO is mostly their own 1.3 pF. Each hold node of the bench is now fed through the buffer's dc resistance in series with 100 nH and 200 ohm in parallel, with the buffer's capacitance at the LO on the node.
 
-First point of a DC sweep
-   The first point of each switch conductance sweep in the mixer deck read about 80 uS with the switch off, whatever voltage the sweep started at, while every later point read about 2 nS off. The sweeps start 0.2 V beyond the range that the gates use, and the model drops their first point.
+Operating point of the mixer bench
+   The first point of each switch conductance sweep in the mixer deck read about 200 uS with the switch off, while every later point read about 2 nS off. The deck's first operating point failed gmin and source stepping at every corner and fell back to a transient one, which signoff noted in the clean-clone CI run at commit 0a304d6. The deck now sets a 100 Gohm shunt on every node and more gmin steps, as the wake deck does, and its first operating point converges. The mixer bench at tt reads the same 0.92348 as before, and every point of the sweeps is used (mixer bench outside CI, extracted core).
 
 Planted fault on one hold capacitor
    A hold capacitor on ip alone at a tenth of its area raised the mixer bench's ratio at tt from 0.923 to 0.931 and left ss_cold at 0.852, since the ratio is taken over the mean of the hold nodes, which falls with that capacitor. The planted fault makes all four hold capacitors a tenth of their area, which gives 0.791 at ss_cold and 0.848 at sf_hot against the row's 0.85 (mixer bench on a patched copy, schematic mixer).

@@ -59,10 +59,10 @@ def _at(folder, file, name, frequency):
 
 
 def _table(folder, file):
-    """Gate voltage and conductance of a switch sweep, less ngspice's first point of the sweep, which is off."""
+    """Gate voltage and conductance of a switch sweep."""
     vectors = read_raw(folder, file)
-    gate = raw_vector(vectors, "gate", folder, file)[1:]
-    conductance = raw_vector(vectors, "conductance", folder, file)[1:]
+    gate = raw_vector(vectors, "gate", folder, file)
+    conductance = raw_vector(vectors, "conductance", folder, file)
     if len(gate) < 10 or numpy.any(numpy.diff(gate) <= 0):
         raise ModelError(f"{folder}/{file}.raw is not a rising sweep of the gate")
     if numpy.max(conductance) <= 0:
