@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The startup bench ended at 4 us. From the low rail at ss_cold the correction sat at its limit, 200 mV above vm, while lpf charged through 480 kohm, and the driver output reached vm at about 3.9 us. The row read 16.5 mV at 4.0 us and passed on the edge of the recovery ramp.
      - major
      - The startup run stops once both starts have stayed within 1 mV of vm for 1 us, at 12 us at most, and prints each start's recovery time. A project row bounds it at 5 us, the 4.0 us ramp of lpf from vss to the highest vm at the correction's smallest limit and the largest low-pass time constant, with a quarter of a time constant for the loop's own settling.
-     - ``startup`` at every corner, rows startup and startup_recovery (recovery 2.2 to 4.1 us, the most from the low rail at ss_cold).
+     - ``startup`` at every corner, rows startup and startup_recovery (recovery 2.2 to 4.1 us, the most from the low rail at ss_cold, in the clean-clone CI run at commit 6623b3a).
    * - 27
      - The slice run stopped when its DC error had settled, but its measure also demanded the gain within 0.01 dB. At ff_hot with the baseband common mode at 0.5 and 0.7 V the run stopped at 280 and 315 ns with the gain still moving by 0.014 and 0.011 dB, and the measure failed.
      - major
@@ -161,4 +161,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The same CI run took 10.8 minutes and 74.3 CPU minutes on one machine and 33.2 minutes and 224.8 CPU minutes on another, and the tt slice run 53.7 s and 166 s for the same points. A budget in minutes moves threefold between machines.
      - minor
      - CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, and .ci/run prints both and their ratio.
-     - .ci/run on a clean clone, recorded with each landing.
+     - .ci/run on a clean clone, recorded with each landing (72.5 at commit 6623b3a, in the README).

@@ -33,28 +33,28 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit e63e040, which ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason.
+The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit 6623b3a, which ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason. The gain spread over the five corners is 2.48 dB against the goal's 4 dB.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.2064 | dB | tt | 8.2064 | 8.2064 | met on the schematic |
-| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 6.9224 | dB | sf_hot | 6.9224 | 9.4147 | met on the schematic |
-| gain_ss_cold | at least 3 | 7.8965 | dB | ss_cold | 7.8965 | 7.8965 | met on the schematic |
-| gain_ff_hot | at least 3 | 7.5723 | dB | ff_hot | 7.5723 | 7.5723 | met on the schematic |
-| gain_sf_hot | at least 3 | 6.9224 | dB | sf_hot | 6.9224 | 6.9224 | met on the schematic |
-| gain_fs_cold | at least 3 | 9.4147 | dB | fs_cold | 9.4147 | 9.4147 | met on the schematic |
-| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.17651 | dB | tt, sigma of 30 samples | 0.17651 | 0.17651 | met on the schematic |
-| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.5846 | mV | fs_cold | 3.2783 | 5.5846 | met on the schematic |
-| common-mode bias loop, broken at the feedback pair input | at least 60 | 77.378 | deg | ff_hot | 77.378 | 81.503 | met on the schematic |
-| bias loop settled from each rail, one value for each start | at most 30 | 16.324 | mV | ss_cold | 0.048755 | 16.324 | met on the schematic |
-| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 77.572 | deg | ff_hot | 77.572 | 90.43 | met on the schematic |
-| common-mode feedback loop of the I/Q buffer | at least 60 | 64.939 | deg | fs_cold | 64.939 | 76.677 | met on the schematic |
+| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.3989 | dB | tt | 8.3989 | 8.3989 | met on the schematic |
+| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.1068 | dB | sf_hot | 7.1068 | 9.5863 | met on the schematic |
+| gain_ss_cold | at least 3 | 8.0488 | dB | ss_cold | 8.0488 | 8.0488 | met on the schematic |
+| gain_ff_hot | at least 3 | 8.1184 | dB | ff_hot | 8.1184 | 8.1184 | met on the schematic |
+| gain_sf_hot | at least 3 | 7.1068 | dB | sf_hot | 7.1068 | 7.1068 | met on the schematic |
+| gain_fs_cold | at least 3 | 9.5863 | dB | fs_cold | 9.5863 | 9.5863 | met on the schematic |
+| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.18901 | dB | tt, sigma of 30 samples | 0.18901 | 0.18901 | met on the schematic |
+| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.8567 | mV | fs_cold | 3.7496 | 5.8567 | met on the schematic |
+| common-mode bias loop, broken at the feedback pair input | at least 60 | 77.455 | deg | ff_hot | 77.455 | 81.484 | met on the schematic |
+| bias loop settled from each rail, one value for each start | at most 30 | 0.44199 | mV | ss_cold | 0.048309 | 0.44199 | met on the schematic |
+| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 74.526 | deg | ff_hot | 74.526 | 91.686 | met on the schematic |
+| common-mode feedback loop of the I/Q buffer | at least 60 | 69.638 | deg | fs_cold | 69.638 | 80.619 | met on the schematic |
 | EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.09 | ns | ss_cold wake_count=15 | 365.06 | 425.09 | met on the schematic |
-| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 0.026822 | dB | ff_hot wake_count=15 | 0.00049721 | 0.026822 | met on the schematic |
-| power | at most 15 | 7.8445 | mW | tt | 7.8445 | 7.8445 | met on the schematic |
-| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 102.63 | dB | ff_hot | 102.63 | 113.9 | met on the schematic (stretch) |
-| supply current with EN low | at most 1 | 0.37549 | uA | ff_hot | 0.37549 | 0.37549 | met on the schematic (stretch) |
-| model conversion gain against the transistor slice, same corner | at most 0.5 |  | dB |  |  |  | not measured |
+| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 0.023149 | dB | ff_hot wake_count=0 | 0.00028559 | 0.023149 | met on the schematic |
+| power | at most 15 | 7.8456 | mW | tt | 7.8456 | 7.8456 | met on the schematic |
+| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 102.61 | dB | ff_hot | 102.61 | 113.86 | met on the schematic (stretch) |
+| supply current with EN low | at most 1 | 0.37247 | uA | ff_hot | 0.37247 | 0.37247 | met on the schematic (stretch) |
+| model conversion gain against the transistor slice, same corner | at most 0.5 | 0.21404 | dB | ss_cold | 0.032201 | 0.21404 | met on the schematic |
 | self-checking bench against the reference model | at most 0 |  |  |  |  |  | not measured |
 | outputs that are X or Z after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -62,14 +62,16 @@ The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signo
 | worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | DRC and antenna violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| smallest Vds - Vdsat over the driver and replica devices | at least 50 | 417.36 | mV | sf_hot | 417.36 | 606.25 | met on the schematic |
+| smallest Vds - Vdsat over the driver and replica devices | at least 50 | 417.28 | mV | sf_hot | 417.28 | 606.22 | met on the schematic |
 | driver and replica currents against their mirror ratio | at most 10 | 2.9958 | % | fs_cold | 0.20875 | 2.9958 | met on the schematic |
-| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85812 |  | ss_cold | 0.85812 | 0.93573 | met on the schematic |
-| driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4196 | mV | fs_cold | 3.6048 | 4.4196 | met on the schematic |
-| I buffer differential output offset with zero input, fixed-seed mismatch, both buffers with their real load | at most 2.5 | 1.6046 | mV | tt, sigma of 30 samples | 1.6046 | 1.6046 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85812 |  | ss_cold | 0.85812 | 0.93492 | met on the schematic |
+| time from a start with the low-pass at either rail until the DC error stays within 1 mV of vm, one value for each start | at most 5 | 4.1129 | us | ss_cold | 2.2347 | 4.1129 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of its hold nodes' I level, the mixer alone at that corner's vm with its LO drivers, the driver as load and stand-ins of the buffers | at least 0.85 | 0.8569 |  | ss_cold | 0.8569 | 0.93558 | met on the schematic |
+| driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4439 | mV | fs_cold | 3.6774 | 4.4439 | met on the schematic |
+| I buffer differential output offset with zero input, fixed-seed mismatch, both buffers with their real load | at most 2.5 | 1.7493 | mV | tt, sigma of 30 samples | 1.7493 | 1.7493 | met on the schematic |
 | Q buffer output common mode less the I buffer's, with fb_p equal to fb_n, fixed-seed mismatch | at most 5 | 2.4542 | mV | tt, sigma of 30 samples | 2.4542 | 2.4542 | met on the schematic |
 | EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 365.07 | ns | sf_hot offset_sign=-1 windows=6 | 365.06 | 365.07 | met on the schematic |
-| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 0.21225 | dB | ss_cold offset_sign=1 windows=6 | 0.0012153 | 0.21225 | met on the schematic |
+| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 0.17714 | dB | ss_cold offset_sign=1 windows=6 | 0.0014506 | 0.17714 | met on the schematic |
 
 The core's own configuration simulates Magic's extraction of the four cells as it is, one device per finger:
 
@@ -92,26 +94,28 @@ The wake runs of the same CI run, core extracted and other blocks schematic:
 
 | Run | READY (ns) | Gain error (dB) | lpf - vm at release (mV) | Bias settled (ns) |
 |---|---|---|---|---|
-| wake, wake_count 0, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.00092 / 0.0021 / 0.020 / 0.0042 / 0.00066 | 0.13 / 0.052 / 0.26 / 0.095 / 0.16 | 94 / 108 / 84 / 113 / 76 |
-| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.00050 / 0.00052 / 0.027 / 0.0012 / 0.00091 | 0.13 / 0.052 / 0.26 / 0.095 / 0.16 | 94 / 108 / 84 / 113 / 76 |
-| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.071 / 0.212 / 0.028 / 0.173 / 0.012 | 0.032 / 0.14 / 0.18 / 0.14 / 0.082 | 94 / 110 / 83 / 113 / 74 |
-| wake_offset, offset_sign -1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0027 / 0.0047 / 0.019 / 0.015 / 0.0012 | 0.18 / 0.16 / 0.27 / 0.010 / 0.17 | 99 / 112 / 87 / 114 / 78 |
+| wake, wake_count 0, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0010 / 0.0023 / 0.023 / 0.0043 / 0.0011 | 0.13 / 0.12 / 0.25 / 0.11 / 0.16 | 96 / 114 / 88 / 115 / 78 |
+| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.00074 / 0.00029 / 0.023 / 0.00086 / 0.00065 | 0.13 / 0.12 / 0.25 / 0.11 / 0.16 | 96 / 114 / 88 / 115 / 78 |
+| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.066 / 0.177 / 0.025 / 0.155 / 0.012 | 0.033 / 0.20 / 0.19 / 0.16 / 0.091 | 96 / 116 / 86 / 115 / 77 |
+| wake_offset, offset_sign -1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0026 / 0.0053 / 0.022 / 0.015 / 0.0015 | 0.18 / 0.064 / 0.26 / 0.030 / 0.17 | 101 / 117 / 90 / 116 / 80 |
 
-Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 74 and 114 ns after en.
+Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 77 and 117 ns after en.
 
-That run took 33.2 minutes of wall time on 8 cores and 224.8 CPU minutes (user and system), over the project's budget of 25 minutes and 200 CPU minutes, so the budget stands open in signoff/pending. The 35 slice runs took 101 CPU minutes, the 10 wake runs 48, the 10 wake_offset runs 52 and the off bench about 16. The off bench is one run of 104,563 time points that started 19 minutes into the run and ended it. The slice run at tt stopped at 297 ns with 21,811 time points and 166 s of analysis. On the same machine, eight slice runs at tt of the schematic commit cf9447f side by side took 150 to 174 s each at 27,000 to 31,000 time points, and eight of commit c8e30c4, which has the narrower mixer switches and the same core, 127 to 158 s each at 21,900 to 25,800 points, while the slice runs inside the CI runs took 170 to 300 s, so the time of a run here moves by up to half with the machine's load.
-
-Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
-
-The startup bench closes the loop in two slices with the LO held in phase 0, one with the low-pass capacitor starting at vss and one at vdd. Each start's recovery time is the time from which its DC error stays within 1 mV of vm, and its DC error is taken when the run stops. The run stops once both starts have stayed within that band for 1 us, at 12 us at most, so a start that has not settled reads a recovery time near 12 us. The startup_recovery row bounds the recovery time at 5 us, a project limit set from the low-pass time constant and the correction's limit (see Start-up from the low rail at ss_cold in doc/notes.rst). On the extracted core at commit 0d8b09f (startup bench outside CI, one run a corner) the starts gave the figures below. The startup row of the Results table comes from the earlier deck, which ended at 4 us while the start from vss at ss_cold was still recovering.
+The startup runs of the same CI run, one a corner:
 
 | Corner | Recovery from vss (us) | Recovery from vdd (us) | DC error from vss (mV) | DC error from vdd (mV) |
 |---|---|---|---|---|
-| tt | 3.08 | 2.80 | 0.23 | 0.24 |
-| ss_cold | 4.13 | 3.15 | 0.18 | 0.23 |
-| ff_hot | 2.27 | 2.69 | 0.28 | 0.28 |
-| sf_hot | 3.56 | 3.81 | 0.049 | 0.029 |
-| fs_cold | 2.59 | 2.23 | 0.41 | 0.45 |
+| tt | 3.08 | 2.80 | 0.28 | 0.28 |
+| ss_cold | 4.11 | 3.30 | 0.37 | 0.44 |
+| ff_hot | 2.27 | 2.69 | 0.27 | 0.27 |
+| sf_hot | 3.55 | 3.82 | 0.13 | 0.048 |
+| fs_cold | 2.58 | 2.23 | 0.43 | 0.43 |
+
+CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. The run at commit 6623b3a took 12.3 minutes of wall time on 8 cores with nothing else running and 83.0 CPU minutes (user and system), 72.5 times the 68.7 s of analysis of its tt slice run, which stopped at 332 ns with 24,378 time points. An earlier clean-clone run of commit 0a304d6 on the same machine took 16.3 minutes and 105.2 CPU minutes, 98.1 times its tt slice run's 64.3 s. In the run at 6623b3a the 35 slice runs took 43 minutes of analysis, the 20 wake and wake_offset runs 39 minutes, the five model bench runs about 6 minutes, and the off bench about 5 minutes.
+
+Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
+
+The startup bench closes the loop in two slices with the LO held in phase 0, one with the low-pass capacitor starting at vss and one at vdd. Each start's recovery time is the time from which its DC error stays within 1 mV of vm, and its DC error is taken when the run stops. The run stops once both starts have stayed within that band for 1 us, at 12 us at most, so a start that has not settled reads a recovery time near 12 us. The startup_recovery row bounds the recovery time at 5 us, a project limit set from the low-pass time constant and the correction's limit (see Start-up from the low rail at ss_cold in doc/notes.rst). The Results above give its figures at the five corners.
 
 The sequencer's wake_count floor is 12 clocks (a parameter of rtl/ravdrive_seq.sv), so with a 50 MHz clock READY rises 365 ns after en for wake_count 0 to 12 and 425 ns after en for wake_count 15. The floor was set from runs of the wake_offset bench at ss_cold and sf_hot, where with 3 sigma offsets on the feedback pair, the replica and both buffers' common-mode sense the gain comes within 0.5 dB of its settled value about 200 ns after precharge falls.
 
