@@ -27,7 +27,7 @@ Common-mode margin with the real hold capacitors
 Gain lost to the mixer's load at ff_hot
    The I buffer's gain in the slice (buffer_db, the mean of ip - in over the static level at the sources) was 3.13 dB at tt against 3.52 dB for Rf/(Rin + Rs), and at ff_hot 1.67 dB with the baseband common mode at 0.5 V and 2.88 dB at 0.7 V (slice bench, extracted core, commit e7dc238). The buffer bench holds the mixer in one phase and shows 40 dB of differential loop gain at ff_hot, but with the LO running the mixer is a switched-capacitor load. Each mixer output carries its capacitance from one buffer output to the next every quarter period, so the mixer takes a mean current of about 2 f C (ip - vm) from ip. Zero-volt sources in series with the mixer's I inputs read 140 and -131 uA at tt and 127 and -119 uA at ff_hot with the common mode at 0.5 V, which is 529 and 492 ohm a side, or 1.03 and 1.11 pF at 915 MHz (slice bench with the sources added, same commit). The rescue devices carried 0.02 uA each in the same runs, so they take no part.
    To sink that current the second stage of the side below the common mode carries 385 to 405 uA against its 240 uA load, and its gate, the first stage's output, stands about 100 mV above the other side's. At ff_hot with the common mode at 0.5 V that gate was at 0.68 V, while the low-threshold pair's source sat only 0.28 V above its summing node at 0.50 V, so the pair's drain had 0.11 V and left saturation. The first stage's gain fell to about 9 against about 40 at tt, the summing nodes stood 11.0 mV apart against 2.7 mV at tt, and the noise gain of 2.5 took 27 mV off the 150 mV of I level. A lower common mode lowers the summing node and the pair's source with it, so the loss grew towards the low end of the range, a defect of the buffer's headroom rather than of its load.
-   The buffer_load bench (studies/ranges.toml) reproduces the loss with the I buffer alone and 500 ohm on each output, 3.11 dB at tt and 1.83, 2.61 and 2.88 dB at ff_hot with the common mode at 0.5, 0.6 and 0.7 V. The pair now has l 2 at the same 500 um2 (w 250), which raises its source-gate voltage, and the second stage is twice as wide (w 52), which lowers its gate. Each change alone gave 2.84 and 2.72 dB at ff_hot and 0.5 V. The pair's larger gate capacitance (1.64 pF against 1.23 pF at tt) leaves the lead capacitors 0.25 pF short of a flat feedback factor, and the buffer bench's margins include that.
+   The buffer_load bench (studies/ranges.toml) reproduces the loss with the I buffer alone and 500 ohm on each output, 3.11 dB at tt and 1.83, 2.61 and 2.88 dB at ff_hot with the common mode at 0.5, 0.6 and 0.7 V. The pair now has l 2 at the same 500 um2 (w 250), which raises its source-gate voltage, and the second stage is twice as wide (w 52), which lowers its gate. Each change alone gave 2.84 and 2.72 dB at ff_hot and 0.5 V. The pair's larger gate capacitance (1.64 pF against 1.23 pF at tt) leaves the 0.84 pF capacitors across each Rf 0.25 pF short of a flat feedback factor, and the buffer bench's margins include that.
    The buffer as it is now gives the figures below with 500 ohm on each output (buffer_load bench, commit 2a6a883, schematic). The loop gain is the differential loop's at 1 kHz with the load, against 50.7 to 56.9 dB without it (buffer bench, same commit). The output resistance is the closed loop's at 1 kHz, a side, with the load in parallel. A model of the slice can take the buffer gain from the table and the load as 1/(2 f C) a side, with C = 1.03 pF at tt and 1.11 pF at ff_hot. The buffer gain moves by 0.06 dB or less between the LO at 0.7 and at 1.0 GHz (make ranges), since the loop gain with the load stays above 26 dB. Before the change the same bench gave 1.83 dB, a loop gain of 12.8 dB and 82 ohm at ff_hot and 0.5 V, and 3.11 dB, 23.8 dB and 26 ohm at tt and 0.6 V.
 
    .. list-table::
