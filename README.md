@@ -111,15 +111,16 @@ The startup runs of the same CI run, one a corner:
 | sf_hot | 3.55 | 3.82 | 0.13 | 0.048 |
 | fs_cold | 2.58 | 2.23 | 0.43 | 0.43 |
 
-CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Three clean-clone runs on one 8-core machine with nothing else running gave the figures below. The second and third simulate the same design as the tables above, and their figures agree value for value. The budget is missed in the third, so it stands in signoff/pending.
+CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Four clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last three simulate the same design as the tables above, and their figures agree value for value. The budget was met in three runs and missed by 5.6% in one, so its margin is small against the spread between runs.
 
 | Commit | Wall time (min) | CPU (min) | tt slice run, analysis (s) | Multiple |
 |---|---|---|---|---|
 | 0a304d6 | 16.3 | 105.2 | 64.3 | 98.1 |
 | 6623b3a | 12.3 | 83.0 | 68.7 | 72.5 |
 | 2780545 | 13.5 | 88.1 | 50.1 | 105.6 |
+| 53dec65 | 15.4 | 100.5 | 77.7 | 77.6 |
 
-The tt slice run stops at 332 ns with 24,378 time points in each, so its analysis time moved by a third with the machine's state, as did the CPU time of the whole run. In the run at 2780545 the 35 slice runs took 29 minutes of analysis, the 10 wake runs 17 minutes, the 10 wake_offset runs 20 minutes and the five model bench runs about 10 minutes of CPU, 76 to 116 s of it in each one's slice run against the slice bench's 50 s at tt for the same points.
+The tt slice run stops at 332 ns with 24,378 time points in each, so its analysis time moved by half with the machine's state, and the CPU time of the whole run by a fifth. In the run at 2780545 the 35 slice runs took 29 minutes of analysis, the 10 wake runs 17 minutes, the 10 wake_offset runs 20 minutes and the five model bench runs about 10 minutes of CPU, 76 to 116 s of it in each one's slice run against the slice bench's 50 s at tt for the same points.
 
 Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
