@@ -363,7 +363,7 @@ Model
 -----
 
 Driver gain at the signal level
-   The driver's small-signal gain at 915 MHz into 0.5 pF, with its inputs at vm, is 7.50 dB at tt, against the slice's driver term of 6.67 dB (model bench, core extracted). The driver NMOS runs in weak inversion, so the steps of about 72 mV a side that the mixer gives it raise its mean current, and the bias loop moves the driver input 15.8 mV below vm to hold the output at vm. The model takes the driver's short-circuit transconductance from a driver run with that stepped drive and a loop stand-in on its input common mode, which gives 6.73 dB at tt.
+   The driver's small-signal gain at 915 MHz into 0.5 pF, with its inputs at vm, is 7.50 dB at tt, against the slice's driver term of 6.67 dB (model bench at commit 3f355f5, before the buffer change, core extracted). The driver NMOS runs in weak inversion, so the steps of about 72 mV a side that the mixer gives it raise its mean current, and the bias loop moves the driver input 15.8 mV below vm to hold the output at vm. The model takes the driver's short-circuit transconductance from a driver run with that stepped drive and a loop stand-in on its input common mode, which gives 6.73 dB at tt.
 
 Mixer bench without the loop
    The first mixer bench held the hold sources at vm with no loop. The driver rectified the signal and its output fell to 0.22 V at tt, which changed its input capacitance, and the mixer ratio read 0.844 at ss_cold against 0.858 in the slice. The bench now moves its hold sources with three times the driver output's common-mode error through 200 ns, and reads 0.857 at ss_cold.

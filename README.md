@@ -155,19 +155,19 @@ The buffer term is 20 log10 of the mean I level at the hold capacitors over the 
 
 The mixer term is 20 log10 of the fundamental of mx_p - mx_n over that mean I level, 2 sqrt(2)/pi for ideal switches. The model solves the mixer's network in its periodic steady state over one LO period of 2048 points by the backward Euler rule. The network has four hold nodes of Ch + Cb, two outputs of Co + Cin with the driver's input conductance Gin, and eight switches whose conductance gn(v_lo) + gp(v_lob) follows the gate waveforms that the LO drivers give. The same network gives the buffers' load, since each output charges from the level of the previous quarter to the next hold node twice a period, a switched-capacitor load of about 1/(2 f C) a side.
 
-The driver term is 20 log10 |Gm| / |Yout + j w CL|, with Gm the driver's short-circuit transconductance at the signal level, Yout its output admittance with the shunt, and CL the 0.5 pF load, each a side. The driver NMOS runs in weak inversion, so the mixer's steps raise its mean current and the loop moves the driver input below vm, by 15.8 mV at tt. Gm is therefore taken from a driver run with a stepped drive of the model's mixer fundamental and a loop stand-in on the input common mode. The small-signal Gm with the inputs at vm gives 0.8 dB more at tt, and is printed as driver_small_db.
+The driver term is 20 log10 |Gm| / |Yout + j w CL|, with Gm the driver's short-circuit transconductance at the signal level, Yout its output admittance with the shunt, and CL the 0.5 pF load, each a side. The driver NMOS runs in weak inversion, so the mixer's steps raise its mean current and the loop moves the driver input below vm, by 16.5 mV at tt. Gm is therefore taken from a driver run with a stepped drive of the model's mixer fundamental and a loop stand-in on the input common mode. The small-signal Gm with the inputs at vm gives 0.8 dB more at tt, and is printed as driver_small_db.
 
 The DC error is |Vdrv + Acm (Vbuf - dVin)| / (1 + T0), with Vdrv the driver output against vm with its inputs at vm, Acm the driver's common-mode gain, Vbuf the buffer output common mode against vm, dVin the input shift above, and T0 = -Acorr Acm the loop's dc gain. The gain sigma is the root sum of squares of three items, the I buffer's input pair offset (the kit's mismatch constant over the root of the pair's area, times root 2) at the noise gain 1 + A0 over the I level, half the I to Q common-mode difference of the buffers' sense and correction pairs times the driver's sensitivity S to its input common mode, and the replica's offset over |Acm| times S. The mixer, resistors and driver pair are left out. Both figures are printed and gate nothing.
 
 ### Parameters
 
-| Parameter | Block run | tt |
+| Parameter | Block run | tt, clean-clone CI run at 53dec65 |
 |---|---|---|
-| A0, open-circuit differential gain of the I buffer | benches/model_buffer.sp, operating point with 100 mV at the sources | 1.4928 |
-| Rb, dc output resistance a side | model_buffer, differential test current at 1 kHz | 19.4 ohm |
-| Cb, output capacitance a side at the LO | model_buffer, the same at 915 MHz | 1.31 pF |
+| A0, open-circuit differential gain of the I buffer | benches/model_buffer.sp, operating point with 100 mV at the sources | 1.4969 |
+| Rb, dc output resistance a side | model_buffer, differential test current at 1 kHz | 8.1 ohm |
+| Cb, output capacitance a side at the LO | model_buffer, the same at 915 MHz | 1.24 pF |
 | Acorr, pair input to buffer output common mode | model_buffer, AC at 1 kHz through the feedback pair | 3.63 |
-| Vbuf | model_buffer, operating point | 0.91 mV |
+| Vbuf | model_buffer, operating point | 1.07 mV |
 | Ch, hold node with the switches off | benches/mixer.sp, AC of a second mixer with its gates held | 6.15 pF |
 | Co, mixer output node with the switches off | mixer, the same at outp | 0.113 pF |
 | gn, gp, switch conductance against each gate | mixer, dc sweeps of one switch with 1 mV across it at vm | 41.9 mS with the nmos gate at 1.8 V |
@@ -177,7 +177,7 @@ The DC error is |Vdrv + Acm (Vbuf - dVin)| / (1 + T0), with Vdrv the driver outp
 | CL | model_driver, AC of the load alone | 0.500 pF |
 | Acm, Vdrv | model_driver, operating points with the inputs at vm and 1 mV above | -14.90, 0.74 mV |
 | S | model_driver, AC with the inputs at vm + 5 mV | 59 dB/V |
-| Gm and dVin at the signal level | benches/model_drive.sp, outputs held at vm, stepped drive, last 8 of 30 periods | 10.85 mS, -15.8 mV |
+| Gm and dVin at the signal level | benches/model_drive.sp, outputs held at vm, stepped drive, last 8 of 30 periods | 10.81 mS, -16.5 mV |
 | device areas | the netlist that the runs simulate | |
 
 The mixer deck is also the mixer bench. Its hold nodes are fed from vm +- 75 mV through stand-ins of the buffers (the buffer's Rb in series with 100 nH and 200 ohm in parallel, and Cb on the node), and a loop stand-in holds the driver at its bias. Its figure, the output fundamental over 2 sqrt(2)/pi of the hold nodes' I level, is held to 0.85 by the row mixer_block, and the model solves the same fed network to explain it (mixer_block_model_ratio).
