@@ -212,6 +212,24 @@ def show(figures):
             print(f"{name} = {value:.6g}")
 
 
+def read(text, source):
+    """The figures that show printed, one value a name; every line that is not 'name = number' fails."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals or not name.strip().isidentifier():
+            raise MeasureError(f"{source}: unparsed line '{line}'")
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{source}: '{value}' is not a number") from None
+        if not math.isfinite(figures[name.strip()]):
+            raise MeasureError(f"{source}: {name.strip()} is not finite")
+    return figures
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m ravdrive.measure")
     parser.add_argument("bench", choices=["slice", "wake"])

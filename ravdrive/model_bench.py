@@ -1,6 +1,5 @@
 """The model bench: block runs and one slice run at the corner that signoff sets, the model's terms beside the slice's."""
 
-import math
 import os
 import re
 import resource
@@ -12,7 +11,6 @@ from pathlib import Path
 from . import blocks, deck, measure, model, rawfile
 
 CONFIGURATION = "signoff/ravdrive.toml"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -33,19 +31,10 @@ def netlist_cells(netlist):
 
 
 def figures(text, source):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{source} printed {line.strip()!r}, which is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{source} printed {line.strip()!r}")
-        values[match.group(1)] = value
-    return values
+    try:
+        return measure.read(text, source)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def slice_bench(configuration=CONFIGURATION):

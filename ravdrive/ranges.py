@@ -4,12 +4,11 @@ table of doc/notes.rst."""
 import argparse
 import csv
 import io
-import math
 import subprocess
 import sys
 from pathlib import Path
 
-from . import rawfile
+from . import measure, rawfile
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
 CONDITIONS = [("baseband_common", ["0.5", "0.7"]), ("ibias_scale", ["0.9", "1.1"]), ("flo", ["700meg", "1000meg"])]
@@ -31,17 +30,10 @@ def figures_of(post_log):
     path = Path(post_log)
     if not path.is_file():
         raise RangesError(f"{path}: no post log, so the run or its measure did not finish")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            raise RangesError(f"{path}: unparsed line '{line}'")
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            raise RangesError(f"{path}: '{value}' is not a number") from None
-        if not math.isfinite(figures[name.strip()]):
-            raise RangesError(f"{path}: {name.strip()} is not finite")
+    try:
+        figures = measure.read(path.read_text(), path)
+    except measure.MeasureError as error:
+        raise RangesError(str(error)) from None
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise RangesError(f"{path}: no {', '.join(missing)}")

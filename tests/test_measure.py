@@ -376,3 +376,11 @@ def test_slice_deck_unsettled_at_its_longest_time_fails_its_measure(tmp_path):
     assert 800e-9 - 16 / FREQUENCY < end <= 800e-9
     with pytest.raises(measure.MeasureError, match="gain still moves"):
         measure.slice_figures(vectors, 64)
+
+
+def test_printed_figures_read_back():
+    text = "gain_db = 8.20642\ndc_error_mv = 4.55\ngain_db = -3\n"
+    assert measure.read(text, "test") == {"gain_db": -3.0, "dc_error_mv": 4.55}
+    for garbled in ("gain_db = fast\n", "gain_db = inf\n", "measure failed: no vector\n", "gain_db 8.2\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.read(garbled, "test")

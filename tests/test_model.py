@@ -150,8 +150,8 @@ def test_missing_vector_fails(tmp_path):
 
 
 def test_printed_figures_must_be_numbers():
-    assert model_bench.figures("gain_db = 8.2\nnoise\n", "test") == {"gain_db": 8.2}
-    for garbled in ("gain_db = fast\n", "gain_db = nan\n"):
+    assert model_bench.figures("gain_db = 8.2\n\nerror_db = -0.1\n", "test") == {"gain_db": 8.2, "error_db": -0.1}
+    for garbled in ("gain_db = fast\n", "gain_db = nan\n", "gain_db = 8.2\nnoise\n", "gain db = 8.2\n"):
         with pytest.raises(model_bench.BenchError):
             model_bench.figures(garbled, "test")
 
