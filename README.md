@@ -111,7 +111,7 @@ The startup runs of the same CI run, one a corner:
 | sf_hot | 3.55 | 3.82 | 0.13 | 0.048 |
 | fs_cold | 2.58 | 2.23 | 0.43 | 0.43 |
 
-CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Four clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last three simulate the same design as the tables above, and their figures agree value for value. The budget was met in three runs and missed by 5.6% in one, so its margin is small against the spread between runs.
+CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Five clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last four simulate the same design as the tables above, and their figures agree value for value. The budget was met in three runs and missed in two, the last among them, so it stands open in signoff/pending.
 
 | Commit | Wall time (min) | CPU (min) | tt slice run, analysis (s) | Multiple |
 |---|---|---|---|---|
@@ -119,6 +119,7 @@ CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of 
 | 6623b3a | 12.3 | 83.0 | 68.7 | 72.5 |
 | 2780545 | 13.5 | 88.1 | 50.1 | 105.6 |
 | 53dec65 | 15.4 | 100.5 | 77.7 | 77.6 |
+| cc8c0aa | 14.5 | 98.6 | 57.3 | 103.2 |
 
 The tt slice run stops at 332 ns with 24,378 time points in each, so its analysis time moved by half with the machine's state, and the CPU time of the whole run by a fifth. In the run at 2780545 the 35 slice runs took 29 minutes of analysis, the 10 wake runs 17 minutes, the 10 wake_offset runs 20 minutes and the five model bench runs about 10 minutes of CPU, 76 to 116 s of it in each one's slice run against the slice bench's 50 s at tt for the same points.
 
