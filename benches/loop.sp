@@ -11,7 +11,6 @@ vinject pair_input lpf dc 0 ac 1
 
 .control
 set num_threads=1
-op
 ac dec 20 10 1e9
 let loop = -v(lpf)/v(pair_input)
 let magnitude = mag(loop)
@@ -24,7 +23,9 @@ meas ac phase_margin_deg find margin when magnitude=1 fall=1
 
 * correction range
 * With the loop closed, the injected source acts as a pair offset of up to 100 mV, which the loop must cancel by moving lpf away from vm.
-dc vinject -0.1 0.1 0.01
+* The sweep takes 25 mV steps, since every point of the held slice needs gmin stepping even 1 mV from the last, and the
+* error grows monotonically towards both ends.
+dc vinject -0.1 0.1 0.025
 let regulation = (v(rf_p) + v(rf_n)) / 2 - v(vm) + v(pair_input) - v(lpf)
 let regulation_error_mv = vecmax(abs(regulation)) * 1e3
 print regulation_error_mv
