@@ -33,7 +33,7 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit 6623b3a, which ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core. The run at commit 2780545 gave the same tables. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason. The gain spread over the five corners is 2.48 dB against the goal's 4 dB.
+The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit f0cbdcb, which ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core. The runs at commits 6623b3a, 2780545, 53dec65 and cc8c0aa gave the same tables. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason. The gain spread over the five corners is 2.48 dB against the goal's 4 dB.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The startup runs of the same CI run, one a corner:
 | sf_hot | 3.55 | 3.82 | 0.13 | 0.048 |
 | fs_cold | 2.58 | 2.23 | 0.43 | 0.43 |
 
-CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Five clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last four simulate the same design as the tables above, and their figures agree value for value. The budget was met in three runs and missed in two, the last among them, so it stands open in signoff/pending.
+CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Six clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last five simulate the same design as the tables above, and their figures agree value for value. The run at f0cbdcb sweeps the loop bench's correction range in 9 points instead of 21, which took the loop bench from 233 s to 112 s of run time over the five corners. The budget was met in four runs, the last among them, and missed in two.
 
 | Commit | Wall time (min) | CPU (min) | tt slice run, analysis (s) | Multiple |
 |---|---|---|---|---|
@@ -120,8 +120,9 @@ CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of 
 | 2780545 | 13.5 | 88.1 | 50.1 | 105.6 |
 | 53dec65 | 15.4 | 100.5 | 77.7 | 77.6 |
 | cc8c0aa | 14.5 | 98.6 | 57.3 | 103.2 |
+| f0cbdcb | 15.2 | 105.4 | 69.0 | 91.6 |
 
-The tt slice run stops at 332 ns with 24,378 time points in each, so its analysis time moved by half with the machine's state, and the CPU time of the whole run by a fifth. In the run at 2780545 the 35 slice runs took 29 minutes of analysis, the 10 wake runs 17 minutes, the 10 wake_offset runs 20 minutes and the five model bench runs about 10 minutes of CPU, 76 to 116 s of it in each one's slice run against the slice bench's 50 s at tt for the same points.
+The tt slice run stops at 332 ns with 24,378 time points in each, so its analysis time moved by half with the machine's state, and the CPU time of the whole run by a quarter. The multiple moves with the yardstick, since a tt run that happens to run faster or slower a point than the rest of the run moves it by as much. In the run at f0cbdcb the tt run took 2.83 ms a time point and the 35 slice runs 3.14 ms on average, and at that average the multiple would have been 82.6. Counted in time points, the slice runs hold 35.8 tt slice runs, the model bench's slice runs 5.5 and the 20 wake and wake_offset runs 29.8, so about 71 of the multiple is in runs that the locked rows set (see CI over its time budget in doc/notes.rst).
 
 Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
