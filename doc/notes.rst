@@ -347,7 +347,7 @@ Smooth LO phases tried
 CI over its time budget
    The clean-clone CI run at commit 953c23f took 55.5 minutes on 8 cores and 318 CPU minutes against 25 minutes and 200 CPU minutes. The slice runs were 600 ns long whatever the corner, the wake deck took 128 time points a nanosecond, and the offset case ran eight windows past READY. The settled stop of the slice run and trtol 7 in the wake deck, with six windows in the offset case, brought the clean-clone run to 22.8 minutes and 165 CPU minutes at commit 70c0c54 and 26.5 minutes and 195 CPU minutes at commit cbc3e64. Raising en at 0.1 ns instead of 20 ns in the wake deck and five windows in the offset case (five give a settled gain within 0.025 dB of that of eight at ss_cold and sf_hot with offset_sign 1, from the wake_offset runs of the CI run at commit e50fa96) then gave 23.6 minutes and 175 CPU minutes at commit e3d69a6, and 24.5 minutes and 178 CPU minutes at commit 98bd5a2. Wake runs with the same time points took 149 s in the first of these and 245 s in the second, so the time of a run moves by up to a third with the machine's load. In the last run the 35 slice runs took 85 CPU minutes and the 20 wake runs 74, and the extracted core will add to both. With the core drawn, the clean-clone run at commit c8e30c4 took 38.0 minutes and 259.6 CPU minutes and failed on the mixer fundamental (see Mixer fundamental with the extracted driver), and the run at commit e63e040 took 33.2 minutes and 224.8 CPU minutes and ended SIGNOFF OPEN. In the second, the 35 slice runs took 101 CPU minutes, the 10 wake runs 48, the 10 wake_offset runs 52 and the off bench about 16, and the off bench, one run of 104,563 points at trtol 1, started 19 minutes in and ended the run. Eight slice runs at tt side by side outside CI took 127 to 158 s each at commit c8e30c4 and 150 to 174 s each for the schematic at commit cf9447f, against 170 to 300 s for the slice runs inside the two CI runs. A 40 ps maximum step in the wake deck gave 30,229 time points at tt and wake_count 0 against 30,349 at 30 ps, since the truncation error sets the steps there, so it stays at 30 ps.
    The same run of commit 7077b1d then took 10.8 minutes and 74.3 CPU minutes on another machine, where its tt slice run took 53.7 s of analysis against 166 s, so a budget in minutes moved threefold between machines. CI's CPU time is now budgeted at 100 times the analysis time of the tt slice run of the same CI run, and .ci/run prints both and their ratio. The first clean-clone run with the model bench, at commit 0a304d6, took 105.2 CPU minutes, 98.1 times its tt slice run, and ended SIGNOFF OPEN, but its last line failed, since awk reserves the name system and the line's script used it. The run at commit 6623b3a took 83.0 CPU minutes, 72.5 times its tt slice run, and printed 0.0 for both, since ``times`` in a pipeline reports a subshell that ran nothing. .ci/run now writes ``times`` to a file first. The run at commit 2780545, the same design, took 88.1 CPU minutes, 105.6 times its tt slice run's 50.1 s, while the same 24,378 points took 68.7 s at commit 6623b3a, so the multiple moves by a third between runs on one machine with nothing else running. The slice runs in the model bench took 76 to 116 s each in that run. The run at commit 53dec65, which changes only text, took 100.5 CPU minutes, 77.6 times its tt slice run's 77.7 s. The run at commit cc8c0aa took 98.6 CPU minutes, 103.2 times its tt slice run's 57.3 s. The budget was met in three of these five runs and missed in two, so it stood open in signoff/pending. Its median over the five is 98.1, so a cut of CPU outside the slice runs (the wake runs are about 40% of the total) is needed to meet it with margin. An attempt to cut the off bench's run time with truncation tolerance 7, as in the wake deck, took 309 s against 315 s of CPU at ff_hot and moved the off current from 0.375 to 0.439 uA (off bench outside CI at commit 7077b1d, extracted core), so the off bench keeps ngspice's tolerance.
-   The loop bench's regulation sweep took 47 s a corner, almost all of it in its DC sweep. Every point of the held slice fails plain Newton iteration and needs gmin stepping, even 1 mV from the last converged point, and with an iteration limit of 2000 each point converged only after about 13,000 iterations. A 100 Gohm to 100 Mohm shunt on every node did not help and moved the figures, and KLU did not help either. The sweep now takes 25 mV steps, 9 points against 21, with the same worst error at ss_cold (4.1833 mV in both, loop bench outside CI at commit 57c103e, extracted core), since the error grows monotonically towards both ends of the range. The analysis took 33.9 s against 72.6 s for the two runs side by side. The bench's separate operating point, which the AC analysis computes again, was dropped too.
+   The loop bench's regulation sweep took 47 s a corner, almost all of it in its DC sweep. Every point of the held slice fails plain Newton iteration and needs gmin stepping, even 1 mV from the last converged point. At tt a DC iteration limit of 2000 took the bench to 274,607 iterations against 59,082, a 100 Gohm to 100 Mohm shunt on every node did not help and moved the figures, and KLU did not help either (loop bench outside CI at commit 57c103e, extracted core). The sweep now takes 25 mV steps, 9 points against 21, with the same worst error at ss_cold (4.1833 mV in both, loop bench outside CI at commit 57c103e, extracted core), since the error grows monotonically towards both ends of the range. The analysis took 33.9 s against 72.6 s for the two runs side by side. The bench's separate operating point, which the AC analysis computes again, was dropped too.
    The off current still falls 1 us after en falls: 3.95, 1.17, 0.71, 0.56, 0.46 and 0.41 uA at 40, 140, 240, 340, 540 and 740 ns after the fall, and 0.37 uA at 1 us (off bench with added windows outside CI at commit 57c103e, ff_hot, extracted core). With en low from the start the same window reads 0.27 uA after 10.7 s of analysis against 317 s. The plan defines the off current at 1 us after en falls, so the bench keeps that run.
    Identical runs take different times within one CI run and between runs. In the run at commit cc8c0aa the eight slice runs that started first took 2.09 to 2.73 ms a time point, the tt run among them at 2.35 ms, and the 27 that started later 2.44 to 3.36 ms, 2.83 ms on average. Eight copies of the tt slice run started together outside CI took 89.9 to 94.9 s of analysis each, and the same eight started again right after took 74.4 to 81.2 s (commit 57c103e, extracted core), against 57.3 s for the same run inside the CI run at commit cc8c0aa. Counted in time points, the CI run at commit cc8c0aa holds 35.8 tt slice runs in its slice runs, 5.5 in the model bench's and 29.8 in the wake and wake_offset runs. With the tt run at the 2.72 ms a point that the slice runs took on average, its multiple would have been 89 against the 103.2 printed, so a yardstick run 20% faster or slower than the rest moves the printed multiple by as much.
    The clean-clone run at commit f0cbdcb, with the loop bench's shorter sweep, took 15.2 minutes and 105.4 CPU minutes, 91.6 times its tt slice run's 69.0 s, and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core with the same tables. The loop bench took 112 s of run time over the five corners against 233 s. Its tt run took 2.83 ms a time point against 3.14 ms on average over the 35 slice runs, and at that average the multiple would have been 82.6. The budget is met in that run and was met in four of the six recorded runs.

@@ -111,7 +111,7 @@ The startup runs of the same CI run, one a corner:
 | sf_hot | 3.55 | 3.82 | 0.13 | 0.048 |
 | fs_cold | 2.58 | 2.23 | 0.43 | 0.43 |
 
-CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Six clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last five simulate the same design as the tables above, and their figures agree value for value. The run at f0cbdcb sweeps the loop bench's correction range in 9 points instead of 21, which took the loop bench from 233 s to 112 s of run time over the five corners. The budget was met in four runs, the last among them, and missed in two.
+CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Six clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last five simulate the same design as the tables above, and their figures agree value for value. The run at f0cbdcb sweeps the loop bench's correction range in 9 points instead of 21, which took the loop bench from 233 s of run time over the five corners in the run at cc8c0aa to 112 s in the run at f0cbdcb, with the same figures. The budget was met in four runs, the last among them, and missed in two.
 
 | Commit | Wall time (min) | CPU (min) | tt slice run, analysis (s) | Multiple |
 |---|---|---|---|---|
@@ -224,7 +224,7 @@ The project needs ngspice 45 with XSPICE and its Icarus bridge (ivlng), Icarus V
 
 The slice deck takes the LO frequency (`flo`, 915 MHz), the baseband common mode (`baseband_common`, 0.6 V) and a scale of the ibias reference (`ibias_scale`, 1) as parameters, which `signoff sim signoff/ravdrive.toml slice --at baseband_common=0.5` sets. `make ranges` runs the slice at the ends of the pins' ranges (common mode 0.5 and 0.7 V, ibias 10% low and high, LO at 0.7 and 1.0 GHz) at every corner, two runs at a time and outside CI, and writes doc/ranges.csv and a table of doc/notes.rst. studies/ranges.toml holds its configuration and the buffer_load bench, the I buffer with the mixer's switched-capacitor load as a resistor.
 
-`make crossed` runs the shortest bench of each block (buffer, loop, core_op, reject, startup and slice) at the crossed corners of studies/crossed.toml, outside CI: ss and -40 C at 1.62 V with low R and C, ff and 85 C at 1.62 V, and tt with high and with low R and C. doc/notes.rst keeps its results.
+`make crossed` runs the shortest bench of each block (buffer, loop, core_op, reject, startup, mixer and slice) at the crossed corners of studies/crossed.toml, outside CI: ss and -40 C at 1.62 V with low R and C, ff and 85 C at 1.62 V, and tt with high and with low R and C. doc/notes.rst keeps its results.
 
 `make noise` runs the noise_buffer and noise_driver benches of studies/noise.toml at the five corners, outside CI, and writes the estimated output noise floor to doc/noise_floor.rst (see Output noise floor in doc/notes.rst).
 
