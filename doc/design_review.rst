@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With en high while vdd ramps the sequencer is never reset, so READY can power up high.
      - major
      - en must be low while vdd ramps. The README pin table says so.
-     - Icarus reset test, not built yet (listed in signoff/pending).
+     - ``sequencer`` reset test in Icarus, row sequencer_reset. It starts with every register unknown and en high, and counts the outputs left X or Z after en falls, with the clock running and stopped.
    * - 9
      - The disabled current left out the 20 uA reference and the logic clock, and an ideal reference would push the open pin to tens of volts.
      - minor

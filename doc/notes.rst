@@ -314,6 +314,15 @@ Latch with the outputs at vdd at ss_cold
 Buffer leakage with en low
    The low-threshold PMOS mirrors leaked about 6.3 uA a buffer at ff_hot with their gates at vdd. Standard-threshold mirrors draw under 1 nA a buffer.
 
+Sequencer
+---------
+
+Sequencer bench written for one Icarus version
+   The first sequencer bench compiled under Icarus 13.0, the iverilog first on the path here, and failed to elaborate under Icarus 12.0 of the distribution, which refuses an assignment to a whole unpacked array and a return from a task. The bench now names outputs through functions, clears its arrays element by element and ends the task with if and else, and under both versions it prints failures = 0 and unknown_outputs = 0 (benches/sequencer.sh on commit 2e12adf).
+
+Failing design taken for a crash
+   benches/sequencer.sh first passed the bench's messages to stderr through ``head``, under ``set -o pipefail``. With the one-flop synchroniser planted the bench wrote 796 lines, ``head`` closed the pipe after 20, and the command ended with status 141 after printing its figures, so signoff would have seen a crash, which catches no fault. The command now takes the first 20 messages with ``grep -m 20`` and exits 0 whenever both figure lines are there.
+
 Benches and run time
 --------------------
 

@@ -130,6 +130,40 @@ The startup bench closes the loop in two slices with the LO held in phase 0, one
 
 The sequencer's wake_count floor is 12 clocks (a parameter of rtl/ravdrive_seq.sv), so with a 50 MHz clock READY rises 365 ns after en for wake_count 0 to 12 and 425 ns after en for wake_count 15. The floor was set from runs of the wake_offset bench at ss_cold and sf_hot, where with 3 sigma offsets on the feedback pair, the replica and both buffers' common-mode sense the gain comes within 0.5 dB of its settled value about 200 ns after precharge falls.
 
+## Sequencer
+
+rtl/ravdrive_seq.sv times the wake-up, with RELEASE_CLOCKS = 5 and FLOOR = 12 as parameters. en low clears it asynchronously and drops all three outputs. en high raises bias_en and precharge at once, without the clock, and two flip-flops synchronise en for the counter, whose clock is gated off until then. rtl/ravdrive_seq_cosim.sv wraps it for d_cosim with one input vector {wake_count, en, clk} and one output vector {ready, precharge, bias_en}.
+
+| Event | Rising clock edge after en rises | Time |
+|---|---|---|
+| bias_en and precharge rise | none, with en | 0 |
+| en synchronised | 2nd | |
+| precharge falls | 7th | 120 to 140 ns after en at 50 MHz |
+| ready rises, and holds until en falls | 7th plus max(wake_count, 12) | precharge fall plus 20 ns times max(wake_count, 12) |
+
+The bench `sequencer` of signoff/ravdrive.toml runs benches/sequencer.sh, which compiles the RTL in rtl/ with two Icarus benches into the run's folder, runs them in vvp and prints their two figures. It fails when a bench does not compile, when vvp fails or when a figure line is missing, and a missing iverilog fails it too.
+
+benches/sequencer_bench.sv drives the module and its d_cosim wrapper from one fixed stimulus and compares every output of both with a reference model 1 ns after each clock edge and each en edge, and every 10 ns, so that a stopped clock is watched as well. The model counts the rising clock edges seen with en high since en last rose and sets the outputs from that count and the table above. After each whole wake the bench also checks that precharge fell on the 7th edge and ready rose on the edge the table gives, and, where the clock ran steadily, 20 ns times max(wake_count, 12) after the precharge fall.
+
+| Case | Expected |
+|---|---|
+| every wake_count from 0 to 15, en rising in either clock phase | the table above |
+| en rising with the clock stopped low, and stopped high | bias_en and precharge high with no clock edge, then a whole wake once the clock runs |
+| en dropped during the release count, during the wake count and one clock before ready, then raised | every output low at once, then a whole wake |
+| en low for 4 ns during the release count, for 14 ns over a rising edge during the wake count, and for 4 ns with ready high | an asynchronous reset, then a whole wake |
+| en high for 4 ns between clock edges, and for 14 ns over one rising edge | bias_en and precharge high for the pulse only, no ready |
+| clock stopped high during the release count, low during the wake count for 600 ns, and low one edge before ready | no output moves while it is stopped, and the count resumes where it stopped |
+| en low with ready high and the clock stopped high, then raised before the clock runs | every output low at once, bias_en and precharge high again with no clock edge, then a whole wake |
+| en low during the release count with the clock stopped low, and during the wake count with it stopped high, then 10 clocks with en low | every output low at once and while the clock runs, then a whole wake |
+
+The bench prints failures, the number of output bits that differed from the model over all checks, and writes a line for each to sequencer_bench.log in the run's folder.
+
+benches/sequencer_reset.sv starts two instances of the module with every register unknown, en high and their clocks running, and stops without its figure unless precharge and ready are unknown at that point. en then falls with the first clock running and the second stopped high, the first clock is stopped low and the second restarted, and en rises for a whole wake at wake_count 15 and falls again. Every 10 ns from 1 ns after en falls, the test checks the three outputs of both instances and prints unknown_outputs, the number of output bits found X or Z.
+
+`signoff sim signoff/ravdrive.toml sequencer --corner tt --out build/sim_seq` at commit 2e12adf printed failures = 0 and unknown_outputs = 0 in about 1.1 s of wall time, from 4,448 comparisons of both instances' three outputs and 32 wake timing checks over 32 cases. benches/sequencer.sh with Icarus 12.0 first on the path gave the same figures. tests/test_sequencer.py runs the command on the clean RTL and on copies with a floor of 11, with the wrapper's ready and precharge swapped, with ready left out of the reset, with registers given initial values, with RTL that does not compile and without iverilog on the path.
+
+tests/faults/sequencer_one_flop_synchroniser.patch takes the synchronised enable from the first flip-flop, so that en passes through one flop only and precharge and ready come one clock early. On a patched copy of commit 2e12adf the same command printed failures = 796 and unknown_outputs = 0, so the row sequencer_bench catches it. signoff/ravdrive.toml lists it as the fault sequencer_one_flop_synchroniser, which `signoff run` plants in a copy. That run was not made here. The Results table above comes from a run before the sequencer bench existed.
+
 ## Layout
 
 The core's four leaf cells are drawn by one script, layout/core_layout.py, with gdstk. It draws every device itself (diffusion, poly, implants, contacts and taps, res_high_po with its rpm, psdm and npc, cap_mim_m3_1 between met3 and met4), joins the columns of each row with met2 straps to met3 spines, and labels every port on metal in the cell's top. `make layout` writes the cells to build/gds/, where the GDS stays.
@@ -228,17 +262,19 @@ The slice deck takes the LO frequency (`flo`, 915 MHz), the baseband common mode
 
 `make noise` runs the noise_buffer and noise_driver benches of studies/noise.toml at the five corners, outside CI, and writes the estimated output noise floor to doc/noise_floor.rst (see Output noise floor in doc/notes.rst).
 
+`signoff sim signoff/ravdrive.toml sequencer --corner tt --out build/sim_seq` runs the sequencer's Icarus bench and reset test in about a second (see Sequencer).
+
 `make check` sets everything up, runs the pytest tests of the gain extraction, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI (.ci/run) installs the distribution packages and calls it.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, ravdrive_core and ravdrive_slice above them, estimated wire loads of the blocks not yet drawn |
-| benches/ | ngspice decks, one per bench of the sign-off configurations |
+| benches/ | ngspice decks, one per bench of the sign-off configurations, and the sequencer's Icarus benches with the command that runs them |
 | layout/ | the core layout script and its plot |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | ravdrive/ | the gain extraction that the slice and wake benches run after ngspice, the model, its bench and its records, the output noise floor estimate and the collection of make ranges |
 | gmid/ | gm/ID tables of the kit's 1.8 V devices, generated by gmid/generate.py |
 | signoff/ | the sign-off configurations of the slice and of the drawn core, the locked limits and the pending list |
 | studies/ | configurations for runs outside CI, the crossed corners and the noise benches |
-| tests/ | pytest tests of the gain extraction, the model and the noise estimate, their cases, and the planted faults (patches to a copy) |
+| tests/ | pytest tests of the gain extraction, the model, the noise estimate and the sequencer bench's command, their cases, and the planted faults (patches to a copy) |
 | doc/ | the design review table, the design notes, the core layout plot, the model's records and the noise floor table |
