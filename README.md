@@ -162,7 +162,7 @@ benches/sequencer_reset.sv starts two instances of the module with every registe
 
 `signoff sim signoff/ravdrive.toml sequencer --corner tt --out build/sim_seq` at commit 2e12adf printed failures = 0 and unknown_outputs = 0 in about 1.1 s of wall time, from 4,448 comparisons of both instances' three outputs and 32 wake timing checks over 32 cases. benches/sequencer.sh with Icarus 12.0 first on the path gave the same figures. tests/test_sequencer.py runs the command on the clean RTL and on copies with a floor of 11, with the wrapper's ready and precharge swapped, with ready left out of the reset, with registers given initial values, with RTL that does not compile and without iverilog on the path.
 
-tests/faults/sequencer_one_flop_synchroniser.patch takes the synchronised enable from the first flip-flop, so that en passes through one flop only and precharge and ready come one clock early. On a patched copy of commit 2e12adf the same command printed failures = 796 and unknown_outputs = 0, so the row sequencer_bench catches it. signoff/ravdrive.toml lists it as the fault sequencer_one_flop_synchroniser, which `signoff run` plants in a copy. That run was not made here. The Results table above comes from a run before the sequencer bench existed.
+tests/faults/sequencer_one_flop_synchroniser.patch takes the synchronised enable from the first flip-flop, so that en passes through one flop only and precharge and ready come one clock early. On a patched copy of commit 2e12adf the same command printed failures = 796 and unknown_outputs = 0, so the row sequencer_bench catches it. signoff/ravdrive.toml lists it as the fault sequencer_one_flop_synchroniser, which `signoff run` plants in a copy, a run not yet made on this commit. The Results table above comes from a run before the sequencer bench existed.
 
 ## Layout
 
