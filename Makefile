@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout plot gmid slice crossed ranges noise model band spectrum test check signoff pending clean
+.PHONY: all setup rtl layout plot gmid slice crossed ranges noise model band spectrum flow test check signoff pending clean
 
 all: setup rtl layout
 
@@ -84,6 +84,10 @@ spectrum: all $(VENV)/records
 # It writes doc/ranges.csv and the ranges table of doc/notes.rst, which are committed.
 ranges: all
 	$(PYTHON) -m ravdrive.ranges --out build/ranges --jobs 2
+
+# the sequencer through the kit's stock OpenROAD flow, with its slack, violations and off-state power in build/flow
+flow:
+	bash flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,3 @@
+# tie cell padding
+# conb_1 beside some cells breaks the kit's npc.2 rule, so it keeps a site free on each side at every legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
