@@ -13,7 +13,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Each input comes through 100 ohm with 200 ps edges, as in the slice's benches.
 set_drive 0.1 [all_inputs]
 set_input_transition 0.2 [all_inputs]
-# Each output drives one of the slice's inverters (about 5 fF) over up to 200 um of wire.
+# Each output drives one of the slice's inverters (about 5 fF of gate) over up to 200 um of wire.
 set_load 0.02 [all_outputs]
 
 # derates
@@ -22,21 +22,17 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
-# wake count
-# wake_count is static while en is high. Its setup is timed as an input of clk with a quarter of the period.
-set_input_delay -clock clk -max 5.0 [get_ports {wake_count[*]}]
-set_input_delay -clock clk -min 0.0 [get_ports {wake_count[*]}]
-# It changes only while en is low and every register that reads it is held clear, so it has no hold relation.
-set_false_path -hold -from [get_ports {wake_count[*]}]
-
-# enable
-# en is asynchronous. It clears every register and drives bias_en and precharge without the clock.
-set_input_delay -clock clk -max 0.0 [get_ports en]
-set_input_delay -clock clk -min 0.0 [get_ports en]
-# Its paths keep a bound of half a period, so that the clear and the outputs follow en within 10 ns.
+# asynchronous and static inputs
+# en clears every register and drives bias_en and precharge without the clock. wake_count is static, and changes
+# only while en is low and every register that reads it is held clear. Neither is launched by clk. The zero input
+# delay gives check_setup a start for their paths, and the bounds below replace the clock relation.
+set_input_delay -clock clk 0.0 [get_ports {en wake_count[*]}]
+# The clears and both outputs follow en within half a period.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports en]
-# An asynchronous edge has no hold relation to the clock.
-set_false_path -hold -from [get_ports en]
+# A new wake_count reaches the counter within one period.
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports {wake_count[*]}]
+# An asynchronous or static input has no hold relation to the clock.
+set_false_path -hold -from [get_ports {en wake_count[*]}]
 
 # outputs
 # The slice's two inverters and its wire take up to 1 ns after a pin changes.
