@@ -674,3 +674,21 @@ Mixer fundamental at slow and cold with low R and C
 
 Loop margin with a halved low-pass resistor
    The first run of the crossed corners was made with the low-pass resistor halved (see Zero correction is not balance) and the low-offset buffer. It gave 38 degrees of loop phase margin at ss, -40 C and 1.62 V with low R and C, 47 degrees at tt with low R and C and 51 degrees at ff, 85 C and 1.62 V, with the crossover at 9.9 to 14.9 MHz. The resistor went back to 480 kohm, which gives the margins in the table.
+
+Sequencer flow
+--------------
+
+Clock tree of large buffers
+   In the first routed run the clock tree builder chose sky130_fd_sc_hd__clkbuf_8 and clkbuf_16 and built eleven clkbuf_8 for ten sinks in a 40 um core, with two delay buffers that balance the synchroniser's branch against the gated branch. In the off state that tree drew 49.6 uW of the logic's 56.0 uW at ff_n40C_1v95, 28.7 uA (flow run outside CI before commit 35dd3e7, routed layout with the flow's nominal extraction). CTS_BUF_LIST now holds only clkbuf_1. The tree keeps its shape with the smaller buffers, and the off state takes 21.6 uW at the same corner with the minimum RC extraction (flow bench at commit b5cf24f).
+
+Hold buffers on a static input
+   The first SDC timed wake_count as an input of clk with zero minimum delay. With the propagated clock the tree's latency delays the counter's capture edge, so the paths from wake_count missed hold, and repair put four delay cells on wake_count and six on the counter's own paths (same run as above). wake_count changes only while en is low and every register that reads it is held clear, so it is now bounded like en, with set_max_delay of one period and no hold check. With that and the smaller tree the flow adds no hold buffer, and the worst hold slack is 0.159 ns at the fast corner (flow bench at commit b5cf24f).
+
+Off-state power and timing in one session
+   report_power crashed OpenROAD with a case analysis on the clock gate, and again once any path had been timed in the session. Undoing the off state (unset_disable_timing on the AND gate) before timing in the same session left the six counter registers unclocked, and check_setup stopped the run. The off state now has a session of its own for each corner, reading the timing session's SPEF, with the AND gate's arcs cut instead of a case analysis.
+
+Flow over its CPU budget
+   The first complete run took 110 s of CPU. Floorplan and placement took 27.6 s in nine OpenROAD sessions, each reading both Liberty files, and the detailed router searched the pin access points again for 17 s after the global router's 19 s search. Floorplan and placement now run in one session (the flow's floorplan_to_place target), and the detailed router takes the global router's access points (-no_pin_access). The flow then took 55 to 60 s, with no change in the routed result's violations (flow bench at commit b5cf24f).
+
+Sequencer off current with the clock running
+   With en low and clk running at 50 MHz, the logic draws 12.1 uA at ff_100C_1v95, 9.76 uA at ss_100C_1v60 and 11.1 uA at ff_n40C_1v95 (flow bench at commit b5cf24f, OpenSTA power on the routed layout). The clock tree takes 16.5 uW of the 23.6 uW at the hot corner, and the clock pins of the two synchroniser flip-flops and the latch take 6.5 uW, since the counter's gate stops only the counter's clock. The off current row's 1 uA for the slice, which its transistors meet with 0.37 uA at ff_hot, therefore holds for the macro only if clk stops while en is low. Leakage alone is 0.35 uA at the hot corner. The design does not yet answer this: either the pins require clk to stop while en is low, or the synchroniser's clock is gated by en, which changes the RTL. It stands in signoff/pending.

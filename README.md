@@ -147,6 +147,50 @@ The core's four leaf cells are drawn by one script, layout/core_layout.py, with 
 
 The cells from left to right are the driver, the replica, the feedback amplifier and the low-pass filter.
 
+## Sequencer flow
+
+`make flow`, or the flow bench of signoff/ravdrive.toml, runs flow/run.sh. It takes rtl/ravdrive_seq.sv through the kit's stock OpenROAD-flow-scripts on sky130hd at 50 MHz with flow/config.mk and flow/constraint.sdc: synthesis, floorplan and placement (in one OpenROAD session), clock tree, global and detailed routing, filler cells and the final database. It writes no GDS, and runs no metal fill, IR drop analysis or KLayout DRC. Every tool runs on one thread, and everything it writes stays in build/flow: each stage's output in build/flow/STAGE.log, and the flow's own logs, reports and results under logs/, reports/ and results/sky130hd/ravdrive_seq/base/.
+
+The flow repairs timing at the slow and fast corners together (CORNERS = slow fast) with a hold margin of 0.1 ns. Timing repair waits for the clock tree (SKIP_CTS_REPAIR_TIMING), and flow/post_cts.tcl reads the SDC again first, so that it sees the propagated clock. The tie cell keeps a free site on each side at every legalisation, against the kit's npc.2 rule. The die is 50 um square with a core of 39.1 x 38.1 um, room for one met4 and one met5 strap of the stock power grid.
+
+The counter's clock gate stays as the RTL has it, a latch that is transparent while clk is low (sky130_fd_sc_hd__dlxtn_1) and an AND gate (sky130_fd_sc_hd__and2_1). OpenSTA times the latch input's setup and hold against clk and infers setup and hold gating checks on the AND gate, so the kit's clock-gating cell is not needed.
+
+| Constraint | Setting |
+|---|---|
+| clk | 20 ns, 0.2 ns setup and 0.05 ns hold uncertainty, propagated once the tree is built |
+| input drive | 100 ohm (set_drive 0.1) with 200 ps edges, as in the slice's benches |
+| output load | 20 fF, one of the slice's input inverters (about 5 fF of gate) and up to 200 um of wire |
+| derates | 5% early and late on cells and nets |
+| en | asynchronous. Zero input delay, so that check_setup finds its paths, a bound of 10 ns to the clears, bias_en and precharge (set_max_delay -ignore_clock_latency), and no hold check |
+| wake_count | static, changed only while en is low. The same, with a bound of 20 ns to the counter |
+| bias_en, precharge, ready | output delay of 1 ns for the slice's two inverters and the wire, 0 ns for hold |
+
+After the flow, one OpenROAD session for each corner reads the routed database with one Liberty: ss_100C_1v60 with the kit's maximum RC rules (rules.openrcx.sky130A.max.calibre) for the slow corner, ff_n40C_1v95 with the minimum rules for the fast one. It extracts the wires with OpenRCX, reads the SDC, fails unless check_setup is clean and the latch input, the gating inputs and every clear have checks, and prints the worst setup and hold slack over all path groups (sta::worst_slack). The clears are all driven by en, so their recovery checks fall under its 10 ns bound, and their removal checks are not timed. en can rise close to a clock edge, which the synchroniser's second stage absorbs, and the counter's clock stays gated off until the synchroniser's output is high. The session also fails on any pin over Liberty's slew, capacitance or fanout limit. route_violations is the detailed router's count of DRC markers in the final database plus the nets that check_antennas reports. cells counts the standard cells without tap, fill or decap cells.
+
+The figures below come from the flow bench (`signoff sim signoff/ravdrive.toml flow --corner tt`) at commit b5cf24f, on the routed layout with OpenRCX extraction.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| worst setup slack | 8.022 ns | 8.646 ns |
+| worst hold slack | 0.630 ns | 0.159 ns |
+| setup slack, clk group (latch input) | 8.913 ns | 9.520 ns |
+| setup slack, gating check | 8.362 ns | 9.346 ns |
+| setup slack, en and wake_count bounds (precharge) | 8.022 ns | 8.646 ns |
+| hold slack, clk group (synchroniser) | 0.630 ns | 0.159 ns |
+| hold slack, gating check | 0.915 ns | 0.265 ns |
+
+Detailed routing left no DRC violation and check_antennas found none. The block holds 66 standard cells (8 flip-flops, one latch, 36 gates with the clock gate's AND, one tie cell, 8 port buffers, and 11 clock buffers and one dummy load of the tree) and 16 tap cells in a core of 1489 um2. The whole flow took 59.6 s of CPU (signoff sim, user and system), 7.1 s for synthesis, 3.5 s for floorplan and placement, 5.5 s for the clock tree, 31.3 s for routing, of which the global router's pin access search is about 20 s, 5.8 s for the final database and 3.9 s for the five timing and power sessions.
+
+The logic is not simulated in transistors, so its share of the off current is this estimate, stated apart from the slice's. It is the flow's OpenSTA power in the off state, with en low, every register clear and clk running at 50 MHz, the clock gate shut, and every other net still. The hot case takes the fast Liberty at 100 C, the kit's nearest to the off current's 85 C, on the slow corner's wires.
+
+| Corner | Liberty | Power | Current | Leakage |
+|---|---|---|---|---|
+| slow | ss_100C_1v60 | 15.6 uW | 9.76 uA | 350 nW |
+| fast | ff_n40C_1v95 | 21.6 uW | 11.1 uA | 0.36 nW |
+| hot | ff_100C_1v95 | 23.6 uW | 12.1 uA | 674 nW |
+
+The running clock sets it. At the hot corner the clock tree takes 16.5 uW and the two synchroniser flip-flops and the latch take 6.5 uW of clock-pin power. That is about 33 times the slice's own 0.37 uA at ff_hot, and twelve times the 1 uA of the off current row, so the off current holds only with clk stopped while en is low. Leakage alone is 0.35 uA at the hot corner (see Sequencer off current with the clock running in doc/notes.rst).
+
 ## Model
 
 ravdrive/model.py gives the conversion gain as the sum of a buffer, a mixer and a driver term, in the same split that the slice bench's measure prints (buffer_db, mixer_db and driver_db). Its parameters come from short runs of the blocks at the same corner, on the same netlist, never from the slice. The model bench (`make model`, or `signoff sim signoff/ravdrive.toml model --corner tt --samples 0 -j 1`) runs the slice deck and its measure as the slice bench has them, takes the static baseband level from that run, then runs the block decks, and prints the model's gain_db, its terms beside the slice's, and error_db, the absolute difference that the model_agreement row holds to 0.5 dB.
@@ -226,6 +270,8 @@ The slice deck takes the LO frequency (`flo`, 915 MHz), the baseband common mode
 
 `make crossed` runs the shortest bench of each block (buffer, loop, core_op, reject, startup, mixer and slice) at the crossed corners of studies/crossed.toml, outside CI: ss and -40 C at 1.62 V with low R and C, ff and 85 C at 1.62 V, and tt with high and with low R and C. doc/notes.rst keeps its results.
 
+`make flow` runs the sequencer through the kit's OpenROAD flow and prints its slack, violations and off-state power (see Sequencer flow).
+
 `make noise` runs the noise_buffer and noise_driver benches of studies/noise.toml at the five corners, outside CI, and writes the estimated output noise floor to doc/noise_floor.rst (see Output noise floor in doc/notes.rst).
 
 `make check` sets everything up, runs the pytest tests of the gain extraction, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI (.ci/run) installs the distribution packages and calls it.
@@ -236,6 +282,7 @@ The slice deck takes the LO frequency (`flo`, 915 MHz), the baseband common mode
 | benches/ | ngspice decks, one per bench of the sign-off configurations |
 | layout/ | the core layout script and its plot |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD flow script, its configuration, SDC and timing and power sessions |
 | ravdrive/ | the gain extraction that the slice and wake benches run after ngspice, the model, its bench and its records, the output noise floor estimate and the collection of make ranges |
 | gmid/ | gm/ID tables of the kit's 1.8 V devices, generated by gmid/generate.py |
 | signoff/ | the sign-off configurations of the slice and of the drawn core, the locked limits and the pending list |
