@@ -55,7 +55,7 @@ if {$part eq "layout"} {
     exit 0
 }
 
-# one corner: a timing session extracts its own parasitics, a power session reads those of a timing session
+# one corner, whose timing session extracts the wires and whose power session reads them
 set corner $::env(FLOW_CORNER)
 read_liberty $::env(FLOW_LIB)
 read_db $results/6_final.odb
