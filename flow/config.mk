@@ -48,3 +48,6 @@ export GND_NETS_VOLTAGES =
 # The detailed router takes the access points that global routing found instead of searching again,
 # which took 17 s of its 28.
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
+
+# clock trees behind the enable's gate only
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_1 -clk_nets {enabled_clk gated_clk} -dont_use_dummy_load

@@ -70,14 +70,17 @@ if {$part eq "timing"} {
 read_spef $spef
 report_parasitic_annotation -report_unannotated
 set latch [all_registers -level_sensitive]
-if {[llength $latch] != 1} { fail "expected one latch in the clock gate, found [llength $latch]" }
+if {[llength $latch] != 2} { fail "expected two latches, those of the enable's and the counter's clock gates, found [llength $latch]" }
 set gate_inputs [load_pins [get_pins -of_objects $latch -filter "direction==output"]]
 
 # off state: en low, every register clear, clk running
-# The latch holds the clock gate shut, so its arcs are cut. Case analysis there crashes report_power, and so does
-# any timing done earlier in the session, which is why the off state has a session of its own.
+# The latches hold both clock gates shut, and en low holds the enable latch's own gate shut, so the arcs of those
+# gates are cut. Case analysis there crashes report_power, and so does any timing done earlier in the session, which is
+# why the off state has a session of its own.
 if {$part eq "power"} {
     set_disable_timing [get_cells -of_objects $gate_inputs]
+    set latch_clocks [get_pins -of_objects $latch -filter "direction==input && is_clock==1"]
+    set_disable_timing [get_cells -of_objects [get_pins -of_objects [get_nets -of_objects $latch_clocks] -filter "direction==output"]]
     set_case_analysis 0 [get_ports en]
     set_power_activity -global -activity 0 -duty 0
     set_power_activity -input -activity 0 -duty 0
@@ -99,7 +102,11 @@ set latch_d [get_pins -of_objects $latch -filter "direction==input && is_clock==
 set clears [get_pins -of_objects [all_registers -edge_triggered] -filter "name==RESET_B"]
 if {[llength $clears] == 0} { fail "no register has an asynchronous clear" }
 timed $latch_d max
-timed $latch_d min
+# The enable's latch samples en, which is asynchronous and has no hold check.
+foreach pin $latch_d {
+    set sources [get_full_name [get_fanin -to $pin -startpoints_only]]
+    if {[lsearch -exact $sources en] < 0} { timed $pin min }
+}
 timed $gate_inputs max
 timed $gate_inputs min
 timed $clears max

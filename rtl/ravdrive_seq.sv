@@ -12,6 +12,9 @@ module ravdrive_seq #(
     output logic       ready
 );
 
+    logic       clock_gate_shut;
+    logic       clock_on;
+    logic       enabled_clk;
     logic [1:0] synchronizer;
     logic       enabled;
     logic       gate_open;
@@ -20,19 +23,30 @@ module ravdrive_seq #(
     logic       released;
     logic [3:0] target;
 
+    // clock gate on en
+    // The clock stops while en is low, so that the logic draws only leakage in power-down. The latch opens only while
+    // clk is low, so a change of en never cuts a clock pulse short. en low clears it and also holds its gate shut, so
+    // that clk toggles no more than one gate input in power-down.
+    assign clock_gate_shut = clk | ~en;
+    always_latch begin
+        if (!en) clock_on = 1'b0;
+        else if (!clock_gate_shut) clock_on = 1'b1;
+    end
+    assign enabled_clk = clk & clock_on;
+
     // enable synchroniser
-    always_ff @(posedge clk or negedge en) begin
+    always_ff @(posedge enabled_clk or negedge en) begin
         if (!en) synchronizer <= 2'b00;
         else synchronizer <= {synchronizer[0], 1'b1};
     end
     assign enabled = synchronizer[1];
 
     // counter clock gate
-    // The latch is transparent while clk is low, so the gate opens and closes only between pulses.
+    // The latch is transparent while the clock is low, so the gate opens and closes only between pulses.
     always_latch begin
-        if (!clk) gate_open = enabled;
+        if (!enabled_clk) gate_open = enabled;
     end
-    assign gated_clk = clk & gate_open;
+    assign gated_clk = enabled_clk & gate_open;
 
     assign target = (wake_count < 4'(FLOOR)) ? 4'(FLOOR) : wake_count;
 
