@@ -58,8 +58,8 @@ def gain_db(time, difference, level, start, periods, frequency=LO_HZ):
     if abs(level) < 1e-6:
         raise MeasureError(f"the baseband level {level:g} V is too small to divide by")
     amplitude, _ = fundamental(time, difference, start, periods, frequency)
-    if amplitude <= 0:
-        raise MeasureError("no RF at the output")
+    if not amplitude > 0:
+        raise MeasureError(f"no RF at the output, or a garbled one (amplitude {amplitude:g})")
     return 20 * math.log10(amplitude / abs(level))
 
 
@@ -169,15 +169,11 @@ def slice_figures(vectors, periods, settled_windows=3, settled_periods=32, toler
     }
 
 
-def wake_figures(vectors, periods, settled_windows=3, tolerance_db=0.05, band=2e-3):
-    """READY time and the worst gain from READY onwards against the gain of the last windows, which must be settled."""
+def settled_wake_gain(vectors, periods, ready, settled_windows=3, tolerance_db=0.05):
+    """Output difference, static level and settled gain of a wake run, the gain taken over its last windows, which
+    must start after READY and agree within the tolerance."""
     time = vector(vectors, "time")
-    supply = float(numpy.max(vector(vectors, "vdd")))
-    enable = crossing(time, vector(vectors, "en"), supply / 2)
-    ready = crossing(time, vector(vectors, "ready"), supply / 2, enable)
     rf = vector(vectors, "rfp") - vector(vectors, "rfn")
-
-    # settled gain at the end of the run
     span = settled_windows * periods / LO_HZ
     settled_start = time[-1] - span
     if settled_start < ready:
@@ -186,12 +182,29 @@ def wake_figures(vectors, periods, settled_windows=3, tolerance_db=0.05, band=2e
     tail = gain_track(time, rf, level, settled_start, time[-1], periods)
     if max(tail) - min(tail) > tolerance_db:
         raise MeasureError(f"the gain still moves by {max(tail) - min(tail):.3f} dB over the last {span * 1e9:.0f} ns of the run")
-    settled = gain_db(time, rf, level, settled_start, settled_windows * periods)
+    return rf, level, gain_db(time, rf, level, settled_start, settled_windows * periods)
+
+
+def wake_events(vectors):
+    """Times at which en rises and precharge then falls."""
+    time = vector(vectors, "time")
+    supply = float(numpy.max(vector(vectors, "vdd")))
+    enable = crossing(time, vector(vectors, "en"), supply / 2)
+    release = crossing(time, vector(vectors, "precharge"), supply / 2, enable, rising=False)
+    return enable, release
+
+
+def wake_figures(vectors, periods, settled_windows=3, tolerance_db=0.05, band=2e-3):
+    """READY time and the worst gain from READY onwards against the gain of the last windows, which must be settled."""
+    time = vector(vectors, "time")
+    supply = float(numpy.max(vector(vectors, "vdd")))
+    enable, release = wake_events(vectors)
+    ready = crossing(time, vector(vectors, "ready"), supply / 2, enable)
+    rf, level, settled = settled_wake_gain(vectors, periods, ready, settled_windows, tolerance_db)
     gains = gain_track(time, rf, level, ready, time[-1], periods)
     figures = {"ready_ns": (ready - enable) * 1e9, "gain_error_db": worst_deviation(gains, settled)}
 
     # bias lines before precharge release, and the low-pass at release
-    release = crossing(time, vector(vectors, "precharge"), supply / 2, enable, rising=False)
     lpf, vm = vector(vectors, "lpf"), vector(vectors, "vm")
     figures["lpf_release_mv"] = abs(numpy.interp(release, time, lpf - vm)) * 1e3
     figures["release_ns"] = (release - enable) * 1e9
@@ -202,6 +215,53 @@ def wake_figures(vectors, periods, settled_windows=3, tolerance_db=0.05, band=2e
         settled_at.append(settled_time(time[before], values[before], numpy.interp(release, time, values), band, enable))
     figures["bias_settled_ns"] = (max(settled_at) - enable) * 1e9
     return figures
+
+
+def count_errors(vectors, periods, counts, clock=20e-9, settled_windows=3, tolerance_db=0.05):
+    """Gain error that each wake_count would give with no floor, from one run that lasts past the latest of them.
+
+    READY is taken at precharge fall + clock x count, and each error is worked out as wake_figures does it from the
+    real READY, the gain windows from that time to the end of the run against the settled gain."""
+    counts = list(counts)
+    if not counts or min(counts) < 0:
+        raise MeasureError(f"no wake counts to judge in {counts}")
+    time = vector(vectors, "time")
+    _, release = wake_events(vectors)
+    latest = release + clock * max(counts)
+    rf, level, settled = settled_wake_gain(vectors, periods, latest, settled_windows, tolerance_db)
+    errors = {}
+    for count in counts:
+        gains = gain_track(time, rf, level, release + clock * count, time[-1], periods)
+        errors[count] = worst_deviation(gains, settled)
+    return errors
+
+
+def gain_after_enable(vectors, periods, settled_periods, settled_windows=3, tolerance_db=0.05):
+    """Start of each window of 'periods' LO periods after en, in ns, and its gain less the settled gain of windows
+    of 'settled_periods', in dB."""
+    time = vector(vectors, "time")
+    enable, release = wake_events(vectors)
+    rf, level, settled = settled_wake_gain(vectors, settled_periods, release, settled_windows, tolerance_db)
+    gains = gain_track(time, rf, level, enable, time[-1], periods)
+    step = periods / LO_HZ
+    return [(index * step * 1e9, gain - settled) for index, gain in enumerate(gains)]
+
+
+def smallest_count(errors, limit):
+    """Smallest count from which every larger count meets the limit in every run, from {run: {count: error}}, or
+    None when the largest count fails somewhere."""
+    if not errors:
+        raise MeasureError("no runs to judge")
+    counts = sorted(next(iter(errors.values())))
+    if any(sorted(run) != counts for run in errors.values()):
+        raise MeasureError("the runs do not hold the same wake counts")
+    worst = {count: max(run[count] for run in errors.values()) for count in counts}
+    smallest = None
+    for count in reversed(counts):
+        if worst[count] > limit:
+            break
+        smallest = count
+    return smallest
 
 
 def show(figures):

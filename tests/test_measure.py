@@ -384,3 +384,91 @@ def test_printed_figures_read_back():
     for garbled in ("gain_db = fast\n", "gain_db = inf\n", "measure failed: no vector\n", "gain_db 8.2\n"):
         with pytest.raises(measure.MeasureError):
             measure.read(garbled, "test")
+
+
+def envelope_error(start, time_constant, sign=1, periods=32):
+    """Gain error of a window of 'periods' LO periods from start, for an envelope of 1 + sign 0.5 exp(-t / tau)."""
+    span = periods * PERIOD
+    average = time_constant / span * (math.exp(-start / time_constant) - math.exp(-(start + span) / time_constant))
+    return abs(20 * math.log10(1 + sign * 0.5 * average))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_count_errors_of_a_known_wake_up(sign):
+    vectors = synthetic_wake(time_constant=40e-9)
+    settled = 10 ** (8 / 20) * 0.1
+    envelope = settled * (1 + sign * 0.5 * numpy.exp(-vectors["time"] / 40e-9))
+    rf = envelope * numpy.cos(2 * math.pi * FREQUENCY * vectors["time"])
+    vectors["rfp"], vectors["rfn"] = rf / 2, -rf / 2
+    errors = measure.count_errors(vectors, 32, range(8))
+    assert sorted(errors) == list(range(8))
+    for count, error in errors.items():
+        assert error == pytest.approx(envelope_error(145e-9 + 20e-9 * count, 40e-9, sign), rel=0.03, abs=2e-4)
+    assert errors[0] > errors[2] > errors[7]
+
+
+def test_count_errors_take_the_clock_after_precharge_falls():
+    errors = measure.count_errors(synthetic_wake(time_constant=40e-9), 32, [3])
+    late = measure.count_errors(synthetic_wake(time_constant=40e-9, release=185e-9), 32, [1])
+    assert late[1] == pytest.approx(errors[3], rel=1e-3)
+    assert measure.count_errors(synthetic_wake(time_constant=40e-9), 32, [3], clock=40e-9)[3] < errors[3] / 2
+
+
+def test_count_errors_agree_with_the_real_ready():
+    vectors = synthetic_wake(time_constant=40e-9, release=145e-9, ready=305e-9)
+    errors = measure.count_errors(vectors, 32, [8])
+    assert errors[8] == pytest.approx(measure.wake_figures(vectors, 32)["gain_error_db"], rel=1e-3)
+
+
+def test_count_errors_past_the_settled_windows_fail():
+    with pytest.raises(measure.MeasureError, match="after READY"):
+        measure.count_errors(synthetic_wake(stop=520e-9), 32, range(16))
+
+
+@pytest.mark.parametrize("missing", ["precharge", "rfp", "en"])
+def test_count_errors_without_a_vector_fail(missing):
+    vectors = synthetic_wake()
+    del vectors[missing]
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(vectors, 32, range(4))
+
+
+def test_count_errors_of_a_garbled_output_fail():
+    vectors = synthetic_wake()
+    vectors["rfp"] = vectors["rfp"].copy()
+    vectors["rfp"][len(vectors["rfp"]) // 3] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(vectors, 32, range(4))
+
+
+def test_count_errors_of_no_counts_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(synthetic_wake(), 32, [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_count_takes_the_worst_run_in_any_order(order):
+    runs = [("tt", {0: 0.9, 1: 0.4, 2: 0.1, 3: 0.05}), ("ss_cold", {0: 0.3, 1: 0.6, 2: 0.2, 3: 0.1})][::order]
+    assert measure.smallest_count(dict(runs), 0.5) == 2
+    assert measure.smallest_count(dict(runs), 0.95) == 0
+
+
+def test_smallest_count_needs_every_larger_count_to_meet():
+    assert measure.smallest_count({"tt": {0: 0.4, 1: 0.6, 2: 0.3}}, 0.5) == 2
+    assert measure.smallest_count({"tt": {0: 0.4, 1: 0.3, 2: 0.6}}, 0.5) is None
+
+
+def test_smallest_count_of_unequal_or_no_runs_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_count({"tt": {0: 0.1, 1: 0.1}, "ss_cold": {0: 0.1}}, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_count({}, 0.5)
+
+
+def test_gain_after_enable_follows_the_envelope():
+    vectors = synthetic_wake(time_constant=40e-9)
+    track = measure.gain_after_enable(vectors, 4, 32)
+    assert track[0][0] == 0 and track[1][0] == pytest.approx(4 * PERIOD * 1e9)
+    for start, gain in track[::10]:
+        middle = 10e-9 + start * 1e-9 + 2 * PERIOD
+        assert gain == pytest.approx(20 * math.log10(1 + 0.5 * math.exp(-middle / 40e-9)), abs=0.01)
