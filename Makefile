@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout plot gmid slice crossed ranges noise model band spectrum test check signoff pending clean
+.PHONY: all setup rtl layout plot gmid slice crossed ranges noise model band spectrum wake datasheet test check signoff pending clean
 
 all: setup rtl layout
 
@@ -79,6 +79,11 @@ band: all $(VENV)/records
 spectrum: all $(VENV)/records
 	signoff sim signoff/ravdrive.toml model --corner tt --samples 0 -j 1 --out build/records_tt
 	$(PYTHON) -m ravdrive.records spectrum build/records_tt --out doc
+
+# the gain error of every wake_count, from wake_offset runs at count 15 at every corner and offset sign, outside CI
+# It writes doc/wake.csv and doc/wake.png, which are committed.
+wake: all $(VENV)/records
+	$(PYTHON) -m ravdrive.records wake build/wake --out doc --jobs 2
 
 # the slice at the ends of the pins' operating range at every corner, outside CI
 # It writes doc/ranges.csv and the ranges table of doc/notes.rst, which are committed.

@@ -85,3 +85,52 @@ def run(deck, folder, name, header, netlist, cells, parameters=None):
         if match:
             raise DeckError(f"ngspice reported '{text[match.start():match.start() + 80].splitlines()[0].strip()}' on {name}.sp, see {log}")
     return text
+
+
+CORE = ["ravdrive_driver", "ravdrive_replica", "ravdrive_fbamp", "ravdrive_lpf"]
+
+
+def netlist_cells(path):
+    """Cells of a run's netlist, {cell: who extracted it, or None for a schematic}, from the comment that signoff
+    puts above each cell (its name, and for an extraction who made it) where the file defines that cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise DeckError(f"{path}: no netlist of the run")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("* The cells of bench "):
+        raise DeckError(f"{path}: no list of cells at the top")
+    defined = {line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    cells = {}
+    for line in lines[1:]:
+        if not line.startswith("* "):
+            continue
+        name, _, source = line[2:].partition(", extracted by ")
+        name = name.strip()
+        if name in defined and (source or name not in cells):
+            cells[name] = source.strip() or None
+    if not cells:
+        raise DeckError(f"{path}: lists no cells")
+    return cells
+
+
+BLOCK_NAMES = {"ravdrive_driver": "driver", "ravdrive_replica": "replica", "ravdrive_fbamp": "feedback amplifier",
+               "ravdrive_lpf": "low-pass", "ravdrive_bias": "bias", "ravdrive_buffer": "buffers",
+               "ravdrive_lodrv": "LO drivers", "ravdrive_mixer": "mixer"}
+
+
+def listing(cells):
+    names = [BLOCK_NAMES.get(cell, cell) for cell in cells]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def describe(cells):
+    """Which cells of a run are extracted and which are schematics, in a few words."""
+    extracted = [cell for cell, source in cells.items() if source]
+    schematic = [cell for cell, source in cells.items() if not source]
+    if not extracted:
+        return "schematic"
+    merged = "one device per finger" if "Magic" in {cells[cell] for cell in extracted} else "fingers merged"
+    if not schematic:
+        return f"extracted layout ({merged})"
+    drawn = "core" if sorted(extracted) == sorted(CORE) else listing(extracted)
+    return f"{drawn} extracted ({merged}), {listing(schematic)} schematic"
