@@ -85,6 +85,14 @@ spectrum: all $(VENV)/records
 wake: all $(VENV)/records
 	$(PYTHON) -m ravdrive.records wake build/wake --out doc --jobs 2
 
+# the datasheet's tables and plots in doc/, from a CI run's build folder and the records in doc/, committed
+# make datasheet CI_BUILD=FOLDER CI_RUN="the clean-clone CI run at commit X"
+CI_BUILD ?= build
+CI_RUN ?=
+
+datasheet: $(VENV)/records
+	$(PYTHON) -m ravdrive.datasheet --build $(CI_BUILD) --run "$(CI_RUN)" --out doc
+
 # the slice at the ends of the pins' operating range at every corner, outside CI
 # It writes doc/ranges.csv and the ranges table of doc/notes.rst, which are committed.
 ranges: all
