@@ -255,6 +255,12 @@ def goal_figures(config, lines):
 
 # rst
 
+def cell_text(cell):
+    """A cell as rst text; a cell of punctuation alone (a unit of %) is escaped so that rst keeps it as text."""
+    cell = str(cell)
+    return "\\" + cell if cell and not any(character.isalnum() for character in cell) else cell
+
+
 def list_table(title, header, rows, widths=None):
     lines = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1"]
     if widths:
@@ -263,8 +269,8 @@ def list_table(title, header, rows, widths=None):
     for row in [header] + rows:
         if len(row) != len(header):
             raise DatasheetError(f"a row of table '{title}' has {len(row)} cells against {len(header)}")
-        lines.append(f"   * - {row[0]}".rstrip())
-        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+        lines.append(f"   * - {cell_text(row[0])}".rstrip())
+        lines += [f"     - {cell_text(cell)}".rstrip() for cell in row[1:]]
     return "\n".join(lines) + "\n"
 
 
@@ -294,14 +300,14 @@ def rows_table(config, lines, run, corners, keys):
             judged, source = "not measured", line["source"]
         else:
             judged = shown(line["worst"]) + ("" if meets(spec, line["worst"]) else ", not met")
-            source = f"({keys[line['source']]})"
+            source = keys[line["source"]]
         rows.append([name, limit_text(spec), spec.get("unit", "")] + [line["cells"].get(corner, "") for corner in corners]
                     + [judged, source])
     return list_table(f"Rows of {config['name']}, {run}", header, rows)
 
 
 def source_legend(keys):
-    return "Sources of the figures:\n\n" + "".join(f"({key}) {source}\n" for source, key in keys.items()) + "\n"
+    return list_table("Sources of the figures", ["Source", "Netlist"], [[key, source] for source, key in keys.items()])
 
 
 def definitions_table(configs):
@@ -407,7 +413,7 @@ def spectrum_table(spectrum):
     return list_table(f"Sidebands above {SPECTRUM_FLOOR_DBC} dBc, {source}", ["Case", "Offset from the LO (MHz)", "Level (dBc)"], rows)
 
 
-def wake_count_table(wake_record, corners):
+def wake_count_table(wake_record, floor, corners):
     source, runs = wake_record
     errors = {key: run["count_error_db"] for key, run in runs.items()}
     rows = []
@@ -424,7 +430,7 @@ def wake_count_table(wake_record, corners):
                     f"{records.WAKE_LIMIT_DB:g} dB at every corner and offset sign in these runs.")
     else:
         sentence = (f"The smallest wake_count from which every count holds the gain within {records.WAKE_LIMIT_DB:g} dB "
-                    f"at every corner and offset sign is {smallest}, against the floor of 12 that the sequencer "
+                    f"at every corner and offset sign is {smallest}, against the floor of {floor} that the sequencer "
                     f"applies.")
     check = (f"At count {records.WAKE_COUNT} the table's figures are {shown(min(counted))} to {shown(max(counted))} dB, "
              f"and the bench's own measure from the real READY of the same runs gave {shown(min(ready))} to "
@@ -600,11 +606,9 @@ def build(root, build_folder, run, records_folder):
     ranges = read_ranges(records_folder / "ranges.csv", corners)
     band = read_band(records_folder / "band.csv", corners)
     spectrum = read_spectrum(records_folder / "spectrum.csv")
-    try:
-        wake_record = records.read_wake(records_folder / "wake.csv")
-    except records.RecordError as error:
-        raise DatasheetError(str(error)) from None
+    wake_record = records.read_wake(records_folder / "wake.csv")
     header_line(records_folder / "noise_floor.rst", ".. written by make noise")
+    floor = records.sequencer_floor(root / "rtl" / "ravdrive_seq.sv")
     for name in COPIED:
         if not (records_folder / name).is_file():
             raise DatasheetError(f"{records_folder / name}: no such file")
@@ -616,18 +620,18 @@ def build(root, build_folder, run, records_folder):
         "datasheet_corners.rst": generated(f"{CONFIGS[0]}'s limits") + corners_table(slice_config),
         "datasheet_rows.rst": generated("the values.csv of each configuration in the run and its netlists")
         + "\n".join(rows_table(config, lines, run, corners, keys) for config, lines in judged)
-        + "\n" + source_legend(keys) + goal_text(goals, run),
+        + "\n" + source_legend(keys) + "\n" + goal_text(goals, run),
         "datasheet_definitions.rst": generated("the sign-off configurations") + definitions_table([config for config, _ in judged]),
         "datasheet_ranges.rst": generated("doc/ranges.csv") + ranges_tables(ranges, corners),
         "datasheet_band.rst": generated("doc/band.csv") + band_table(band, corners),
         "datasheet_spectrum.rst": generated("doc/spectrum.csv") + spectrum_table(spectrum),
         "datasheet_wake.rst": generated("the wake runs of the CI run and doc/wake.csv")
-        + wake_bench_table(slice_config, spec_folder, run, corners) + "\n" + wake_count_table(wake_record, corners),
+        + wake_bench_table(slice_config, spec_folder, run, corners) + "\n" + wake_count_table(wake_record, floor, corners),
         "datasheet_startup.rst": generated("the run's startup rows") + startup_table(slice_lines, run, corners),
         "datasheet_model.rst": generated("the run's model bench logs") + model_table(spec_folder, run, corners),
     }
     plots = [(gain_plot, (slice_lines, ranges, corners, run), "datasheet_gain.png"),
-             (records.wake_plot, (wake_record[1],), "wake.png")]
+             (records.wake_plot, (wake_record[1], floor), "wake.png")]
     return files, plots
 
 
@@ -637,18 +641,21 @@ def main(arguments=None):
     parser.add_argument("--run", required=True, help="which run the build folder holds, as the tables name it")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--records", default="doc", help="the folder of the make targets' records")
+    parser.add_argument("--no-plots", action="store_true", help="only the tables, for a check without matplotlib")
     options = parser.parse_args(arguments)
     try:
         if not options.run.strip():
             raise DatasheetError("--run must name the run, for example 'the clean-clone CI run at commit abc1234'")
         files, plots = build(Path.cwd(), options.build, options.run, options.records)
-    except (DatasheetError, deck.DeckError, measure.MeasureError, OSError) as error:
+    except (DatasheetError, records.RecordError, deck.DeckError, measure.MeasureError, OSError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in files.items():
         (out / name).write_text(text)
+    if options.no_plots:
+        plots = []
     for draw, arguments_of_plot, name in plots:
         draw(*arguments_of_plot, out / name)
     if out.resolve() != Path(options.records).resolve():

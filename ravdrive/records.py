@@ -36,6 +36,15 @@ class RecordError(ValueError):
     pass
 
 
+def sequencer_floor(path="rtl/ravdrive_seq.sv"):
+    """The RTL's wake_count floor, from its FLOOR parameter."""
+    path = Path(path)
+    match = re.search(r"parameter\s+int\s+FLOOR\s*=\s*(\d+)", path.read_text()) if path.is_file() else None
+    if match is None:
+        raise RecordError(f"{path}: no FLOOR parameter")
+    return int(match.group(1))
+
+
 def corner_folder(runs, corner):
     folder = Path(runs) / "spec" / "model" / corner
     if not (folder / "cells.spice").is_file():
@@ -320,7 +329,7 @@ def read_wake(path):
     return lines[0].lstrip("# "), runs
 
 
-def wake_plot(runs, path):
+def wake_plot(runs, floor, path):
     from matplotlib import pyplot
 
     figure, (track_axes, count_axes) = pyplot.subplots(1, 2, figsize=(8.8, 3.8), dpi=100)
@@ -335,7 +344,7 @@ def wake_plot(runs, path):
         count_axes.semilogy(counts, [run["count_error_db"][count] for count in counts], style + "o", markersize=3,
                             color=colors[corner], linewidth=1)
     release = max(run["release_ns"] for run in runs.values())
-    for time, name in ((release, "precharge falls"), (release + 240, "READY, floor 12"),
+    for time, name in ((release, "precharge falls"), (release + 20 * floor, f"READY, floor {floor}"),
                        (release + 20 * WAKE_COUNT, "READY, count 15")):
         track_axes.axvline(time, color="black", linewidth=0.7, linestyle=":")
         track_axes.text(time + 3, 2.8, name, fontsize=7, rotation=90, va="top")
@@ -345,7 +354,8 @@ def wake_plot(runs, path):
     track_axes.set_ylabel("gain less settled gain (dB)")
     track_axes.legend(fontsize=6, ncol=2, loc="lower right")
     count_axes.axhline(WAKE_LIMIT_DB, color="black", linewidth=0.8, linestyle="--")
-    count_axes.axvline(12, color="black", linewidth=0.7, linestyle=":")
+    count_axes.axvline(floor, color="black", linewidth=0.7, linestyle=":")
+    count_axes.set_xticks(list(WAKE_COUNTS)[::3])
     count_axes.set_xlabel("wake_count, READY at precharge fall + 20 ns x count")
     count_axes.set_ylabel("gain error from READY on (dB)")
     for axes in (track_axes, count_axes):
@@ -364,7 +374,7 @@ def wake(runs, out, jobs, collect_only):
     out = Path(out)
     (out / "wake.csv").write_text(write_wake_csv(rows, commit_file.read_text().strip(), netlist))
     _, collected = read_wake(out / "wake.csv")
-    wake_plot(collected, out / "wake.png")
+    wake_plot(collected, sequencer_floor(), out / "wake.png")
     print(f"wrote {out / 'wake.csv'} and {out / 'wake.png'}, smallest wake_count without the floor "
           f"{measure.smallest_count({key: run['count_error_db'] for key, run in collected.items()}, WAKE_LIMIT_DB)}")
 
