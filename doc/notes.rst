@@ -281,6 +281,9 @@ Zero correction is not balance
 Buffer bias lines slow to start
    The low-offset buffer's standard-threshold mirrors put about 6 pF of gate on each buffer's bias line, which the 20 uA line current alone pulls from vdd in about 200 ns. In the wake bench at ss_cold the gain stayed below -28 dB until precharge fell and still moved by 1.03 dB over the last 105 ns of the run at the floor. The bias block now kicks each buffer line with an NMOS that a one-tenth copy of the buffer's diode stops just above the line's level. The same case then gives 0.0057 dB at ss_cold and 0.0096 dB at tt (wake bench, wake_count 0, schematic).
 
+Margin of the wake_count floor
+   ``make wake`` at commit fc9a130 runs the wake_offset bench at wake_count 15 at the five corners with both offset signs, with the core extracted (fingers merged) and the other blocks schematic, and works out from each run the gain error that a READY at precharge fall + 20 ns x count would leave for every count from 0 to 15. From count 2 on, ss_cold with offset_sign 1 is the worst case, with 0.608 dB at count 8 and 0.468 dB at count 9, so 9 is the smallest count that holds 0.5 dB everywhere and the floor of 12 leaves three counts (60 ns) in hand. At count 15 the worked-out errors agree with the bench's own measure from the real READY within 0.05% in all ten runs. The datasheet gives the table for every count.
+
 Gain sigma
 ----------
 
