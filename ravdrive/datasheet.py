@@ -76,7 +76,8 @@ def load_config(root, config):
     corners = [corner for part in parts for corner in part.get("corner", [])]
     specs = [spec for part in parts for spec in part.get("spec", [])]
     goals = [goal for part in parts for goal in part.get("goal", [])]
-    return {"name": Path(config).stem, "corners": corners, "specs": specs, "goals": goals}
+    benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
+    return {"name": Path(config).stem, "corners": corners, "specs": specs, "goals": goals, "benches": benches}
 
 
 def combinations(at):
@@ -164,12 +165,15 @@ def read_pending(path):
     return reasons
 
 
-def bench_source(spec_folder, bench):
-    """How the run simulated a bench, from the netlist of each of its runs, which must agree."""
+def bench_source(spec_folder, bench, definition=None):
+    """How the run simulated a bench, from the netlist of each of its runs, which must agree. A command bench that
+    lists no cells runs logic tools, not a transistor netlist."""
     folder = Path(spec_folder) / bench
     runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
     if not runs:
         raise DatasheetError(f"{folder}: no runs of bench {bench}")
+    if definition is not None and "command" in definition and "cell" not in definition:
+        return f"logic, no transistor netlist ({bench} bench)"
     sources = {deck.describe(deck.netlist_cells(run / "cells.spice")) for run in runs}
     if len(sources) != 1:
         raise DatasheetError(f"{folder}: the runs of bench {bench} simulate different netlists: {sorted(sources)}")
@@ -195,9 +199,12 @@ def judge_rows(config, entries, pending, spec_folder):
         for entry in row_entries:
             if entry["unit"] != unit:
                 raise DatasheetError(f"row {name} is in '{entry['unit']}' in the run and in '{unit}' in its limit")
-        source = bench_source(spec_folder, spec["figure"].split(".")[0])
+        bench = spec["figure"].split(".")[0]
+        if bench not in config.get("benches", {bench: None}):
+            raise DatasheetError(f"row {name} names bench {bench}, which {config['name']} does not define")
+        source = bench_source(spec_folder, bench, config.get("benches", {}).get(bench))
         netlists = {entry["netlist"] for entry in row_entries}
-        if ("schematic" in netlists) != ("schematic" in source):
+        if not source.startswith("logic") and ("schematic" in netlists) != ("schematic" in source):
             raise DatasheetError(f"row {name}: the run says {sorted(netlists)} and its netlist '{source}'")
         row_corners = spec.get("corners", [typical] if "samples" in spec else corners)
         for combination in combinations(spec.get("at")):

@@ -282,3 +282,16 @@ def test_the_floor_comes_from_the_rtl(tmp_path):
     path.write_text("module sequencer #(parameter int RELEASE_CLOCKS = 5) ();\nendmodule\n")
     with pytest.raises(records.RecordError, match="FLOOR"):
         records.sequencer_floor(path)
+
+
+def test_a_logic_bench_without_a_netlist_is_named_as_logic(tmp_path, spec_folder):
+    (spec_folder / "sequencer" / "tt" / "cells.spice").unlink()
+    benches = {name: {"name": name, "deck": f"benches/{name}.sp"} for name in ("slice", "startup", "wake")}
+    benches["sequencer"] = {"name": "sequencer", "command": "make sequencer", "no_corners": "logic is simulated once"}
+    entries = datasheet.read_values(values_file(tmp_path, lines=lambda rest: rest + ["sequencer_bench,tt,0,,schematic"]), CORNERS)
+    lines = datasheet.judge_rows({**config(), "benches": benches}, entries, PENDING, spec_folder)
+    line = next(line for line in lines if line["spec"]["name"] == "sequencer_bench")
+    assert line["source"] == "logic, no transistor netlist (sequencer bench)" and line["worst"] == 0
+    del benches["sequencer"]
+    with pytest.raises(datasheet.DatasheetError, match="does not define"):
+        datasheet.judge_rows({**config(), "benches": benches}, entries, PENDING, spec_folder)
