@@ -107,7 +107,7 @@ Gain over corners and the LO band
 Wake-up
 -------
 
-en low resets the sequencer asynchronously, turns every current off and opens the ibias path. When en rises, bias_en and precharge rise at once without the clock, and the bias lines start, with kicks on the slow ones. While precharge is high the low-pass capacitor is held at vm and the loop's correction at zero. en is synchronised by two flip-flops, and precharge falls 5 clocks later. The counter then counts max(wake_count, 12) clocks, READY rises and stays high until en falls. The floor of 12 is a parameter of the RTL.
+en low resets the sequencer asynchronously, turns every current off and opens the ibias path. When en rises, bias_en and precharge rise at once without the clock, and the bias lines start, with kicks on the slow ones. While precharge is high the low-pass capacitor is held at vm and the loop's correction at zero. en is synchronised by two flip-flops, and precharge falls 5 clocks later. The counter then counts max(wake_count, 12) clocks, and READY rises and stays high until en falls. The floor of 12 is a parameter of the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The wake bench runs one waking slice with the sequencer in d_cosim at wake_count
 
 .. include:: datasheet_wake.rst
 
-The table of counts comes from ``make wake``, which runs the wake_offset bench at wake_count 15 at the five corners with both offset signs, outside CI. For each count N from 0 to 15, and with no floor, READY is taken at precharge fall + 20 ns x N in the same runs, and the gain error is worked out from that time exactly as the bench's measure does from the real READY. The last column of the table of counts is what a floor of N would give, and wake_count = 15 is what the slowest setting gives.
+The table of counts comes from ``make wake``, which runs the wake_offset bench at wake_count 15 at the five corners with both offset signs, outside CI. For each count N from 0 to 15, and with no floor, READY is taken at precharge fall + 20 ns x N in the same runs, and the gain error is worked out from that time exactly as the bench's measure does from the real READY. The Worst column at count N is the gain error that a floor of N would leave at the worst corner and offset sign.
 
 .. figure:: wake.png
 
