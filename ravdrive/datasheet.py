@@ -589,7 +589,7 @@ def gain_plot(lines, ranges, corners, run, path):
     figure.savefig(path)
 
 
-# all of it
+# the whole datasheet
 
 def build(root, build_folder, run, records_folder):
     """Every generated file's name and text, and the plots to draw, or an error before anything is written."""
