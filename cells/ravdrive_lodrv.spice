@@ -33,8 +33,8 @@ xn_split complement1 vdd gated vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174
 xp_split complement1 vss gated vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * second stage
-xn_true2 true2 true1 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xp_true2 true2 true1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.86 pd=6.98 ps=13.96
+xn_true2 true2 true1 vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xp_true2 true2 true1 vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 nf=2 ad=1.13 as=2.26 pd=8.38 ps=16.76
 xn_complement2 complement2 complement1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_complement2 complement2 complement1 rail vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 * weak cross-coupled pair, a quarter of the true stage, pulls the two rails into step
@@ -44,10 +44,10 @@ xn_hold2_complement complement2 true2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xp_hold2_complement complement2 true2 rail vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * output stage
-* fan-out about 3 into two 44 um switch gates, p to n about 2, from the tt tables at vgs 1.8
-xn_out out true2 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=4 ad=1.88 as=2.83 pd=14.16 ps=21.24
-* 0.5 um above the fan-out sizing, which wins back the header's drop on the rising edge
-xp_out out true2 rail vdd sky130_fd_pr__pfet_01v8 w=27.5 l=0.15 nf=7 ad=4.56 as=4.56 pd=33.75 ps=33.75
+* fan-out about 3 into two 56 um switch gates, p to n about 2, from the tt tables at vgs 1.8
+xn_out out true2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 2 um above twice the nmos, which wins back the header's drop on the rising edge
+xp_out out true2 rail vdd sky130_fd_pr__pfet_01v8 w=34 l=0.15 nf=8 ad=4.93 as=5.92 pd=38.4 ps=46.2
 * complement stage scaled to the two 1 um pmos switch gates, trimmed for equal crossing times at tt and ss_cold
 xn_outb outb complement2 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.246 as=0.246 pd=2.28 ps=2.28
 xp_outb outb complement2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42

@@ -20,10 +20,10 @@ xhold_qp qp vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 xhold_qn qn vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 .subckt ravdrive_mixer_gate in out gate gateb vdd vss
-* low-threshold nmos carries the conduction at vm, 2400 ohm um at 0.645 V and ss_cold, so 50 um gives 48 ohm against
+* low-threshold nmos carries the conduction at vm, 2400 ohm um at 0.645 V and ss_cold, so 56 um gives 43 ohm against
 * the extracted driver's input of about 0.75 pF
 * the pmos barely conducts at vm and is kept small, because it only adds capacitance to the output
-xn out gate in vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.4
+xn out gate in vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=58.6 ps=73.25
 xp out gateb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 .ends
