@@ -131,6 +131,13 @@ The table of counts comes from ``make wake``, which runs the wake_offset bench a
 
    Left, the gain in windows of four LO periods after en, against the settled gain, with the 0.5 dB band shaded. Right, the gain error for each count, READY at precharge fall + 20 ns x count, against the 0.5 dB of the wake rows. Solid lines offset_sign 1, dashed -1.
 
+Sequencer
+---------
+
+The sequencer (rtl/ravdrive_seq.sv) runs on clk alone once en is synchronised. A latch that en clears stops its whole clock while en is low and passes the first clock edge after en rises whole or not at all, and a second latch gates the counter's clock until the synchronised en is high. Its self-checking Icarus bench compares every output with a reference model over every wake_count and over en dropped, glitched and raised with the clock running and stopped, and its reset test starts from unknown registers and counts outputs found X or Z. Their rows are sequencer_bench and sequencer_reset above. The same RTL goes through the kit's stock OpenROAD flow on sky130hd at 50 MHz, with en as an asynchronous input bounded to 10 ns, and is timed with OpenSTA at the slow and fast corners, each with its own Liberty and extraction and a 5% derate. The logic is not simulated in transistors, so its share of the off current is the flow's power estimate with en low and clk running, given apart from the slice's figures.
+
+.. include:: datasheet_logic.rst
+
 Start-up recovery
 -----------------
 
@@ -141,7 +148,7 @@ If the loop ever starts far from balance, the low-pass capacitor recovers at its
 Power-down and the LO
 ---------------------
 
-With en low every block is off, the ibias path is open, the LO drivers' rail is parked at vss, and the sequencer is held in reset. The off_current row gives the slice's supply current 1 us after en falls at ff_hot, with the LO and clk running. The sequencer's logic is not simulated in transistors, so its share of the supply and off current is not in these figures.
+With en low every block is off, the ibias path is open, the LO drivers' rail is parked at vss, and the sequencer is held in reset. The off_current row gives the slice's supply current 1 us after en falls at ff_hot, with the LO and clk running. The sequencer's logic is not simulated in transistors, so its share is the flow's estimate in the Sequencer section, to be added to the row's figure. With en low its clock gate stops the sequencer's clock, so clk may keep running in power-down.
 
 The bias loop closes through the mixer, so it is open while the LO is stopped. If the LO stops while en is high, the driver output drifts towards a rail and READY no longer means that the gain has settled. The LO must therefore run from before en rises until en falls, and en must be cycled after any stop of the LO. en must also be low while vdd ramps, so that the sequencer starts in reset.
 

@@ -703,4 +703,4 @@ Flow over its CPU budget
    The first complete run took 110 s of CPU. Floorplan and placement took 27.6 s in nine OpenROAD sessions, each reading both Liberty files, and the detailed router searched the pin access points again for 17 s after the global router's 19 s search. Floorplan and placement now run in one session (the flow's floorplan_to_place target), and the detailed router takes the global router's access points (-no_pin_access). The flow then took 55 to 60 s, with no change in the routed result's violations (flow bench at commit b5cf24f).
 
 Sequencer off current with the clock running
-   With en low and clk running at 50 MHz, the logic draws 12.1 uA at ff_100C_1v95, 9.76 uA at ss_100C_1v60 and 11.1 uA at ff_n40C_1v95 (flow bench at commit b5cf24f, OpenSTA power on the routed layout). The clock tree takes 16.5 uW of the 23.6 uW at the hot corner, and the clock pins of the two synchroniser flip-flops and the latch take 6.5 uW, since the counter's gate stops only the counter's clock. The off current row's 1 uA for the slice, which its transistors meet with 0.37 uA at ff_hot, therefore holds for the macro only if clk stops while en is low. Leakage alone is 0.35 uA at the hot corner. The design does not yet answer this: either the pins require clk to stop while en is low, or the synchroniser's clock is gated by en, which changes the RTL. It stands in signoff/pending.
+   With en low and clk running at 50 MHz, the logic drew 12.1 uA at ff_100C_1v95, 9.76 uA at ss_100C_1v60 and 11.1 uA at ff_n40C_1v95 (flow bench at commit b5cf24f, OpenSTA power on the routed layout), against the off current row's 1 uA, which the slice's transistors meet alone with 0.37 uA at ff_hot. The clock tree took 16.5 uW of the 23.6 uW at the hot corner, and the clock pins of the two synchroniser flip-flops and the counter's latch 6.5 uW, since the counter's gate stopped only the counter's clock. A second gate on en in front of the whole sequencer, a latch transparent while clk is low and an AND gate, still left 11.1 uA at the hot corner, because the clock tree builder put its root buffers and two delay buffers ahead of that gate, to balance the latch's clock pin against the registers behind it. With the trees built behind the gate only (-clk_nets in CTS_ARGS) it left 1.2 uA, 1.6 uW of it in the latch's own clock pin (flow runs outside CI, routed layout). The latch is now cleared by en, which also holds its gate steady, and the logic draws 0.38 uA at the hot corner, 0.34 uA of it leakage, 0.24 uA at the slow corner and 0.035 uA at the fast one (flow run by flow/run.sh at commit 833a81a).

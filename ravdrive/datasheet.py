@@ -536,6 +536,34 @@ def model_table(spec_folder, run, corners):
                        "DC error (mV)", "Model gain sigma (dB)"], rows)
 
 
+LOGIC_CORNERS = [("slow", "ss_100C_1v60, maximum RC"), ("fast", "ff_n40C_1v95, minimum RC"),
+                 ("hot", "ff_100C_1v95, maximum RC")]
+
+
+def logic_table(spec_folder, run):
+    """The flow bench's slacks and its estimate of the logic's off-state current, one column a Liberty corner."""
+    figures = run_figures(spec_folder, "flow", run_folder_name(spec_folder, "flow", "tt", {}))
+    rows = [("worst setup slack (ns)", "setup_slack_{}_ns", ["slow", "fast"]),
+            ("worst hold slack (ns)", "hold_slack_{}_ns", ["slow", "fast"]),
+            ("off current, en low and clk running (uA)", "off_current_{}_ua", ["slow", "fast", "hot"]),
+            ("leakage, en low (nW)", "leakage_{}_nw", ["slow", "fast", "hot"])]
+    needed = [pattern.format(corner) for _, pattern, names in rows for corner in names]
+    needed += ["route_violations", "cells", "core_area_um2"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise DatasheetError(f"flow bench: no {', '.join(missing)}")
+    table_rows = []
+    for title, pattern, names in rows:
+        table_rows.append([title] + [shown(figures[pattern.format(corner)]) if corner in names else ""
+                                     for corner, _ in LOGIC_CORNERS])
+    table = list_table(f"Sequencer after the OpenROAD flow, {run}, routed layout with OpenRCX extraction",
+                       ["Figure"] + [f"{corner} ({liberty})" for corner, liberty in LOGIC_CORNERS], table_rows)
+    sentence = (f"Detailed routing left {shown(figures['route_violations'])} DRC and antenna violations. The block holds "
+                f"{shown(figures['cells'])} standard cells, tap and fill cells aside, in a core of "
+                f"{shown(figures['core_area_um2'])} um2.")
+    return table + "\n" + sentence + "\n"
+
+
 def checks_table(build_folder, configs, run):
     """The verdict of each configuration in the run and the status of each of its checks that judged anything."""
     rows = []
@@ -636,6 +664,7 @@ def build(root, build_folder, run, records_folder):
         + wake_bench_table(slice_config, spec_folder, run, corners) + "\n" + wake_count_table(wake_record, floor, corners),
         "datasheet_startup.rst": generated("the run's startup rows") + startup_table(slice_lines, run, corners),
         "datasheet_model.rst": generated("the run's model bench logs") + model_table(spec_folder, run, corners),
+        "datasheet_logic.rst": generated("the run's flow bench log") + logic_table(spec_folder, run),
     }
     plots = [(gain_plot, (slice_lines, ranges, corners, run), "datasheet_gain.png"),
              (records.wake_plot, (wake_record[1], floor), "wake.png")]

@@ -195,7 +195,13 @@ def test_the_configurations_of_the_project_load():
     assert [corner["name"] for corner in configs[1]["corners"]] == CORNERS
     for spec in configs[0]["specs"] + configs[1]["specs"]:
         datasheet.limit_text(spec)
-    assert "sequencer_bench" in datasheet.read_pending(ROOT / datasheet.PENDING)
+    datasheet.read_pending(ROOT / datasheet.PENDING)
+
+
+def test_pending_rows_are_read_by_their_row_and_other_keys_are_left_out(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("ravdrive:spec:gain     3 dB short at ss_cold\nravdrive:goals:area  over\ncrossed_case  a study\n")
+    assert datasheet.read_pending(path) == {"gain": "3 dB short at ss_cold"}
 
 
 @pytest.mark.parametrize("value, text", [(8.39895, "8.399"), (0.00028559, "0.0002856"), (147.024, "147"),
@@ -295,3 +301,50 @@ def test_a_logic_bench_without_a_netlist_is_named_as_logic(tmp_path, spec_folder
     del benches["sequencer"]
     with pytest.raises(datasheet.DatasheetError, match="does not define"):
         datasheet.judge_rows({**config(), "benches": benches}, entries, PENDING, spec_folder)
+
+
+FLOW_LOG = """setup_slack_slow_ns = 7.99
+setup_slack_fast_ns = 8.63
+hold_slack_slow_ns = 0.532
+hold_slack_fast_ns = 0.1425
+route_violations = 0
+cells = 62
+core_area_um2 = 1489
+off_power_slow_uw = 0.385
+off_current_slow_ua = 0.2406
+leakage_slow_nw = 343.2
+off_power_fast_uw = 0.06791
+off_current_fast_ua = 0.03482
+leakage_fast_nw = 0.4342
+off_power_hot_uw = 0.7332
+off_current_hot_ua = 0.376
+leakage_hot_nw = 660.5
+"""
+
+
+def flow_folder(tmp_path, text):
+    folder = tmp_path / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    return tmp_path / "spec"
+
+
+def test_logic_table_puts_each_corner_in_its_column(tmp_path):
+    table = datasheet.logic_table(flow_folder(tmp_path, FLOW_LOG), "a run")
+    hold = table_row(table, "worst hold slack (ns)")
+    assert hold[:2] == ["0.532", "0.1425"]
+    current = table_row(table, "off current, en low and clk running (uA)")
+    assert current == ["0.2406", "0.03482", "0.376"]
+    assert "62 standard cells" in table
+
+
+def test_logic_table_without_a_figure_fails(tmp_path):
+    text = FLOW_LOG.replace("off_current_hot_ua = 0.376\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="off_current_hot_ua"):
+        datasheet.logic_table(flow_folder(tmp_path, text), "a run")
+
+
+def test_logic_table_with_a_garbled_figure_fails(tmp_path):
+    text = FLOW_LOG.replace("hold_slack_fast_ns = 0.1425", "hold_slack_fast_ns = 0.14.25")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.logic_table(flow_folder(tmp_path, text), "a run")

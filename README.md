@@ -134,7 +134,7 @@ The sequencer's wake_count floor is 12 clocks (a parameter of rtl/ravdrive_seq.s
 
 ## Sequencer
 
-rtl/ravdrive_seq.sv times the wake-up, with RELEASE_CLOCKS = 5 and FLOOR = 12 as parameters. en low clears it asynchronously and drops all three outputs. en high raises bias_en and precharge at once, without the clock, and two flip-flops synchronise en for the counter, whose clock is gated off until then. rtl/ravdrive_seq_cosim.sv wraps it for d_cosim with one input vector {wake_count, en, clk} and one output vector {ready, precharge, bias_en}.
+rtl/ravdrive_seq.sv times the wake-up, with RELEASE_CLOCKS = 5 and FLOOR = 12 as parameters. en low clears it asynchronously and drops all three outputs. en high raises bias_en and precharge at once, without the clock, and two flip-flops synchronise en for the counter, whose clock is gated off until then. A second clock gate stops the whole sequencer's clock while en is low. Its latch is cleared by en and opens only while clk is low, so the first clock edge after en rises is passed whole or not at all, and in power-down a running clk toggles only the inputs of two gates. rtl/ravdrive_seq_cosim.sv wraps it for d_cosim with one input vector {wake_count, en, clk} and one output vector {ready, precharge, bias_en}.
 
 | Event | Rising clock edge after en rises | Time |
 |---|---|---|
@@ -166,30 +166,13 @@ benches/sequencer_reset.sv starts two instances of the module with every registe
 
 tests/faults/sequencer_one_flop_synchroniser.patch takes the synchronised enable from the first flip-flop, so that en passes through one flop only and precharge and ready come one clock early. On a patched copy of commit 2e12adf the same command printed failures = 796 and unknown_outputs = 0, so the row sequencer_bench catches it. signoff/ravdrive.toml lists it as the fault sequencer_one_flop_synchroniser, which `signoff run` plants in a copy, a run not yet made on this commit. The Results table above comes from a run before the sequencer bench existed.
 
-## Layout
-
-The core's four leaf cells are drawn by one script, layout/core_layout.py, with gdstk. It draws every device itself (diffusion, poly, implants, contacts and taps, res_high_po with its rpm, psdm and npc, cap_mim_m3_1 between met3 and met4), joins the columns of each row with met2 straps to met3 spines, and labels every port on metal in the cell's top. `make layout` writes the cells to build/gds/, where the GDS stays.
-
-| Cell | Drawn as |
-|---|---|
-| ravdrive_driver | two mirror-image halves about the bias diode, each with 11 nmos fingers of 26 um, one load finger, 4 pmos fingers of 23 um, its bias resistor, shunt resistor and a 17 x 17 um coupling MIM above it, gates contacted at both ends |
-| ravdrive_replica | 3 nmos fingers of 26 um and one pmos finger of 24 um, vertical like the driver's and in the same orientation |
-| ravdrive_fbamp | the input pair in one diffusion in common centroid (A A B B B B A A) with a dummy finger at each end, the pmos mirror row, and the sinks and diode loads as mirror images about the pair's axis |
-| ravdrive_lpf | the sense legs at the bottom edge, where rf_p and rf_n come in, the series resistor in 16 straight pieces, and the hold capacitor at the far side, clear of every RF wire |
-
-`signoff extract signoff/ravdrive_core.toml CELL` matches one cell against its schematic in seconds and writes build/extracted/CELL.spice. `signoff run signoff/ravdrive_core.toml` runs Magic and KLayout DRC, netgen LVS and Magic's capacitance extraction of the four cells, then the core bench (benches/core.sp) at the five corners on the extracted cells: the driver's gain at 915 MHz into 0.5 pF a side, which must be at least 2 dB, and the 915 MHz ripple that the driver output leaves on the low-pass output, which must be at least 80 dB down. signoff/ravdrive.toml lists the same four cells with their layouts, so every bench of the slice simulates them extracted (capacitance only). Magic extracts one device per finger, which made every slice and wake run a third slower or more, so `make layout` also runs `signoff extract` on the four cells and layout/merge_fingers.py joins the parallel fingers of each device into one device with their total width, finger count and junctions, keeping every wiring capacitor. signoff/ravdrive.toml names these netlists as the cells' `extracted` netlists, which signoff matches against the schematics and against Magic's capacitance before it simulates them. The core's own configuration simulates Magic's netlists as they are. `make plot` draws doc/core_layout.png from build/gds.
-
-![core layout](doc/core_layout.png)
-
-The cells from left to right are the driver, the replica, the feedback amplifier and the low-pass filter.
-
 ## Sequencer flow
 
 `make flow`, or the flow bench of signoff/ravdrive.toml, runs flow/run.sh. It takes rtl/ravdrive_seq.sv through the kit's stock OpenROAD-flow-scripts on sky130hd at 50 MHz with flow/config.mk and flow/constraint.sdc: synthesis, floorplan and placement (in one OpenROAD session), clock tree, global and detailed routing, filler cells and the final database. It writes no GDS, and runs no metal fill, IR drop analysis or KLayout DRC. Every tool runs on one thread, and everything it writes stays in build/flow: each stage's output in build/flow/STAGE.log, and the flow's own logs, reports and results under logs/, reports/ and results/sky130hd/ravdrive_seq/base/.
 
 The flow repairs timing at the slow and fast corners together (CORNERS = slow fast) with a hold margin of 0.1 ns. Timing repair waits for the clock tree (SKIP_CTS_REPAIR_TIMING), and flow/post_cts.tcl reads the SDC again first, so that it sees the propagated clock. The tie cell keeps a free site on each side at every legalisation, against the kit's npc.2 rule. The die is 50 um square with a core of 39.1 x 38.1 um, room for one met4 and one met5 strap of the stock power grid.
 
-The counter's clock gate stays as the RTL has it, a latch that is transparent while clk is low (sky130_fd_sc_hd__dlxtn_1) and an AND gate (sky130_fd_sc_hd__and2_1). OpenSTA times the latch input's setup and hold against clk and infers setup and hold gating checks on the AND gate, so the kit's clock-gating cell is not needed.
+Both clock gates stay as the RTL has them, a latch and an AND gate, so the kit's clock-gating cell is not needed. Synthesis maps the enable's gate to a latch (sky130_fd_sc_hd__dlxtp_1) that samples en while clk or en is low, and an AND gate, and merges the counter's AND gate into a three-input gate behind a latch that is transparent while the enabled clock is low (sky130_fd_sc_hd__dlxtn_1). OpenSTA times each latch input and infers setup and hold gating checks on both AND gates. The clock trees are built behind the enable's gate only (CTS_ARGS with -clk_nets), so that no clock buffer runs in power-down.
 
 | Constraint | Setting |
 |---|---|
@@ -226,6 +209,23 @@ The logic is not simulated in transistors, so its share of the off current is th
 | hot | ff_100C_1v95 | 23.6 uW | 12.1 uA | 674 nW |
 
 The running clock sets it. At the hot corner the clock tree takes 16.5 uW and the two synchroniser flip-flops and the latch take 6.5 uW of clock-pin power. That is about 33 times the slice's own 0.37 uA at ff_hot, and twelve times the 1 uA of the off current row, so the off current holds only with clk stopped while en is low. Leakage alone is 0.35 uA at the hot corner (see Sequencer off current with the clock running in doc/notes.rst).
+
+## Layout
+
+The core's four leaf cells are drawn by one script, layout/core_layout.py, with gdstk. It draws every device itself (diffusion, poly, implants, contacts and taps, res_high_po with its rpm, psdm and npc, cap_mim_m3_1 between met3 and met4), joins the columns of each row with met2 straps to met3 spines, and labels every port on metal in the cell's top. `make layout` writes the cells to build/gds/, where the GDS stays.
+
+| Cell | Drawn as |
+|---|---|
+| ravdrive_driver | two mirror-image halves about the bias diode, each with 11 nmos fingers of 26 um, one load finger, 4 pmos fingers of 23 um, its bias resistor, shunt resistor and a 17 x 17 um coupling MIM above it, gates contacted at both ends |
+| ravdrive_replica | 3 nmos fingers of 26 um and one pmos finger of 24 um, vertical like the driver's and in the same orientation |
+| ravdrive_fbamp | the input pair in one diffusion in common centroid (A A B B B B A A) with a dummy finger at each end, the pmos mirror row, and the sinks and diode loads as mirror images about the pair's axis |
+| ravdrive_lpf | the sense legs at the bottom edge, where rf_p and rf_n come in, the series resistor in 16 straight pieces, and the hold capacitor at the far side, clear of every RF wire |
+
+`signoff extract signoff/ravdrive_core.toml CELL` matches one cell against its schematic in seconds and writes build/extracted/CELL.spice. `signoff run signoff/ravdrive_core.toml` runs Magic and KLayout DRC, netgen LVS and Magic's capacitance extraction of the four cells, then the core bench (benches/core.sp) at the five corners on the extracted cells: the driver's gain at 915 MHz into 0.5 pF a side, which must be at least 2 dB, and the 915 MHz ripple that the driver output leaves on the low-pass output, which must be at least 80 dB down. signoff/ravdrive.toml lists the same four cells with their layouts, so every bench of the slice simulates them extracted (capacitance only). Magic extracts one device per finger, which made every slice and wake run a third slower or more, so `make layout` also runs `signoff extract` on the four cells and layout/merge_fingers.py joins the parallel fingers of each device into one device with their total width, finger count and junctions, keeping every wiring capacitor. signoff/ravdrive.toml names these netlists as the cells' `extracted` netlists, which signoff matches against the schematics and against Magic's capacitance before it simulates them. The core's own configuration simulates Magic's netlists as they are. `make plot` draws doc/core_layout.png from build/gds.
+
+![core layout](doc/core_layout.png)
+
+The cells from left to right are the driver, the replica, the feedback amplifier and the low-pass filter.
 
 ## Model
 
