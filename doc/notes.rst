@@ -472,7 +472,7 @@ Operating range
 
 .. ranges table, written by make ranges
 
-.. list-table:: Conversion gain (dB), slice bench at commit 2a6a883, extracted core and schematic blocks
+.. list-table:: Conversion gain (dB), slice bench at commit ebed320, extracted core and schematic blocks
    :header-rows: 1
 
    * - Condition
@@ -482,43 +482,43 @@ Operating range
      - sf_hot
      - fs_cold
    * - baseband_common=0.5
-     - 8.39
-     - 8.04
-     - 8.05
-     - 7.10
-     - 9.57
-   * - baseband_common=0.7
-     - 8.40
-     - 8.05
+     - 8.41
      - 8.14
-     - 7.11
-     - 9.59
+     - 8.06
+     - 7.13
+     - 9.62
+   * - baseband_common=0.7
+     - 8.43
+     - 8.15
+     - 8.16
+     - 7.14
+     - 9.64
    * - ibias_scale=0.9
-     - 7.73
+     - 7.76
+     - 7.54
      - 7.45
-     - 7.44
-     - 6.44
-     - 8.94
-   * - ibias_scale=1.1
+     - 6.47
      - 8.99
-     - 8.57
-     - 8.73
-     - 7.70
-     - 10.17
-   * - flo=700meg
-     - 10.20
-     - 10.18
-     - 9.70
-     - 9.12
-     - 11.14
-   * - flo=1000meg
-     - 7.73
-     - 7.25
-     - 7.53
-     - 6.37
+   * - ibias_scale=1.1
      - 9.02
+     - 8.68
+     - 8.74
+     - 7.74
+     - 10.21
+   * - flo=700meg
+     - 10.22
+     - 10.26
+     - 9.72
+     - 9.15
+     - 11.17
+   * - flo=1000meg
+     - 7.76
+     - 7.37
+     - 7.55
+     - 6.40
+     - 9.06
 
-.. list-table:: I buffer gain in the slice (dB), slice bench at commit 2a6a883, extracted core and schematic blocks
+.. list-table:: I buffer gain in the slice (dB), slice bench at commit ebed320, extracted core and schematic blocks
    :header-rows: 1
 
    * - Condition
@@ -529,42 +529,42 @@ Operating range
      - fs_cold
    * - baseband_common=0.5
      - 3.34
-     - 3.44
-     - 3.11
      - 3.43
+     - 3.11
+     - 3.42
      - 3.22
    * - baseband_common=0.7
      - 3.35
-     - 3.45
+     - 3.44
      - 3.22
      - 3.43
-     - 3.25
+     - 3.24
    * - ibias_scale=0.9
      - 3.34
-     - 3.43
-     - 3.18
      - 3.42
+     - 3.18
+     - 3.41
      - 3.22
    * - ibias_scale=1.1
      - 3.36
-     - 3.46
+     - 3.45
      - 3.20
      - 3.44
      - 3.25
    * - flo=700meg
      - 3.38
-     - 3.47
+     - 3.46
      - 3.24
      - 3.46
      - 3.27
    * - flo=1000meg
      - 3.34
-     - 3.44
-     - 3.18
+     - 3.43
+     - 3.17
      - 3.42
-     - 3.23
+     - 3.22
 
-.. list-table:: Mixer fundamental (of ideal), slice bench at commit 2a6a883, extracted core and schematic blocks
+.. list-table:: Mixer fundamental (of ideal), slice bench at commit ebed320, extracted core and schematic blocks
    :header-rows: 1
 
    * - Condition
@@ -574,41 +574,41 @@ Operating range
      - sf_hot
      - fs_cold
    * - baseband_common=0.5
-     - 0.925
-     - 0.858
-     - 0.935
-     - 0.909
-     - 0.931
-   * - baseband_common=0.7
-     - 0.924
-     - 0.858
-     - 0.935
-     - 0.909
-     - 0.931
-   * - ibias_scale=0.9
      - 0.928
-     - 0.866
+     - 0.870
+     - 0.938
+     - 0.914
      - 0.937
-     - 0.913
-     - 0.932
-   * - ibias_scale=1.1
-     - 0.922
-     - 0.850
-     - 0.933
-     - 0.906
+   * - baseband_common=0.7
+     - 0.927
+     - 0.870
+     - 0.938
+     - 0.914
+     - 0.937
+   * - ibias_scale=0.9
      - 0.930
-   * - flo=700meg
-     - 0.935
-     - 0.886
-     - 0.943
-     - 0.925
+     - 0.877
+     - 0.940
+     - 0.917
      - 0.941
+   * - ibias_scale=1.1
+     - 0.925
+     - 0.863
+     - 0.936
+     - 0.911
+     - 0.935
+   * - flo=700meg
+     - 0.937
+     - 0.895
+     - 0.945
+     - 0.928
+     - 0.944
    * - flo=1000meg
-     - 0.918
-     - 0.844
-     - 0.932
-     - 0.901
-     - 0.929
+     - 0.923
+     - 0.859
+     - 0.934
+     - 0.906
+     - 0.934
 
 .. end of the ranges table
 
