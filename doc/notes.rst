@@ -615,12 +615,12 @@ Operating range
 Every run of the last ``make ranges`` passed its measure. The conversion gain spans 6.37 to 11.14 dB, against the gain rows' 3 dB, and moves mostly with the LO frequency and with ibias, through the driver. At ff_hot it moves by 0.10 dB over the common-mode range, where it moved by 1.04 dB before the buffer change (Gain lost to the mixer's load at ff_hot). The DC error stays within 3.42 to 6.13 mV and the supply power within 5.71 to 10.26 mW.
 
 Mixer fundamental at 1.0 GHz at ss_cold
-   With the LO at 1.0 GHz the mixer fundamental at ss_cold is 0.844 of ideal against the 0.85 that the mixer_fundamental row holds at 915 MHz, and with ibias 10% high it is 0.850 (make ranges at commit 2a6a883, extracted core). A quarter period is 250 ps there against 273 ps at 915 MHz, so the LO drivers' edges, which do not scale with the period, take a larger share of each pulse. The cause was not looked into further. Every locked corner holds at 915 MHz, and the case stands in signoff/pending.
+   With the LO at 1.0 GHz the mixer fundamental at ss_cold was 0.844 of ideal against the 0.85 that the mixer_fundamental row holds at 915 MHz, and with ibias 10% high it was 0.850 (make ranges at commit 2a6a883, extracted core). A quarter period is 250 ps there against 273 ps at 915 MHz, so the LO drivers' edges, which do not scale with the period, take a larger share of each pulse. The wider switches and stronger LO drivers of Mixer fundamental at slow and cold with low R and C give 0.859 there (make ranges at commit ebed320).
 
 Crossed corners
 ---------------
 
-``make crossed`` runs the buffer, loop, core_op, reject, startup, mixer and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, at commit b2c78c3 with the core extracted and the bias, buffers, LO drivers and mixer as schematics, gave the figures below (the mixer bench was added to the target after that run and was run alone at the same commit).
+``make crossed`` runs the buffer, loop, core_op, reject, startup, mixer and slice benches at four crossings that the specification's ranges allow beyond the locked corners (studies/crossed.toml): ss at -40 C and 1.62 V with low R and C, ff at 85 C and 1.62 V with low R and C, and tt at 1.8 V and 27 C with high and with low R and C. It is not part of CI. The last run, at commit ebed320 with the core extracted and the bias, buffers, LO drivers and mixer as schematics, gave the figures below, and every row held at the four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -631,35 +631,40 @@ Crossed corners
      - tt, high R and C
      - tt, low R and C
    * - gain (dB)
-     - 8.24
-     - 7.44
-     - 8.18
-     - 8.43
+     - 8.34
+     - 7.46
+     - 8.20
+     - 8.45
    * - DC error (mV)
-     - 3.47
-     - 4.34
-     - 5.07
-     - 4.74
+     - 3.57
+     - 4.39
+     - 5.14
+     - 4.83
+   * - supply power (mW)
+     - 6.50
+     - 7.36
+     - 8.26
+     - 8.25
    * - mixer fundamental in the slice and in the mixer bench (of ideal)
-     - 0.8496, 0.8492
-     - 0.906, 0.906
-     - 0.928, 0.927
-     - 0.922, 0.921
+     - 0.862, 0.862
+     - 0.910, 0.910
+     - 0.931, 0.931
+     - 0.925, 0.925
    * - loop phase margin (deg)
-     - 74.2
+     - 74.1
      - 76.9
      - 82.0
-     - 76.1
+     - 76.2
    * - loop unity-gain frequency (MHz)
-     - 6.11
+     - 6.12
      - 4.20
      - 3.04
      - 5.12
    * - buffer phase margin, differential and common mode (deg)
-     - 78.1, 66.2
-     - 74.2, 70.5
-     - 89.4, 82.1
-     - 75.7, 68.0
+     - 78.0, 66.2
+     - 74.2, 70.4
+     - 89.3, 82.1
+     - 75.7, 67.9
    * - start-up DC error, largest of both starts (mV)
      - 0.37
      - 0.48
@@ -667,11 +672,11 @@ Crossed corners
      - 0.28
    * - start-up recovery, longest of both starts (us)
      - 2.48
-     - 2.35
+     - 2.34
      - 3.89
      - 2.34
    * - rejection (dB)
-     - 108.5
+     - 108.7
      - 102.9
      - 110.4
      - 105.3
@@ -682,7 +687,7 @@ Crossed corners
      - 506, 0.21
 
 Mixer fundamental at slow and cold with low R and C
-   The mixer fundamental is 0.8496 of ideal in the slice and 0.8492 in the mixer bench at ss, -40 C and 1.62 V with low R and C, against the 0.85 that the mixer_fundamental and mixer_block rows hold at the locked corners (0.858 and 0.857 at ss_cold with high R and C), in the make crossed run at commit b2c78c3 on the extracted core. On the schematic at commit e3d69a6 it was 0.849. The low-corner hold capacitors share more charge with the driver input at each switching. The switch widening for the extracted driver (Mixer fundamental with the extracted driver) and the buffer change (Gain lost to the mixer's load at ff_hot) left it where it was. The case stands in signoff/pending. Every other row holds at the four crossings.
+   The mixer fundamental was 0.8496 of ideal in the slice and 0.8492 in the mixer bench at ss, -40 C and 1.62 V with low R and C, against the 0.85 that the mixer_fundamental and mixer_block rows hold at the locked corners (0.858 and 0.857 at ss_cold with high R and C), in the make crossed run at commit b2c78c3 on the extracted core. The low-corner hold capacitors share more charge with the driver input at each switching, and the switches conduct only near the top of the LO drivers' pulses. Widening the switches from 50 to 56 um alone gave 0.853 in the mixer bench there and 0.847 in the slice at ss_cold with the LO at 1.0 GHz (runs outside CI, schematic mixer). Scaling the LO drivers' last two true stages by 1.23 as well (nmos 16 um and pmos 34 um at the output, 3.4 and 7.8 um before it) gave 0.862 in the make crossed run at commit ebed320 and 0.859 at 1.0 GHz in make ranges at the same commit. The slice's off current at ff_hot rose from 0.37 to 0.44 uA (off bench outside CI), which was not split further between the enlarged devices.
 
 Loop margin with a halved low-pass resistor
    The first run of the crossed corners was made with the low-pass resistor halved (see Zero correction is not balance) and the low-offset buffer. It gave 38 degrees of loop phase margin at ss, -40 C and 1.62 V with low R and C, 47 degrees at tt with low R and C and 51 degrees at ff, 85 C and 1.62 V, with the crossover at 9.9 to 14.9 MHz. The resistor went back to 480 kohm, which gives the margins in the table.
