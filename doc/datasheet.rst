@@ -96,7 +96,7 @@ Gain over corners and the LO band
 
    Conversion gain of the CI run at each corner (points), and its span over the ends of the operating range from ``make ranges`` (bars), against the 3 dB of the gain rows.
 
-``make band`` runs the model bench at the five corners and computes the model's gain over LO frequencies of 700 to 1000 MHz. The points of its plot are the transistor slice, at 915 MHz from the same model bench runs and at 700 and 1000 MHz from ``make ranges``. The record in doc/band.csv was made at commit b2c78c3, with the core extracted (fingers merged) and the other blocks schematic. The model lies above the transistor points by at most a quarter of a dB at the band edges, the most at ss_cold.
+``make band`` runs the model bench at the five corners and computes the model's gain over LO frequencies of 700 to 1000 MHz. The points of its plot are the transistor slice, at 915 MHz from the same model bench runs and at 700 and 1000 MHz from ``make ranges``. The record in doc/band.csv was made at commit 14692ae, with the core extracted (fingers merged) and the other blocks schematic. The model lies above the transistor points by at most a quarter of a dB at the band edges, the most at ss_cold.
 
 .. figure:: band.png
 
@@ -162,7 +162,7 @@ ravdrive/model.py gives the conversion gain as the sum of a buffer, a mixer and 
 Two-tone spectrum
 -----------------
 
-``make spectrum`` gives the sidebands of a 2 MHz baseband of 100 mV peak at the pins at tt from the model, once as a single sideband (I = cos, Q = sin, which this LO order puts at LO - 2 MHz) and once as two tones at LO +- 2 MHz (I = cos, Q = 0). It takes the envelope as quasi-static, with the I buffer's static transfer, the mixer network with the gate waveforms of all four phases and the driver's transconductance against its drive level. It leaves out LO feedthrough, mismatch, the switches' charge injection and the driver's output nonlinearity. The record in doc/spectrum.csv was made at commit b2c78c3 with the core extracted (fingers merged) and the other blocks schematic.
+``make spectrum`` gives the sidebands of a 2 MHz baseband of 100 mV peak at the pins at tt from the model, once as a single sideband (I = cos, Q = sin, which this LO order puts at LO - 2 MHz) and once as two tones at LO +- 2 MHz (I = cos, Q = 0). It takes the envelope as quasi-static, with the I buffer's static transfer, the mixer network with the gate waveforms of all four phases and the driver's transconductance against its drive level. It leaves out LO feedthrough, mismatch, the switches' charge injection and the driver's output nonlinearity. The record in doc/spectrum.csv was made at commit 14692ae with the core extracted (fingers merged) and the other blocks schematic.
 
 .. figure:: spectrum.png
 

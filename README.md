@@ -266,25 +266,25 @@ The mixer deck is also the mixer bench. Its hold nodes are fed from vm +- 75 mV 
 
 ### Results
 
-Model bench runs at commit b2c78c3 (the runs of `make band`), the core extracted with its fingers merged, the bias, buffers, LO drivers and mixer schematic:
+Model bench runs at commit 14692ae (the runs of `make band`), the core extracted with its fingers merged, the bias, buffers, LO drivers and mixer schematic:
 
 | Corner | Buffer, model / slice (dB) | Mixer, model / slice (dB) | Driver, model / slice (dB) | Gain, model / slice (dB) | error_db | DC error, model / slice (mV) | Mixer bench, run / model |
 |---|---|---|---|---|---|---|---|
-| tt | 3.367 / 3.352 | -1.599 / -1.594 | 6.701 / 6.641 | 8.469 / 8.399 | 0.070 | 4.74 / 4.95 | 0.923 / 0.924 |
-| ss_cold | 3.459 / 3.444 | -2.225 / -2.241 | 7.028 / 6.846 | 8.263 / 8.049 | 0.214 | 4.60 / 3.75 | 0.857 / 0.859 |
-| ff_hot | 3.206 / 3.193 | -1.479 / -1.497 | 6.460 / 6.422 | 8.187 / 8.118 | 0.069 | 4.32 / 5.10 | 0.934 / 0.937 |
-| sf_hot | 3.447 / 3.431 | -1.724 / -1.737 | 5.525 / 5.413 | 7.248 / 7.107 | 0.141 | 3.89 / 3.85 | 0.907 / 0.910 |
-| fs_cold | 3.253 / 3.238 | -1.526 / -1.534 | 7.892 / 7.882 | 9.619 / 9.586 | 0.032 | 5.55 / 5.86 | 0.932 / 0.932 |
+| tt | 3.365 / 3.350 | -1.555 / -1.566 | 6.694 / 6.640 | 8.504 / 8.424 | 0.080 | 4.78 / 5.06 | 0.927 / 0.928 |
+| ss_cold | 3.457 / 3.439 | -2.104 / -2.122 | 7.008 / 6.828 | 8.361 / 8.145 | 0.216 | 4.71 / 3.84 | 0.869 / 0.871 |
+| ff_hot | 3.203 / 3.190 | -1.458 / -1.471 | 6.458 / 6.415 | 8.203 / 8.135 | 0.068 | 4.33 / 5.20 | 0.936 / 0.939 |
+| sf_hot | 3.445 / 3.428 | -1.674 / -1.693 | 5.518 / 5.404 | 7.289 / 7.139 | 0.150 | 3.92 / 3.84 | 0.912 / 0.916 |
+| fs_cold | 3.251 / 3.236 | -1.489 / -1.474 | 7.885 / 7.869 | 9.646 / 9.631 | 0.015 | 5.59 / 6.05 | 0.936 / 0.936 |
 
-The driver term is the largest error, 0.18 dB high at ss_cold. The model's gain sigma is 0.129 dB at tt, 0.101 dB of it from the I buffer's offset and 0.079 dB from the I to Q common-mode difference. The buffer term follows the buffer's load in the slice, the mean current of the mixer's switched capacitance through the buffer's output resistance (doc/notes.rst, Gain lost to the mixer's load at ff_hot). One model bench run at tt took 99 s of CPU in these runs, 77 s of it in the slice run and 23 s in the block runs (driver 0.5 s, buffer 1.7 s, mixer 18.0 s, driver at the signal level 3.0 s), with five runs side by side on 8 cores.
+The driver term is the largest error, 0.18 dB high at ss_cold. The model's gain sigma is 0.129 dB at tt, 0.101 dB of it from the I buffer's offset and 0.079 dB from the I to Q common-mode difference. The buffer term follows the buffer's load in the slice, the mean current of the mixer's switched capacitance through the buffer's output resistance (doc/notes.rst, Gain lost to the mixer's load at ff_hot). One model bench run at tt took 114 s of CPU in these runs, 91 s of it in the slice run and 23 s in the block runs (driver 0.6 s, buffer 1.9 s, mixer 17.7 s, driver at the signal level 2.8 s), with two runs side by side and other simulations on the same 8 cores.
 
 ### Records
 
-Both records come from the model bench runs at commit b2c78c3 above. `make band` runs the model bench at the five corners and writes doc/band.csv and doc/band.png, the model's gain over LO frequencies of 700 to 1000 MHz with the slice's gain as points, at 915 MHz from the same runs and at 700 and 1000 MHz from make ranges (doc/ranges.csv). The driver and buffer are taken at each frequency from their AC runs, the driver's signal-level Gm as its small-signal one times their ratio at 915 MHz, and the gate waveforms of the 915 MHz mixer run with their edges kept and each pulse a quarter of the period. The model lies 0.03 to 0.17 dB above the transistor points at 700 MHz and 0.02 to 0.25 dB above them at 1000 MHz, the most at ss_cold.
+Both records come from the model bench runs at commit 14692ae above. `make band` runs the model bench at the five corners and writes doc/band.csv and doc/band.png, the model's gain over LO frequencies of 700 to 1000 MHz with the slice's gain as points, at 915 MHz from the same runs and at 700 and 1000 MHz from make ranges (doc/ranges.csv). The driver and buffer are taken at each frequency from their AC runs, the driver's signal-level Gm as its small-signal one times their ratio at 915 MHz, and the gate waveforms of the 915 MHz mixer run with their edges kept and each pulse a quarter of the period. The model lies 0.02 to 0.16 dB above the transistor points at 700 MHz and 0.02 to 0.26 dB above them at 1000 MHz, the most at ss_cold, against make ranges at commit ebed320.
 
 ![gain over the LO band](doc/band.png)
 
-`make spectrum` writes doc/spectrum.csv and doc/spectrum.png at tt, the sidebands of a 2 MHz baseband of 100 mV peak at the pins, once as a single sideband (I = cos, Q = sin, which this LO order puts at LO - 2 MHz) and once as two tones at LO +- 2 MHz (I = cos, Q = 0). The model takes the envelope as quasi-static, since 2 MHz lies far below the LO and the buffers' bandwidth and far above the bias loop. It includes the I buffer's static transfer (benches/model_transfer.sp, a dc sweep of +-300 mV), the mixer network with the gate waveforms of all four phases, whose departure from ideal quadrature gives the image, and the driver's short-circuit transconductance against its step amplitude (benches/model_drive.sp at 0.1 to 1.6 times the nominal step), with the input common mode fixed where the loop sets it for a steady tone of the same peak. It leaves out LO feedthrough, mismatch, the Q buffer's own transfer (taken as the I buffer's), the switches' charge injection and the driver's output nonlinearity. At tt the single sideband's image is at -69.9 dBc and its largest intermodulation product at -89.5 dBc, and the two tones' third-order products are at -30.6 dBc.
+`make spectrum` writes doc/spectrum.csv and doc/spectrum.png at tt, the sidebands of a 2 MHz baseband of 100 mV peak at the pins, once as a single sideband (I = cos, Q = sin, which this LO order puts at LO - 2 MHz) and once as two tones at LO +- 2 MHz (I = cos, Q = 0). The model takes the envelope as quasi-static, since 2 MHz lies far below the LO and the buffers' bandwidth and far above the bias loop. It includes the I buffer's static transfer (benches/model_transfer.sp, a dc sweep of +-300 mV), the mixer network with the gate waveforms of all four phases, whose departure from ideal quadrature gives the image, and the driver's short-circuit transconductance against its step amplitude (benches/model_drive.sp at 0.1 to 1.6 times the nominal step), with the input common mode fixed where the loop sets it for a steady tone of the same peak. It leaves out LO feedthrough, mismatch, the Q buffer's own transfer (taken as the I buffer's), the switches' charge injection and the driver's output nonlinearity. At tt the single sideband's image is at -70.4 dBc and its largest intermodulation product at -90.0 dBc, and the two tones' third-order products are at -30.6 dBc.
 
 ![two-tone sideband spectrum](doc/spectrum.png)
 
