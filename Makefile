@@ -111,11 +111,12 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# tests, then sign-off of every configuration, then what is still open
+# tests, sign-off of every configuration, the datasheet's tables from this run in build/, then what is still open
 check: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(RUNS); do signoff run $$config || status=1; done; \
+	$(PYTHON) -m ravdrive.datasheet --build build --run "this run" --out build/datasheet --no-plots || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -173,7 +173,7 @@ Two-tone spectrum
 Output noise floor
 ------------------
 
-ngspice has no periodic noise analysis, so the output noise floor is an estimate from .noise of the blocks, made by ``make noise`` at commit b2c78c3 with the core extracted (fingers merged) and the other blocks schematic. The buffers' noise is folded to the LO by the mixer's ideal conversion, the switches add their on-resistance, and the driver adds its own output noise. The estimate leaves out folding around the LO harmonics, switch noise beyond the on-resistance and the LO drivers' phase noise.
+ngspice has no periodic noise analysis, so the output noise floor is an estimate from .noise of the blocks, made by ``make noise`` at commit 7573482 with the core extracted (fingers merged) and the other blocks schematic. The buffers' noise is folded to the LO by the mixer's ideal conversion, the switches add their on-resistance, and the driver adds its own output noise. The estimate leaves out folding around the LO harmonics, switch noise beyond the on-resistance and the LO drivers' phase noise.
 
 .. include:: noise_floor.rst
 

@@ -16,100 +16,100 @@
    * - tt
      - 2
      - 45.5
-     - 23.8
-     - 2.30
-     - 66.6
-     - 2.04
-     - 4.9
+     - 21.4
+     - 2.31
      - 66.8
+     - 1.94
+     - 5.0
+     - 67.0
      - -128.7
    * - tt
      - 20
      - 32.8
-     - 23.8
+     - 21.4
      - 2.34
-     - 48.7
-     - 2.07
+     - 48.9
+     - 1.97
      - 5.0
-     - 49.0
-     - -131.4
+     - 49.2
+     - -131.3
    * - ss_cold
      - 2
      - 39.4
-     - 41.9
-     - 2.38
-     - 59.7
-     - 2.47
+     - 36.7
+     - 2.40
+     - 60.2
+     - 2.34
      - 4.1
-     - 59.8
+     - 60.4
      - -129.6
    * - ss_cold
      - 20
-     - 24.2
-     - 41.9
-     - 2.42
-     - 37.4
-     - 2.52
-     - 4.1
+     - 24.3
+     - 36.7
+     - 2.44
      - 37.7
-     - -133.7
+     - 2.38
+     - 4.2
+     - 38.0
+     - -133.6
    * - ff_hot
      - 2
      - 49.9
-     - 19.8
+     - 17.9
      - 2.19
-     - 69.6
-     - 1.93
+     - 69.7
+     - 1.85
      - 5.6
-     - 69.8
+     - 70.0
      - -128.3
    * - ff_hot
      - 20
      - 41.9
-     - 19.8
-     - 2.22
-     - 59.2
-     - 1.96
+     - 17.9
+     - 2.23
+     - 59.3
+     - 1.87
      - 5.7
-     - 59.5
+     - 59.6
      - -129.7
    * - sf_hot
      - 2
      - 51.0
-     - 30.7
+     - 27.8
      - 1.95
-     - 63.1
-     - 2.14
+     - 63.4
+     - 2.05
      - 5.0
-     - 63.3
-     - -129.2
+     - 63.6
+     - -129.1
    * - sf_hot
      - 20
      - 32.1
-     - 30.7
-     - 1.98
-     - 40.4
-     - 2.18
+     - 27.8
+     - 1.99
+     - 40.6
+     - 2.08
      - 5.1
-     - 40.8
-     - -133.0
+     - 41.0
+     - -132.9
    * - fs_cold
      - 2
      - 39.1
-     - 17.9
-     - 2.75
-     - 68.4
-     - 1.87
+     - 15.9
+     - 2.76
+     - 68.7
+     - 1.76
      - 4.6
-     - 68.6
-     - -128.5
+     - 68.8
+     - -128.4
    * - fs_cold
      - 20
      - 31.8
-     - 17.9
+     - 15.9
      - 2.79
-     - 56.3
-     - 1.89
-     - 4.7
      - 56.5
+     - 1.79
+     - 4.7
+     - 56.8
      - -130.1

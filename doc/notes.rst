@@ -282,7 +282,7 @@ Buffer bias lines slow to start
    The low-offset buffer's standard-threshold mirrors put about 6 pF of gate on each buffer's bias line, which the 20 uA line current alone pulls from vdd in about 200 ns. In the wake bench at ss_cold the gain stayed below -28 dB until precharge fell and still moved by 1.03 dB over the last 105 ns of the run at the floor. The bias block now kicks each buffer line with an NMOS that a one-tenth copy of the buffer's diode stops just above the line's level. The same case then gives 0.0057 dB at ss_cold and 0.0096 dB at tt (wake bench, wake_count 0, schematic).
 
 Margin of the wake_count floor
-   ``make wake`` at commit fc9a130 runs the wake_offset bench at wake_count 15 at the five corners with both offset signs, with the core extracted (fingers merged) and the other blocks schematic, and works out from each run the gain error that a READY at precharge fall + 20 ns x count would leave for every count from 0 to 15. From count 2 on, ss_cold with offset_sign 1 is the worst case, with 0.608 dB at count 8 and 0.468 dB at count 9, so 9 is the smallest count that holds 0.5 dB everywhere and the floor of 12 leaves three counts (60 ns) in hand. At count 15 the worked-out errors agree with the bench's own measure from the real READY within 0.05% in all ten runs. The datasheet gives the table for every count.
+   ``make wake`` at commit 14692ae runs the wake_offset bench at wake_count 15 at the five corners with both offset signs, with the core extracted (fingers merged) and the other blocks schematic, and works out from each run the gain error that a READY at precharge fall + 20 ns x count would leave for every count from 0 to 15. From count 2 on, ss_cold with offset_sign 1 is the worst case, with 0.597 dB at count 8 and 0.459 dB at count 9, so 9 is the smallest count that holds 0.5 dB everywhere and the floor of 12 leaves three counts (60 ns) in hand. At count 15 the worked-out errors agree with the bench's own measure from the real READY within 0.11% in all ten runs. The run at commit fc9a130, before the mixer and LO driver change, gave 0.608 and 0.468 dB at counts 8 and 9. The datasheet gives the table for every count.
 
 Gain sigma
 ----------
@@ -363,6 +363,7 @@ CI over its time budget
    The off current still falls 1 us after en falls: 3.95, 1.17, 0.71, 0.56, 0.46 and 0.41 uA at 40, 140, 240, 340, 540 and 740 ns after the fall, and 0.37 uA at 1 us (off bench with added windows outside CI at commit 57c103e, ff_hot, extracted core). With en low from the start the same window reads 0.27 uA after 10.7 s of analysis against 317 s. The plan defines the off current at 1 us after en falls, so the bench keeps that run.
    Identical runs take different times within one CI run and between runs. In the run at commit cc8c0aa the eight slice runs that started first took 2.09 to 2.73 ms a time point, the tt run among them at 2.35 ms, and the 27 that started later 2.44 to 3.36 ms, 2.83 ms on average. Eight copies of the tt slice run started together outside CI took 89.9 to 94.9 s of analysis each, and the same eight started again right after took 74.4 to 81.2 s (commit 57c103e, extracted core), against 57.3 s for the same run inside the CI run at commit cc8c0aa. Counted in time points, the CI run at commit cc8c0aa holds 35.8 tt slice runs in its slice runs, 5.5 in the model bench's and 29.8 in the wake and wake_offset runs. With the tt run at the 2.72 ms a point that the slice runs took on average, its multiple would have been 89 against the 103.2 printed, so a yardstick run 20% faster or slower than the rest moves the printed multiple by as much.
    The clean-clone run at commit f0cbdcb, with the loop bench's shorter sweep, took 15.2 minutes and 105.4 CPU minutes, 91.6 times its tt slice run's 69.0 s, and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core with the same tables. The loop bench took 112 s of run time over the five corners against 233 s. Its tt run took 2.83 ms a time point against 3.14 ms on average over the 35 slice runs, and at that average the multiple would have been 82.6. The budget is met in that run and was met in four of the six recorded runs.
+   The off bench was tried with a 40 ps maximum step and trtol 7, which the d_cosim delay of 50 ps allows. It read 0.678 uA at ff_hot against 0.437 uA with the bench's 20 ps step (runs outside CI at commit 7573482, extracted core), so the mean current over its window depends on the step there and the bench keeps 20 ps.
 
 Run time of the extracted core
    Magic extracts the core one device per finger, 68 MOS devices a slice against the schematic's 25 instances. A slice run at tt then took 34% more time a point than the schematic (297 s against 212 s for the same 367 ns, the two runs side by side outside CI), and a wake run at tt and wake_count 0 took 40% more (305 s against 218 s). Short runs of the slice deck to 100 ns outside CI showed where it goes. Without the 178 extracted wiring capacitors the run took 1% less time, so the devices cost it. ``option bypass=1`` took 15% less time and lost the RF output altogether, so it is not used. A 30 ps maximum step took 20% fewer points in the slice deck and moved the mixer fundamental at tt from 0.921 to 0.912 of ideal and at ss_cold to 0.847, below the row's 0.85, so the slice deck keeps 20 ps. A feedback amplifier of 17 devices, one finger a device, took 3% less time a slice run, but its single-finger A B B A pair gives fb_n two drain columns and fb_p one (38.6 against 26.3 fF of wiring), so the drawn cell keeps its 27 devices with two fingers a side.
@@ -459,11 +460,11 @@ Output noise floor
 
 ngspice has no periodic noise analysis, so the output noise floor is an estimate from .noise of the blocks, made by ``make noise`` outside CI (studies/noise.toml, ravdrive/noise.py). The noise_buffer bench gives one buffer's differential output noise with its feedback network, its 500 ohm sources, the feedback pair stand-in of the buffer bench, and the mixer and driver as load with the LO held. The noise_driver bench gives the driver's differential output noise and gain around the LO with its inputs held at vm through noiseless resistors equal to the mixer switch's on-resistance, which the same deck measures at vm with 100 uA through a held mixer. The estimate folds each buffer's noise at the offset up to the LO with half the mixer's ideal fundamental conversion of 2 sqrt(2)/pi in each sideband, for the I and Q buffers alike, adds 4kT times the on-resistance of one switch a side, takes both through the driver's gain at that sideband, adds the driver's own output noise there, and reports the worse sideband. The floor in dBc/Hz is taken against the output carrier of the slice at tt, 8.2 dB of gain on a 100 mV differential level. The measured mixer fundamental is 0.86 to 0.94 of the ideal one, so the buffer term is up to 1.3 dB high. The buffer bench checks that the kit's res_high_po resistors make noise in .noise, since a lone 6.9 kohm piece must read 4kTR within 5%, and at tt it reads 1.000 of it.
 
-The estimate leaves out the folding of noise around the LO harmonics into the output, the switch noise beyond its on-resistance (the charge injection and the noise sampled on the hold capacitors at each switching), and the LO drivers' phase noise. The table below is the output of ``make noise`` at commit b2c78c3, with the driver, replica, feedback amplifier and low-pass extracted and the bias, buffer and mixer as schematics.
+The estimate leaves out the folding of noise around the LO harmonics into the output, the switch noise beyond its on-resistance (the charge injection and the noise sampled on the hold capacitors at each switching), and the LO drivers' phase noise. The table below is the output of ``make noise`` at commit 7573482, with the driver, replica, feedback amplifier and low-pass extracted and the bias, buffer and mixer as schematics.
 
 .. include:: noise_floor.rst
 
-The buffers set the floor at every corner. At 2 MHz the floor is 60 to 70 nV/sqrt(Hz), -128.3 to -129.6 dBc/Hz, and at 20 MHz, where the buffer's output noise is lower, 38 to 59 nV/sqrt(Hz), -129.7 to -133.7 dBc/Hz. The switches give about 2 nV/sqrt(Hz) and the driver 4 to 6 nV/sqrt(Hz) at the output. With the buffer's input pair at l 2 (Gain lost to the mixer's load at ff_hot) the floor is 1.0 to 1.9 dB above that of the pair at l 1 (53 to 59 nV/sqrt(Hz) at 2 MHz, make noise at commit 459e95e), and the buffer output noise at tt and 2 MHz went from 39.3 to 45.5 nV/sqrt(Hz).
+The buffers set the floor at every corner. At 2 MHz the floor is 60 to 70 nV/sqrt(Hz), -128.3 to -129.6 dBc/Hz, and at 20 MHz, where the buffer's output noise is lower, 38 to 60 nV/sqrt(Hz), -129.7 to -133.6 dBc/Hz. The switches give about 2 nV/sqrt(Hz) and the driver 4 to 6 nV/sqrt(Hz) at the output. With the buffer's input pair at l 2 (Gain lost to the mixer's load at ff_hot) the floor is 1.0 to 1.9 dB above that of the pair at l 1 (53 to 59 nV/sqrt(Hz) at 2 MHz, make noise at commit 459e95e), and the buffer output noise at tt and 2 MHz went from 39.3 to 45.5 nV/sqrt(Hz).
 
 Operating range
 ---------------

@@ -316,7 +316,7 @@ The slice deck takes the LO frequency (`flo`, 915 MHz), the baseband common mode
 
 `make datasheet CI_BUILD=FOLDER CI_RUN="the clean-clone CI run at commit X"` writes the datasheet's tables and plots into doc/ from the build folder of a CI run (its signoff/ravdrive and signoff/ravdrive_core folders) and from the records in doc/ (ranges.csv, band.csv, spectrum.csv, noise_floor.rst and wake.csv). It stops with a message, and writes nothing, if a file, a row, a corner or a value is missing or unreadable. A row that signoff/pending lists and the run did not measure is printed as not measured in that run.
 
-`make check` sets everything up, runs the pytest tests of the gain extraction, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. CI (.ci/run) installs the distribution packages and calls it.
+`make check` sets everything up, runs the pytest tests, runs `signoff run` on each configuration in signoff/, writes the datasheet's tables from that run into build/datasheet to show that the generator reads it, and prints signoff/pending. CI (.ci/run) installs the distribution packages and calls it.
 
 | Folder | Contents |
 |---|---|
