@@ -363,7 +363,7 @@ CI over its time budget
    The off current still falls 1 us after en falls: 3.95, 1.17, 0.71, 0.56, 0.46 and 0.41 uA at 40, 140, 240, 340, 540 and 740 ns after the fall, and 0.37 uA at 1 us (off bench with added windows outside CI at commit 57c103e, ff_hot, extracted core). With en low from the start the same window reads 0.27 uA after 10.7 s of analysis against 317 s. The plan defines the off current at 1 us after en falls, so the bench keeps that run.
    Identical runs take different times within one CI run and between runs. In the run at commit cc8c0aa the eight slice runs that started first took 2.09 to 2.73 ms a time point, the tt run among them at 2.35 ms, and the 27 that started later 2.44 to 3.36 ms, 2.83 ms on average. Eight copies of the tt slice run started together outside CI took 89.9 to 94.9 s of analysis each, and the same eight started again right after took 74.4 to 81.2 s (commit 57c103e, extracted core), against 57.3 s for the same run inside the CI run at commit cc8c0aa. Counted in time points, the CI run at commit cc8c0aa holds 35.8 tt slice runs in its slice runs, 5.5 in the model bench's and 29.8 in the wake and wake_offset runs. With the tt run at the 2.72 ms a point that the slice runs took on average, its multiple would have been 89 against the 103.2 printed, so a yardstick run 20% faster or slower than the rest moves the printed multiple by as much.
    The clean-clone run at commit f0cbdcb, with the loop bench's shorter sweep, took 15.2 minutes and 105.4 CPU minutes, 91.6 times its tt slice run's 69.0 s, and ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core with the same tables. The loop bench took 112 s of run time over the five corners against 233 s. Its tt run took 2.83 ms a time point against 3.14 ms on average over the 35 slice runs, and at that average the multiple would have been 82.6. The budget is met in that run and was met in four of the six recorded runs.
-   The off bench was tried with a 40 ps maximum step and trtol 7, which the d_cosim delay of 50 ps allows. It read 0.678 uA at ff_hot against 0.437 uA with the bench's 20 ps step (runs outside CI at commit 7573482, extracted core), so the mean current over its window depends on the step there and the bench keeps 20 ps.
+   The off bench was tried with a 40 ps maximum step and trtol 7, which the d_cosim delay of 50 ps allows. It read 0.678 uA at ff_hot against 0.437 uA with the bench's 20 ps step (runs outside CI at commit 612ac26, extracted core), so the mean current over its window depends on the step there and the bench keeps 20 ps.
 
 Run time of the extracted core
    Magic extracts the core one device per finger, 68 MOS devices a slice against the schematic's 25 instances. A slice run at tt then took 34% more time a point than the schematic (297 s against 212 s for the same 367 ns, the two runs side by side outside CI), and a wake run at tt and wake_count 0 took 40% more (305 s against 218 s). Short runs of the slice deck to 100 ns outside CI showed where it goes. Without the 178 extracted wiring capacitors the run took 1% less time, so the devices cost it. ``option bypass=1`` took 15% less time and lost the RF output altogether, so it is not used. A 30 ps maximum step took 20% fewer points in the slice deck and moved the mixer fundamental at tt from 0.921 to 0.912 of ideal and at ss_cold to 0.847, below the row's 0.85, so the slice deck keeps 20 ps. A feedback amplifier of 17 devices, one finger a device, took 3% less time a slice run, but its single-finger A B B A pair gives fb_n two drain columns and fb_p one (38.6 against 26.3 fF of wiring), so the drawn cell keeps its 27 devices with two fingers a side.
