@@ -78,7 +78,7 @@ The slice is specified over the supply and temperature of the corners below, wit
 
 .. include:: datasheet_ranges.rst
 
-At ss_cold with the LO at 1.0 GHz the mixer fundamental falls below the 0.85 of ideal that the mixer_fundamental row holds at 915 MHz, because the LO drivers' edges take a larger share of the shorter quarter period. The case stands in signoff/pending. The conversion gain itself stays well above 3 dB there.
+Every row that the slice bench prints holds at every end of these ranges at every corner. The mixer fundamental is lowest at ss_cold with the LO at 1.0 GHz, where the LO drivers' edges take a larger share of the shorter quarter period.
 
 Electrical characteristics
 --------------------------

@@ -151,12 +151,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The I buffer's gain in the slice was 2.57 dB at ff_hot against 3.02 to 3.26 dB at the other corners, and at ff_hot 1.68 dB with the baseband common mode at 0.5 V and 2.88 dB at 0.7 V. No run stood behind the pin table's ranges.
      - major
      - The mixer's switched capacitance loads each buffer output with about 500 ohm. Sinking that current raised the second stage's gate until one input pair drain left saturation at ff_hot and a low common mode. The input pair is now 250 x 2 um (the same area) and the second stage twice as wide, and at ff_hot the slice gain moves 0.10 dB over the common-mode range against 1.04 dB before. The model carries the load as the mean current of the mixer's network through the buffer's output resistance. ``make ranges`` runs the slice at the ends of the common-mode range, at ibias 10% low and high and at the LO band edges at every corner.
-     - Model bench at every corner, row model_agreement, with the buffer term beside the slice's. ``make ranges``, recorded in doc/ranges.csv and doc/notes.rst. The one range case below a row's limit, the mixer fundamental at 1.0 GHz at ss_cold, stands in signoff/pending.
+     - Model bench at every corner, row model_agreement, with the buffer term beside the slice's. ``make ranges``, recorded in doc/ranges.csv and doc/notes.rst. The one range case that fell below a row's limit, the mixer fundamental at 1.0 GHz at ss_cold, holds since the mixer's switches were widened and the LO drivers strengthened (0.859 in make ranges at commit ebed320).
    * - 29
      - The crossed corners were last run on the schematic before the core was drawn and the mixer switches were widened.
      - minor
-     - ``make crossed`` was run again on the extracted core with the changed buffer, and now includes the mixer bench. Every row holds at the four crossings except the mixer fundamental at ss, -40 C and 1.62 V with low R and C, 0.8496 in the slice and 0.8492 in the mixer bench, which stands in signoff/pending.
-     - ``make crossed`` at commit b2c78c3, recorded in doc/notes.rst.
+     - ``make crossed`` was run again on the extracted core with the changed buffer, and now includes the mixer bench. At commit b2c78c3 every row held at the four crossings except the mixer fundamental at ss, -40 C and 1.62 V with low R and C, 0.8496 in the slice and 0.8492 in the mixer bench. With the mixer's switches widened and the LO drivers strengthened it is 0.862 in both, and every row holds.
+     - ``make crossed`` at commit ebed320, recorded in doc/notes.rst.
    * - 30
      - The same CI run took 10.8 minutes and 74.3 CPU minutes on one machine and 33.2 minutes and 224.8 CPU minutes on another, and the tt slice run 53.7 s and 166 s for the same points. A budget in minutes moves threefold between machines.
      - minor
