@@ -708,5 +708,11 @@ Off-state power and timing in one session
 Flow over its CPU budget
    The first complete run took 110 s of CPU. Floorplan and placement took 27.6 s in nine OpenROAD sessions, each reading both Liberty files, and the detailed router searched the pin access points again for 17 s after the global router's 19 s search. Floorplan and placement now run in one session (the flow's floorplan_to_place target), and the detailed router takes the global router's access points (-no_pin_access). The flow then took 55 to 60 s, with no change in the routed result's violations (flow bench at commit b5cf24f).
 
+Operating point of one mismatch sample
+   In the clean-clone CI run at commit 0470de9 the slice run of mismatch sample 18 at tt failed dynamic gmin, true gmin and source stepping at its first operating point and took ngspice's transient fallback, which signoff notes as a possibly floating or unsettled node. The run still settled by the bench's own criterion. The slice deck now sets a 100 Gohm shunt on every node and 100 gmin steps, as the wake and mixer decks do, and source stepping converges for that sample. The sample's gain is 8.393 dB against 8.394 dB through the fallback, and its DC error 8.34 against 8.51 mV. At tt without mismatch the gain moves from 8.4240 to 8.4236 dB and the DC error from 5.06 to 5.00 mV (the sample's deck run by hand, and the slice bench outside CI, both at commit 0470de9 with the change).
+
+Datasheet check on the flow bench's log
+   In the same CI run the datasheet step of make check failed on the flow bench's command.log, since flow/run.sh printed the CPU time of each stage beside its figures and the generator's reader refuses any line that is not a figure. The stage times now go to stderr.
+
 Sequencer off current with the clock running
    With en low and clk running at 50 MHz, the logic drew 12.1 uA at ff_100C_1v95, 9.76 uA at ss_100C_1v60 and 11.1 uA at ff_n40C_1v95 (flow bench at commit b5cf24f, OpenSTA power on the routed layout), against the off current row's 1 uA, which the slice's transistors meet alone with 0.37 uA at ff_hot. The clock tree took 16.5 uW of the 23.6 uW at the hot corner, and the clock pins of the two synchroniser flip-flops and the counter's latch 6.5 uW, since the counter's gate stopped only the counter's clock. A second gate on en in front of the whole sequencer, a latch transparent while clk is low and an AND gate, still left 11.1 uA at the hot corner, because the clock tree builder put its root buffers and two delay buffers ahead of that gate, to balance the latch's clock pin against the registers behind it. With the trees built behind the gate only (-clk_nets in CTS_ARGS) it left 1.2 uA, 1.6 uW of it in the latch's own clock pin (flow runs outside CI, routed layout). The latch is now cleared by en, which also holds its gate steady, and the logic draws 0.38 uA at the hot corner, 0.34 uA of it leakage, 0.24 uA at the slow corner and 0.035 uA at the fast one (flow run by flow/run.sh at commit 833a81a).

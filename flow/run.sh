@@ -16,6 +16,7 @@ flow_make() {
 }
 
 # a stage with its CPU time, its output in build/flow/STAGE.log
+# Everything but the figures goes to stderr, since the bench's standard output must hold figure lines only.
 run_stage() {
     local stage=$1
     shift
@@ -23,12 +24,12 @@ run_stage() {
     local status=0 TIMEFORMAT="%U %S"
     { time "$@" >"$log" 2>&1 || status=$?; } 2>"$work/$stage.time"
     if [ "$status" -ne 0 ]; then
-        tail -n 30 "$log"
-        echo "flow: stage $stage failed, log in ${log#"$root"/}"
+        tail -n 30 "$log" >&2
+        echo "flow: stage $stage failed, log in ${log#"$root"/}" >&2
         exit 1
     fi
     read -r user system <"$work/$stage.time"
-    printf 'stage %-10s cpu %5.1f s\n' "$stage" "$(echo "$user + $system" | bc)"
+    awk -v stage="$stage" -v user="$user" -v kernel="$system" 'BEGIN { printf "stage %-10s cpu %5.1f s\n", stage, user + kernel }' >&2
 }
 
 # the flow, without GDS
@@ -63,7 +64,7 @@ get() {
     local value
     value=$(sed -n "s/^$1 = //p" "$work"/figures_*.txt)
     if [ -z "$value" ]; then
-        echo "flow: $1 was not printed"
+        echo "flow: $1 was not printed" >&2
         exit 1
     fi
     echo "$1 = $value"
