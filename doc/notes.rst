@@ -714,5 +714,8 @@ Operating point of one mismatch sample
 Datasheet check on the flow bench's log
    In the same CI run the datasheet step of make check failed on the flow bench's command.log, since flow/run.sh printed the CPU time of each stage beside its figures and the generator's reader refuses any line that is not a figure. The stage times now go to stderr.
 
+Detailed routing time of the sequencer
+   With the clock gate on en the detailed router left three met1 spacing violations after its regular iterations at a placement density of 0.45, and its stubborn-tile iteration took 16 s of the 24 s that detailed routing took (flow bench in the clean-clone CI run at commit a139380). At 0.35 and at 0.60 the routing stage took 25.6 and 28.2 s of CPU against 51.5 s at 0.45 (flow runs outside CI at commit a139380 with nothing else running), with the same slacks within 10 ps and no violation. The flow uses 0.35.
+
 Sequencer off current with the clock running
    With en low and clk running at 50 MHz, the logic drew 12.1 uA at ff_100C_1v95, 9.76 uA at ss_100C_1v60 and 11.1 uA at ff_n40C_1v95 (flow bench at commit b5cf24f, OpenSTA power on the routed layout), against the off current row's 1 uA, which the slice's transistors meet alone with 0.37 uA at ff_hot. The clock tree took 16.5 uW of the 23.6 uW at the hot corner, and the clock pins of the two synchroniser flip-flops and the counter's latch 6.5 uW, since the counter's gate stopped only the counter's clock. A second gate on en in front of the whole sequencer, a latch transparent while clk is low and an AND gate, still left 11.1 uA at the hot corner, because the clock tree builder put its root buffers and two delay buffers ahead of that gate, to balance the latch's clock pin against the registers behind it. With the trees built behind the gate only (-clk_nets in CTS_ARGS) it left 1.2 uA, 1.6 uW of it in the latch's own clock pin (flow runs outside CI, routed layout). The latch is now cleared by en, which also holds its gate steady, and the logic draws 0.38 uA at the hot corner, 0.34 uA of it leakage, 0.24 uA at the slow corner and 0.035 uA at the fast one (flow run by flow/run.sh at commit 833a81a).

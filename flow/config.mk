@@ -18,7 +18,8 @@ export FAST_LIB_FILES = $(SEQUENCER_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # die of 50 um square, room for one met4 and one met5 strap of the stock grid
 export DIE_AREA = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.62 43.52
-export PLACE_DENSITY = 0.45
+# At 0.45 the detailed router spent 16 s of its 24 on three met1 spacing violations between close cells.
+export PLACE_DENSITY = 0.35
 
 # a plain buffer at each port, and the smallest clock buffers
 # The tree serves ten sinks in a 40 um core, and its buffers draw most of the logic's off current while clk runs.

@@ -16,7 +16,8 @@ flow_make() {
 }
 
 # a stage with its CPU time, its output in build/flow/STAGE.log
-# Everything but the figures goes to stderr, since the bench's standard output must hold figure lines only.
+# The CPU times go to build/flow/stages.log, since signoff keeps standard output and error together in the bench's
+# log, which must hold figure lines only.
 run_stage() {
     local stage=$1
     shift
@@ -29,7 +30,8 @@ run_stage() {
         exit 1
     fi
     read -r user system <"$work/$stage.time"
-    awk -v stage="$stage" -v user="$user" -v kernel="$system" 'BEGIN { printf "stage %-10s cpu %5.1f s\n", stage, user + kernel }' >&2
+    awk -v stage="$stage" -v user="$user" -v kernel="$system" 'BEGIN { printf "stage %-10s cpu %5.1f s\n", stage, user + kernel }' \
+        >>"$work/stages.log"
 }
 
 # the flow, without GDS

@@ -168,7 +168,7 @@ tests/faults/sequencer_one_flop_synchroniser.patch takes the synchronised enable
 
 ## Sequencer flow
 
-`make flow`, or the flow bench of signoff/ravdrive.toml, runs flow/run.sh. It takes rtl/ravdrive_seq.sv through the kit's stock OpenROAD-flow-scripts on sky130hd at 50 MHz with flow/config.mk and flow/constraint.sdc: synthesis, floorplan and placement (in one OpenROAD session), clock tree, global and detailed routing, filler cells and the final database. It writes no GDS, and runs no metal fill, IR drop analysis or KLayout DRC. Every tool runs on one thread, and everything it writes stays in build/flow: each stage's output in build/flow/STAGE.log, and the flow's own logs, reports and results under logs/, reports/ and results/sky130hd/ravdrive_seq/base/.
+`make flow`, or the flow bench of signoff/ravdrive.toml, runs flow/run.sh. It takes rtl/ravdrive_seq.sv through the kit's stock OpenROAD-flow-scripts on sky130hd at 50 MHz with flow/config.mk and flow/constraint.sdc: synthesis, floorplan and placement (in one OpenROAD session), clock tree, global and detailed routing, filler cells and the final database. It writes no GDS, and runs no metal fill, IR drop analysis or KLayout DRC. Every tool runs on one thread, and everything it writes stays in build/flow: each stage's output in build/flow/STAGE.log and its CPU time in build/flow/stages.log, and the flow's own logs, reports and results under logs/, reports/ and results/sky130hd/ravdrive_seq/base/.
 
 The flow repairs timing at the slow and fast corners together (CORNERS = slow fast) with a hold margin of 0.1 ns. Timing repair waits for the clock tree (SKIP_CTS_REPAIR_TIMING), and flow/post_cts.tcl reads the SDC again first, so that it sees the propagated clock. The tie cell keeps a free site on each side at every legalisation, against the kit's npc.2 rule. The die is 50 um square with a core of 39.1 x 38.1 um, room for one met4 and one met5 strap of the stock power grid.
 
