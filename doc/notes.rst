@@ -712,7 +712,7 @@ Operating point of one mismatch sample
    In the clean-clone CI run at commit 0470de9 the slice run of mismatch sample 18 at tt failed dynamic gmin, true gmin and source stepping at its first operating point and took ngspice's transient fallback, which signoff notes as a possibly floating or unsettled node. The run still settled by the bench's own criterion. The slice deck now sets a 100 Gohm shunt on every node and 100 gmin steps, as the wake and mixer decks do, and source stepping converges for that sample. The sample's gain is 8.393 dB against 8.394 dB through the fallback, and its DC error 8.34 against 8.51 mV. At tt without mismatch the gain moves from 8.4240 to 8.4236 dB and the DC error from 5.06 to 5.00 mV (the sample's deck run by hand, and the slice bench outside CI, both at commit 0470de9 with the change).
 
 Datasheet check on the flow bench's log
-   In the same CI run the datasheet step of make check failed on the flow bench's command.log, since flow/run.sh printed the CPU time of each stage beside its figures and the generator's reader refuses any line that is not a figure. The stage times now go to stderr.
+   In the same CI run the datasheet step of make check failed on the flow bench's command.log, since flow/run.sh printed the CPU time of each stage beside its figures and the generator's reader refuses any line that is not a figure. Sent to stderr, they failed the next run in the same way, since signoff keeps a command bench's standard output and error in one log. They now go to build/flow/stages.log.
 
 Detailed routing time of the sequencer
    With the clock gate on en the detailed router left three met1 spacing violations after its regular iterations at a placement density of 0.45, and its stubborn-tile iteration took 16 s of the 24 s that detailed routing took (flow bench in the clean-clone CI run at commit a139380). At 0.35 and at 0.60 the routing stage took 25.6 and 28.2 s of CPU against 51.5 s at 0.45 (flow runs outside CI at commit a139380 with nothing else running), with the same slacks within 10 ps and no violation. The flow uses 0.35.
