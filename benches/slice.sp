@@ -20,9 +20,9 @@ xcopy vdd lo_0 lo_90 lo_180 lo_270 bias_source precharge_source rf_p rf_n srcp s
 
 .control
 set num_threads=1
-* One mismatch sample at tt failed gmin and source stepping at the first operating point and fell back to a transient
-* one. A 100 Gohm shunt on every node (10 pA at 1 V) and more gmin steps let source stepping converge, as in the wake deck.
-option klu gminsteps=100 rshunt=1e11
+* Some mismatch samples at tt failed gmin and source stepping at the first operating point and fell back to a transient
+* one. A 100 Gohm shunt on every node (10 pA at 1 V) lets dynamic gmin or source stepping converge in every run.
+option klu rshunt=1e11
 save v(rf_p) v(rf_n) v(xcopy.xslice.vm) v(srcp) v(srcn) v(vdd) i(vdd) v(xcopy.xslice.ip) v(xcopy.xslice.in) v(xcopy.xslice.qp) v(xcopy.xslice.qn) v(xcopy.xslice.mx_p) v(xcopy.xslice.mx_n)
 
 * run length
