@@ -709,7 +709,7 @@ Flow over its CPU budget
    The first complete run took 110 s of CPU. Floorplan and placement took 27.6 s in nine OpenROAD sessions, each reading both Liberty files, and the detailed router searched the pin access points again for 17 s after the global router's 19 s search. Floorplan and placement now run in one session (the flow's floorplan_to_place target), and the detailed router takes the global router's access points (-no_pin_access). The flow then took 55 to 60 s, with no change in the routed result's violations (flow bench at commit b5cf24f).
 
 Operating point of the mismatch samples
-   In the clean-clone CI run at commit 0470de9 the slice run of mismatch sample 18 at tt failed dynamic gmin, true gmin and source stepping at its first operating point and took ngspice's transient fallback, which signoff notes as a possibly floating or unsettled node. The run still settled by the bench's own criterion. A 100 Gohm shunt on every node with 100 spice3 gmin steps, as the wake and mixer decks have, let that sample converge by source stepping (gain 8.393 dB against 8.394 dB through the fallback, DC error 8.34 against 8.51 mV), but in the CI runs at commits a139380 and 8e7bbac another sample took the fallback instead. The slice deck now keeps the shunt with ngspice's default dynamic gmin stepping. The first operating point of all 35 slice runs of the CI run at commit 8e7bbac then converged without the fallback, 32 by dynamic gmin stepping and 3 by source stepping, against 5 fallbacks with the shunt at 10 Gohm and 100 gmin steps (each run's deck to its first time step by hand). At tt without mismatch the shunt moves the gain from 8.4240 to 8.4236 dB and the DC error from 5.06 to 5.00 mV (slice bench outside CI at commit 0470de9 with the shunt).
+   In the clean-clone CI run at commit 0470de9 the slice run of mismatch sample 18 at tt failed dynamic gmin, true gmin and source stepping at its first operating point and took ngspice's transient fallback, which signoff notes as a possibly floating or unsettled node. The run still settled by the bench's own criterion. A 100 Gohm shunt on every node with 100 spice3 gmin steps, as the wake and mixer decks have, let that sample converge by source stepping (gain 8.393 dB against 8.394 dB through the fallback, DC error 8.34 against 8.51 mV), but the CI runs at commits a139380 and 8e7bbac still noted the fallback in one slice run, sample 9 in the second. The slice deck now keeps the shunt with ngspice's default dynamic gmin stepping. The first operating point of all 35 slice runs of the CI run at commit 8e7bbac then converged without the fallback, 32 by dynamic gmin stepping and 3 by source stepping, against 5 fallbacks with the shunt at 10 Gohm and 100 gmin steps (each run's deck to its first time step by hand). At tt without mismatch the shunt moves the gain from 8.4240 to 8.4236 dB and the DC error from 5.06 to 5.00 mV (slice bench outside CI at commit 0470de9 with the shunt).
 
 Datasheet check on the flow bench's log
    In the same CI run the datasheet step of make check failed on the flow bench's command.log, since flow/run.sh printed the CPU time of each stage beside its figures and the generator's reader refuses any line that is not a figure. Sent to stderr, they failed the next run in the same way, since signoff keeps a command bench's standard output and error in one log. They now go to build/flow/stages.log.
