@@ -35,45 +35,45 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit f0cbdcb, which ended SIGNOFF OPEN for the slice and SIGNOFF PASS for the core. The runs at commits 6623b3a, 2780545, 53dec65 and cc8c0aa gave the same tables. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. Rows without a figure belong to parts that are not built yet, and every row that is not met stands in signoff/pending with its reason. The gain spread over the five corners is 2.48 dB against the goal's 4 dB.
+The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit 767f324, which ended SIGNOFF PASS for both configurations. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. The sequencer and flow rows come from Icarus and from the routed sequencer, with no transistor netlist. The gain spread over the five corners is 2.49 dB against the goal's 4 dB. doc/datasheet.rst gives every row at every corner from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.3989 | dB | tt | 8.3989 | 8.3989 | met on the schematic |
-| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.1068 | dB | sf_hot | 7.1068 | 9.5863 | met on the schematic |
-| gain_ss_cold | at least 3 | 8.0488 | dB | ss_cold | 8.0488 | 8.0488 | met on the schematic |
-| gain_ff_hot | at least 3 | 8.1184 | dB | ff_hot | 8.1184 | 8.1184 | met on the schematic |
-| gain_sf_hot | at least 3 | 7.1068 | dB | sf_hot | 7.1068 | 7.1068 | met on the schematic |
-| gain_fs_cold | at least 3 | 9.5863 | dB | fs_cold | 9.5863 | 9.5863 | met on the schematic |
-| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.18901 | dB | tt, sigma of 30 samples | 0.18901 | 0.18901 | met on the schematic |
-| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.8567 | mV | fs_cold | 3.7496 | 5.8567 | met on the schematic |
-| common-mode bias loop, broken at the feedback pair input | at least 60 | 77.455 | deg | ff_hot | 77.455 | 81.484 | met on the schematic |
-| bias loop settled from each rail, one value for each start | at most 30 | 0.44199 | mV | ss_cold | 0.048309 | 0.44199 | met on the schematic |
-| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 74.526 | deg | ff_hot | 74.526 | 91.686 | met on the schematic |
-| common-mode feedback loop of the I/Q buffer | at least 60 | 69.638 | deg | fs_cold | 69.638 | 80.619 | met on the schematic |
-| EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.09 | ns | ss_cold wake_count=15 | 365.06 | 425.09 | met on the schematic |
-| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 0.023149 | dB | ff_hot wake_count=0 | 0.00028559 | 0.023149 | met on the schematic |
-| power | at most 15 | 7.8456 | mW | tt | 7.8456 | 7.8456 | met on the schematic |
-| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 102.61 | dB | ff_hot | 102.61 | 113.86 | met on the schematic (stretch) |
-| supply current with EN low | at most 1 | 0.37247 | uA | ff_hot | 0.37247 | 0.37247 | met on the schematic (stretch) |
-| model conversion gain against the transistor slice, same corner | at most 0.5 | 0.21404 | dB | ss_cold | 0.032201 | 0.21404 | met on the schematic |
-| self-checking bench against the reference model | at most 0 |  |  |  |  |  | not measured |
-| outputs that are X or Z after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| DRC and antenna violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| RF fundamental at 915 MHz over the static differential I level, Q at zero | at least 3 | 8.4237 | dB | tt | 8.4237 | 8.4237 | met on the schematic |
+| conversion gain at every corner, transistors, with the drawn core extracted | at least 3 | 7.1385 | dB | sf_hot | 7.1385 | 9.6306 | met on the schematic |
+| gain_ss_cold | at least 3 | 8.1446 | dB | ss_cold | 8.1446 | 8.1446 | met on the schematic |
+| gain_ff_hot | at least 3 | 8.1344 | dB | ff_hot | 8.1344 | 8.1344 | met on the schematic |
+| gain_sf_hot | at least 3 | 7.1385 | dB | sf_hot | 7.1385 | 7.1385 | met on the schematic |
+| gain_fs_cold | at least 3 | 9.6306 | dB | fs_cold | 9.6306 | 9.6306 | met on the schematic |
+| fixed-seed mismatch at typical, untrimmed | at most 0.3 | 0.18942 | dB | tt, sigma of 30 samples | 0.18942 | 0.18942 | met on the schematic |
+| absolute difference between the driver output DC (mean of RFP and RFN) and the replica inverter output, transistors, extracted | at most 30 | 5.9968 | mV | fs_cold | 3.773 | 5.9968 | met on the schematic |
+| common-mode bias loop, broken at the feedback pair input | at least 60 | 77.461 | deg | ff_hot | 77.461 | 81.49 | met on the schematic |
+| bias loop settled from each rail, one value for each start | at most 30 | 0.43591 | mV | fs_cold | 0.086605 | 0.43591 | met on the schematic |
+| differential loop of the I/Q buffer with its feedback resistors and real load | at least 60 | 74.478 | deg | ff_hot | 74.478 | 91.624 | met on the schematic |
+| common-mode feedback loop of the I/Q buffer | at least 60 | 69.559 | deg | fs_cold | 69.559 | 80.561 | met on the schematic |
+| EN rising to READY rising, sequencer in d_cosim | at most 500 | 425.08 | ns | fs_cold wake_count=15 | 365.07 | 425.08 | met on the schematic |
+| absolute difference between the gain when READY rises and the settled gain | at most 0.5 | 0.0052157 | dB | fs_cold wake_count=0 | 0.0010601 | 0.0052157 | met on the schematic |
+| power | at most 15 | 8.2562 | mW | tt | 8.2562 | 8.2562 | met on the schematic |
+| RF at 915 MHz at the driver output against its residue at the feedback pair input | at least 60 | 102.62 | dB | ff_hot | 102.62 | 114.08 | met on the schematic (stretch) |
+| supply current with EN low | at most 1 | 0.37314 | uA | ff_hot | 0.37314 | 0.37314 | met on the schematic (stretch) |
+| model conversion gain against the transistor slice, same corner | at most 0.5 | 0.21625 | dB | ss_cold | 0.015442 | 0.21625 | met on the schematic |
+| self-checking bench against the reference model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs that are X or Z after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow corner, 5% derate | at least 0 | 7.994 | ns | tt | 7.994 | 7.994 | met |
+| worst setup slack, fast corner, 5% derate | at least 0 | 8.632 | ns | tt | 8.632 | 8.632 | met |
+| worst hold slack, slow corner, 5% derate | at least 0 | 0.5407 | ns | tt | 0.5407 | 0.5407 | met |
+| worst hold slack, fast corner, 5% derate | at least 0 | 0.1454 | ns | tt | 0.1454 | 0.1454 | met |
+| DRC and antenna violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | smallest Vds - Vdsat over the driver and replica devices | at least 50 | 417.28 | mV | sf_hot | 417.28 | 606.22 | met on the schematic |
 | driver and replica currents against their mirror ratio | at most 10 | 2.9958 | % | fs_cold | 0.20875 | 2.9958 | met on the schematic |
-| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.85812 |  | ss_cold | 0.85812 | 0.93492 | met on the schematic |
-| time from a start with the low-pass at either rail until the DC error stays within 1 mV of vm, one value for each start | at most 5 | 4.1129 | us | ss_cold | 2.2347 | 4.1129 | met on the schematic |
-| mixer fundamental over 2 sqrt(2)/pi of its hold nodes' I level, the mixer alone at that corner's vm with its LO drivers, the driver as load and stand-ins of the buffers | at least 0.85 | 0.8569 |  | ss_cold | 0.8569 | 0.93558 | met on the schematic |
-| driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4439 | mV | fs_cold | 3.6774 | 4.4439 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of the buffer output level, at that corner's vm, driver as load | at least 0.85 | 0.86998 |  | ss_cold | 0.86998 | 0.93769 | met on the schematic |
+| time from a start with the low-pass at either rail until the DC error stays within 1 mV of vm, one value for each start | at most 5 | 4.1152 | us | ss_cold | 2.2326 | 4.1152 | met on the schematic |
+| mixer fundamental over 2 sqrt(2)/pi of its hold nodes' I level, the mixer alone at that corner's vm with its LO drivers, the driver as load and stand-ins of the buffers | at least 0.85 | 0.86919 |  | ss_cold | 0.86919 | 0.93772 | met on the schematic |
+| driver output DC against vm with the loop closed over a pair offset of 100 mV either way | at most 30 | 4.4439 | mV | fs_cold | 3.6773 | 4.4439 | met on the schematic |
 | I buffer differential output offset with zero input, fixed-seed mismatch, both buffers with their real load | at most 2.5 | 1.7493 | mV | tt, sigma of 30 samples | 1.7493 | 1.7493 | met on the schematic |
 | Q buffer output common mode less the I buffer's, with fb_p equal to fb_n, fixed-seed mismatch | at most 5 | 2.4542 | mV | tt, sigma of 30 samples | 2.4542 | 2.4542 | met on the schematic |
-| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 365.07 | ns | sf_hot offset_sign=-1 windows=6 | 365.06 | 365.07 | met on the schematic |
-| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 0.17714 | dB | ss_cold offset_sign=1 windows=6 | 0.0014506 | 0.17714 | met on the schematic |
+| EN rising to READY rising at the wake_count floor, with 3 sigma loop offsets of either sign | at most 500 | 365.07 | ns | tt offset_sign=-1 windows=6 | 365.07 | 365.07 | met on the schematic |
+| gain from READY rising onwards against the settled gain, at the wake_count floor, with 3 sigma loop offsets of either sign | at most 0.5 | 0.17113 | dB | ss_cold offset_sign=1 windows=6 | 0.0025379 | 0.17113 | met on the schematic |
 
 The core's own configuration simulates Magic's extraction of the four cells as it is, one device per finger:
 
@@ -96,24 +96,24 @@ The wake runs of the same CI run, core extracted and other blocks schematic:
 
 | Run | READY (ns) | Gain error (dB) | lpf - vm at release (mV) | Bias settled (ns) |
 |---|---|---|---|---|
-| wake, wake_count 0, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0010 / 0.0023 / 0.023 / 0.0043 / 0.0011 | 0.13 / 0.12 / 0.25 / 0.11 / 0.16 | 96 / 114 / 88 / 115 / 78 |
-| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.00074 / 0.00029 / 0.023 / 0.00086 / 0.00065 | 0.13 / 0.12 / 0.25 / 0.11 / 0.16 | 96 / 114 / 88 / 115 / 78 |
-| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.066 / 0.177 / 0.025 / 0.155 / 0.012 | 0.033 / 0.20 / 0.19 / 0.16 / 0.091 | 96 / 116 / 86 / 115 / 77 |
-| wake_offset, offset_sign -1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0026 / 0.0053 / 0.022 / 0.015 / 0.0015 | 0.18 / 0.064 / 0.26 / 0.030 / 0.17 | 101 / 117 / 90 / 116 / 80 |
+| wake, wake_count 0, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0034 / 0.0023 / 0.0024 / 0.0028 / 0.0052 | 0.15 / 0.14 / 0.31 / 0.14 / 0.18 | 96 / 116 / 88 / 115 / 78 |
+| wake, wake_count 15, tt / ss_cold / ff_hot / sf_hot / fs_cold | 425.1 | 0.0022 / 0.0011 / 0.0014 / 0.0017 / 0.0037 | 0.15 / 0.14 / 0.31 / 0.14 / 0.18 | 96 / 116 / 88 / 115 / 78 |
+| wake_offset, offset_sign 1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.061 / 0.17 / 0.015 / 0.16 / 0.012 | 0.044 / 0.22 / 0.23 / 0.18 / 0.11 | 96 / 117 / 86 / 116 / 77 |
+| wake_offset, offset_sign -1, tt / ss_cold / ff_hot / sf_hot / fs_cold | 365.1 | 0.0033 / 0.0053 / 0.0025 / 0.015 / 0.0048 | 0.19 / 0.049 / 0.31 / 0.068 / 0.18 | 101 / 119 / 90 / 116 / 80 |
 
-Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 77 and 117 ns after en.
+Precharge falls 125 ns after en in every run. The bias lines settle to within 2 mV of their level at release between 77 and 119 ns after en.
 
 The startup runs of the same CI run, one a corner:
 
 | Corner | Recovery from vss (us) | Recovery from vdd (us) | DC error from vss (mV) | DC error from vdd (mV) |
 |---|---|---|---|---|
-| tt | 3.08 | 2.80 | 0.28 | 0.28 |
-| ss_cold | 4.11 | 3.30 | 0.37 | 0.44 |
+| tt | 3.08 | 2.81 | 0.28 | 0.26 |
+| ss_cold | 4.12 | 3.30 | 0.37 | 0.29 |
 | ff_hot | 2.27 | 2.69 | 0.27 | 0.27 |
-| sf_hot | 3.55 | 3.82 | 0.13 | 0.048 |
-| fs_cold | 2.58 | 2.23 | 0.43 | 0.43 |
+| sf_hot | 3.55 | 3.81 | 0.13 | 0.087 |
+| fs_cold | 2.59 | 2.23 | 0.44 | 0.43 |
 
-CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. Six clean-clone runs on one 8-core machine with nothing else running gave the figures below. The last five simulate the same design as the tables above, and their figures agree value for value. The run at f0cbdcb sweeps the loop bench's correction range in 9 points instead of 21, which took the loop bench from 233 s of run time over the five corners in the run at cc8c0aa to 112 s in the run at f0cbdcb, with the same figures. The budget was met in four runs, the last among them, and missed in two.
+CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, since the same run takes up to three times longer on some machines, and .ci/run prints both and their ratio. The clean-clone runs on one 8-core machine with nothing else running gave the figures below. The runs up to f0cbdcb simulate the design before the mixer and LO driver change and have no sequencer bench or flow. The runs at 0470de9 and a139380 ended SIGNOFF PASS for both configurations but failed make check in its datasheet step (see Datasheet check on the flow bench's log in doc/notes.rst), and the run at 767f324 made the tables above. The budget was met in eight of the ten runs, the last four among them.
 
 | Commit | Wall time (min) | CPU (min) | tt slice run, analysis (s) | Multiple |
 |---|---|---|---|---|
@@ -123,8 +123,12 @@ CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of 
 | 53dec65 | 15.4 | 100.5 | 77.7 | 77.6 |
 | cc8c0aa | 14.5 | 98.6 | 57.3 | 103.2 |
 | f0cbdcb | 15.2 | 105.4 | 69.0 | 91.6 |
+| 0470de9 | 17.9 | 117.0 | 100.0 | 70.2 |
+| a139380 | 16.8 | 105.9 | 66.0 | 96.3 |
+| 8e7bbac | 14.9 | 100.8 | 74.9 | 80.7 |
+| 767f324 | 16.4 | 107.0 | 73.8 | 87.0 |
 
-The tt slice run stops at 332 ns with 24,378 time points in each, so its analysis time moved by half with the machine's state, and the CPU time of the whole run by a quarter. The multiple moves with the yardstick, since a tt run that happens to run faster or slower a point than the rest of the run moves it by as much. In the run at f0cbdcb the tt run took 2.83 ms a time point and the 35 slice runs 3.14 ms on average, and at that average the multiple would have been 82.6. Counted in time points, the slice runs hold 35.8 tt slice runs, the model bench's slice runs 5.5 and the 20 wake and wake_offset runs 29.8, so about 71 of the multiple is in runs that the locked rows set (see CI over its time budget in doc/notes.rst).
+The tt slice run stops at 332 ns, so its analysis time moves with the machine's state, and the multiple moves with it, since a tt run that happens to run faster or slower a point than the rest of the run moves it by as much. In the run at 767f324 the tt run took 2.88 ms for each of its 25,583 time points and the 35 slice runs 2.80 ms on average, and at that average the multiple would have been 89.6. The slice runs, the model bench's slice runs and the wake and wake_offset runs, which the locked rows set, hold most of the CPU time (see CI over its time budget in doc/notes.rst). The sequencer's flow took 53 s of CPU in that run (build/flow/stages.log), and its Icarus benches a few seconds.
 
 Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
@@ -162,9 +166,9 @@ The bench prints failures, the number of output bits that differed from the mode
 
 benches/sequencer_reset.sv starts two instances of the module with every register unknown, en high and their clocks running, and stops without its figure unless precharge and ready are unknown at that point. en then falls with the first clock running and the second stopped high, the first clock is stopped low and the second restarted, and en rises for a whole wake at wake_count 15 and falls again. Every 10 ns from 1 ns after en falls, the test checks the three outputs of both instances and prints unknown_outputs, the number of output bits found X or Z.
 
-`signoff sim signoff/ravdrive.toml sequencer --corner tt --out build/sim_seq` at commit 2e12adf printed failures = 0 and unknown_outputs = 0 in about 1.1 s of wall time, from 4,448 comparisons of both instances' three outputs and 32 wake timing checks over 32 cases. benches/sequencer.sh with Icarus 12.0 first on the path gave the same figures. tests/test_sequencer.py runs the command on the clean RTL and on copies with a floor of 11, with the wrapper's ready and precharge swapped, with ready left out of the reset, with registers given initial values, with RTL that does not compile and without iverilog on the path.
+The sequencer bench of the clean-clone CI run at commit 767f324 printed failures = 0 and unknown_outputs = 0. `signoff sim signoff/ravdrive.toml sequencer --corner tt --out build/sim_seq` at commit 2e12adf, before the clock gate on en, gave the same figures in about 1.1 s of wall time, from 4,448 comparisons of both instances' three outputs and 32 wake timing checks over 32 cases. benches/sequencer.sh with Icarus 12.0 first on the path gave the same figures at commit 767f324. tests/test_sequencer.py runs the command on the clean RTL and on copies with a floor of 11, with the wrapper's ready and precharge swapped, with ready left out of the reset, with registers given initial values, with RTL that does not compile and without iverilog on the path.
 
-tests/faults/sequencer_one_flop_synchroniser.patch takes the synchronised enable from the first flip-flop, so that en passes through one flop only and precharge and ready come one clock early. On a patched copy of commit 2e12adf the same command printed failures = 796 and unknown_outputs = 0, so the row sequencer_bench catches it. signoff/ravdrive.toml lists it as the fault sequencer_one_flop_synchroniser, which `signoff run` plants in a copy, a run not yet made on this commit. The Results table above comes from a run before the sequencer bench existed.
+tests/faults/sequencer_one_flop_synchroniser.patch takes the synchronised enable from the first flip-flop, so that en passes through one flop only and precharge and ready come one clock early. signoff/ravdrive.toml lists it as the fault sequencer_one_flop_synchroniser, which `signoff run` plants in a copy. In the clean-clone CI run at commit 767f324 the bench printed failures = 796 on that copy, so the row sequencer_bench catches it.
 
 ## Sequencer flow
 
@@ -186,29 +190,29 @@ Both clock gates stay as the RTL has them, a latch and an AND gate, so the kit's
 
 After the flow, one OpenROAD session for each corner reads the routed database with one Liberty: ss_100C_1v60 with the kit's maximum RC rules (rules.openrcx.sky130A.max.calibre) for the slow corner, ff_n40C_1v95 with the minimum rules for the fast one. It extracts the wires with OpenRCX, reads the SDC, fails unless check_setup is clean and the latch input, the gating inputs and every clear have checks, and prints the worst setup and hold slack over all path groups (sta::worst_slack). The clears are all driven by en, so their recovery checks fall under its 10 ns bound, and their removal checks are not timed. en can rise close to a clock edge, which the synchroniser's second stage absorbs, and the counter's clock stays gated off until the synchroniser's output is high. The session also fails on any pin over Liberty's slew, capacitance or fanout limit. route_violations is the detailed router's count of DRC markers in the final database plus the nets that check_antennas reports. cells counts the standard cells without tap, fill or decap cells.
 
-The figures below come from the flow bench (`signoff sim signoff/ravdrive.toml flow --corner tt`) at commit b5cf24f, on the routed layout with OpenRCX extraction.
+The figures below come from the flow bench of the clean-clone CI run at commit 767f324, on the routed layout with OpenRCX extraction.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | 8.022 ns | 8.646 ns |
-| worst hold slack | 0.630 ns | 0.159 ns |
-| setup slack, clk group (latch input) | 8.913 ns | 9.520 ns |
-| setup slack, gating check | 8.362 ns | 9.346 ns |
-| setup slack, en and wake_count bounds (precharge) | 8.022 ns | 8.646 ns |
-| hold slack, clk group (synchroniser) | 0.630 ns | 0.159 ns |
-| hold slack, gating check | 0.915 ns | 0.265 ns |
+| worst setup slack | 7.994 ns | 8.632 ns |
+| worst hold slack | 0.541 ns | 0.145 ns |
+| setup slack, counter's latch input | 8.999 ns | 9.548 ns |
+| setup slack, gating check of the counter's gate | 8.296 ns | 9.332 ns |
+| setup slack, en bound (precharge) | 7.994 ns | 8.632 ns |
+| hold slack, gating check of the counter's gate | 0.541 ns | 0.145 ns |
+| hold slack, synchroniser | 0.650 ns | 0.164 ns |
 
-Detailed routing left no DRC violation and check_antennas found none. The block holds 66 standard cells (8 flip-flops, one latch, 36 gates with the clock gate's AND, one tie cell, 8 port buffers, and 11 clock buffers and one dummy load of the tree) and 16 tap cells in a core of 1489 um2. The whole flow took 59.6 s of CPU (signoff sim, user and system), 7.1 s for synthesis, 3.5 s for floorplan and placement, 5.5 s for the clock tree, 31.3 s for routing, of which the global router's pin access search is about 20 s, 5.8 s for the final database and 3.9 s for the five timing and power sessions.
+Detailed routing left no DRC violation and check_antennas found none. The block holds 62 standard cells (8 flip-flops, two latches, 37 gates with both clock gates' AND gates, one tie cell, 8 port buffers and 6 clock buffers) and tap cells in a core of 1489 um2. The flow took 53 s of CPU in that run (build/flow/stages.log), 7.4 s for synthesis, 3.6 s for floorplan and placement, 4.2 s for the clock tree, 29.1 s for routing, of which the global router's pin access search is about 18 s, 5.2 s for the final database and 3.4 s for the five timing and power sessions.
 
-The logic is not simulated in transistors, so its share of the off current is this estimate, stated apart from the slice's. It is the flow's OpenSTA power in the off state, with en low, every register clear and clk running at 50 MHz, the clock gate shut, and every other net still. The hot case takes the fast Liberty at 100 C, the kit's nearest to the off current's 85 C, on the slow corner's wires.
+The logic is not simulated in transistors, so its share of the off current is this estimate, stated apart from the slice's. It is the flow's OpenSTA power in the off state, with en low, every register clear and clk running at 50 MHz, both clock gates shut, and every other net still. The hot case takes the fast Liberty at 100 C, the kit's nearest to the off current's 85 C, on the slow corner's wires.
 
 | Corner | Liberty | Power | Current | Leakage |
 |---|---|---|---|---|
-| slow | ss_100C_1v60 | 15.6 uW | 9.76 uA | 350 nW |
-| fast | ff_n40C_1v95 | 21.6 uW | 11.1 uA | 0.36 nW |
-| hot | ff_100C_1v95 | 23.6 uW | 12.1 uA | 674 nW |
+| slow | ss_100C_1v60 | 0.385 uW | 0.241 uA | 343 nW |
+| fast | ff_n40C_1v95 | 0.068 uW | 0.035 uA | 0.43 nW |
+| hot | ff_100C_1v95 | 0.733 uW | 0.376 uA | 661 nW |
 
-The running clock sets it. At the hot corner the clock tree takes 16.5 uW and the two synchroniser flip-flops and the latch take 6.5 uW of clock-pin power. That is about 33 times the slice's own 0.37 uA at ff_hot, and twelve times the 1 uA of the off current row, so the off current holds only with clk stopped while en is low. Leakage alone is 0.35 uA at the hot corner (see Sequencer off current with the clock running in doc/notes.rst).
+Leakage sets it at the hot and slow corners. The running clock reaches only the inputs of the enable's gate and of its latch's gate, since en low holds both shut, and the clock trees lie behind that gate. At ff_hot the slice's transistors draw 0.373 uA in the same run, so the macro draws about 0.75 uA with the logic's estimate, against the off current row's 1 uA (see Sequencer off current with the clock running in doc/notes.rst).
 
 ## Layout
 
@@ -290,7 +294,7 @@ Both records come from the model bench runs at commit 14692ae above. `make band`
 
 ### Planted fault
 
-tests/faults/mixer_hold_small.patch makes the mixer's four hold capacitors a tenth of their area. On a patched copy of commit b2c78c3 the mixer bench reads 0.864 at tt, 0.791 at ss_cold, 0.880 at ff_hot, 0.848 at sf_hot and 0.874 at fs_cold (schematic mixer), so the row mixer_block catches it at ss_cold and sf_hot, and signoff plants it as the fault mixer_hold_small. The model follows it, since the model bench at ss_cold on a patched copy of commit 0005d71, before the buffer change, gave 0.795 for the mixer bench's network against 0.794 from its run, and an error_db of 0.084.
+tests/faults/mixer_hold_small.patch makes the mixer's four hold capacitors a tenth of their area. Planted by signoff as the fault mixer_hold_small in the clean-clone CI run at commit 767f324, it gives a mixer bench figure of 0.867 at tt, 0.801 at ss_cold, 0.879 at ff_hot, 0.851 at sf_hot and 0.877 at fs_cold (schematic mixer), so the row mixer_block catches it at ss_cold. At commit b2c78c3, before the mixer's switches were widened and the LO drivers strengthened, it read 0.791 at ss_cold and 0.848 at sf_hot. The model follows it, since the model bench at ss_cold on a patched copy of commit 0005d71, before the buffer change, gave 0.795 for the mixer bench's network against 0.794 from its run, and an error_db of 0.084.
 
 ## Tools
 
