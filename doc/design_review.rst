@@ -161,4 +161,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The same CI run took 10.8 minutes and 74.3 CPU minutes on one machine and 33.2 minutes and 224.8 CPU minutes on another, and the tt slice run 53.7 s and 166 s for the same points. A budget in minutes moves threefold between machines.
      - minor
      - CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, and .ci/run prints both and their ratio.
-     - .ci/run on a clean clone, recorded with each landing (98.1, 72.5, 105.6, 77.6, 103.2 and 91.6 in six runs, in the README). The last run, at commit f0cbdcb, met the budget. The loop bench's correction sweep now takes 9 points instead of 21.
+     - .ci/run on a clean clone, recorded with each landing (98.1, 72.5, 105.6, 77.6, 103.2, 91.6, 70.2, 96.3, 80.7 and 87.0 in ten runs, in the README). The last run, at commit 767f324, met the budget. The loop bench's correction sweep now takes 9 points instead of 21.
