@@ -174,7 +174,7 @@ def bench_source(spec_folder, bench, definition=None):
         raise DatasheetError(f"{folder}: no runs of bench {bench}")
     if definition is not None and "command" in definition and "cell" not in definition:
         return f"logic, no transistor netlist ({bench} bench)"
-    sources = {deck.describe(deck.netlist_cells(run / "cells.spice")) for run in runs}
+    sources = {deck.describe(deck.netlist_sources(run / "cells.spice")) for run in runs}
     if len(sources) != 1:
         raise DatasheetError(f"{folder}: the runs of bench {bench} simulate different netlists: {sorted(sources)}")
     source = sources.pop()

@@ -90,7 +90,7 @@ def run(deck, folder, name, header, netlist, cells, parameters=None):
 CORE = ["ravdrive_driver", "ravdrive_replica", "ravdrive_fbamp", "ravdrive_lpf"]
 
 
-def netlist_cells(path):
+def netlist_sources(path):
     """Cells of a run's netlist, {cell: who extracted it, or None for a schematic}, from the comment that signoff
     puts above each cell (its name, and for an extraction who made it) where the file defines that cell."""
     path = Path(path)

@@ -263,7 +263,7 @@ def wake_collect(runs):
             enable, release = measure.wake_events(vectors)
             errors = measure.count_errors(vectors, WAKE_PERIODS, WAKE_COUNTS)
             track = measure.gain_after_enable(vectors, TRACK_PERIODS, WAKE_PERIODS)
-            netlists.add(deck.describe(deck.netlist_cells(folder / "cells.spice")))
+            netlists.add(deck.describe(deck.netlist_sources(folder / "cells.spice")))
 
             def row(record, at, value):
                 rows.append({"corner": corner, "offset_sign": sign, "record": record, "at": at, "value": value})

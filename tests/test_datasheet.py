@@ -165,7 +165,7 @@ def test_a_bench_without_its_netlist_fails(tmp_path, spec_folder):
 
 
 def test_the_source_names_the_extracted_and_the_schematic_cells(tmp_path, spec_folder):
-    cells = deck.netlist_cells(CASES / "datasheet_cells.spice")
+    cells = deck.netlist_sources(CASES / "datasheet_cells.spice")
     assert cells == {"ravdrive_driver": "the project", "ravdrive_bias": None}
     assert deck.describe(cells) == "driver extracted (fingers merged), bias schematic"
     assert deck.describe({"ravdrive_driver": "Magic"}) == "extracted layout (one device per finger)"
