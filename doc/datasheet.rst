@@ -37,7 +37,7 @@ Pins
    * - bb_ip, bb_in, bb_qp, bb_qn
      - input
      - 0.6 V common mode (0.5 to 0.7 V)
-     - I and Q baseband from the DAC
+     - I and Q baseband from the DAC, held at the common mode while en is low
    * - lo_0, lo_90, lo_180, lo_270
      - input
      - CMOS, 25% duty, 0.7 to 1.0 GHz
@@ -70,7 +70,7 @@ Pins
 Operating conditions
 --------------------
 
-The slice is specified over the supply and temperature of the corners below, with the pins within the ranges of the pin table and each RF output loaded by 0.5 pF of cap_mim_m3_1. Conversion gain is 20 log10 of the amplitude of the LO fundamental of rf_p - rf_n over a static differential level on I, with Q at zero. The benches feed every input through a real source impedance with finite edges (500 ohm on each baseband pin, 100 ohm and 50 ps edges on each LO phase, a kit PMOS current source for ibias).
+The slice is specified with the pins within the ranges of the pin table and each RF output loaded by 0.5 pF of cap_mim_m3_1. The rows are measured at the five corners below. These leave out ss at 1.62 V and 85 C and ff at 1.98 V and -40 C, where the gain is lower and higher than at any of the five, so the gain spread over the whole supply and temperature range is larger than over these corners. Conversion gain is 20 log10 of the amplitude of the LO fundamental of rf_p - rf_n over a static differential level of 100 mV on I, the sources' open-circuit level before their 500 ohm, with Q at zero. The driver compresses at larger levels, and the gain rows are specified at 100 mV. The benches feed every input through a real source impedance with finite edges (500 ohm on each baseband pin, 100 ohm and 50 ps edges on each LO phase, a kit PMOS current source for ibias).
 
 .. include:: datasheet_corners.rst
 
@@ -86,6 +86,8 @@ Electrical characteristics
 Each row below is a row of the sign-off configurations, with its limit and its figure at every corner that it is run at. Worst is the figure nearest the limit. A row with an ``at`` condition has one line for each value. The startup and startup_recovery rows hold one figure for each start of the low-pass capacitor, from vss and then from vdd. Rows marked sigma are the standard deviation over 30 fixed-seed mismatch samples at tt, untrimmed. Stretch rows are printed and gate nothing. A row that the run did not measure says so, with the reason that signoff/pending gives. The source letters name the netlist that each row's bench simulated, read from the run's own netlists. signoff's table calls every bench that holds a schematic cell "on the schematic", even where the core in it is extracted.
 
 .. include:: datasheet_rows.rst
+
+The spread of the goal gain_spread_db is taken over the five corners.
 
 .. include:: datasheet_definitions.rst
 
@@ -148,7 +150,7 @@ If the loop ever starts far from balance, the low-pass capacitor recovers at its
 Power-down and the LO
 ---------------------
 
-With en low every block is off, the ibias path is open, the LO drivers' rail is parked at vss, and the sequencer is held in reset. The off_current row gives the slice's supply current 1 us after en falls at ff_hot, with the LO and clk running. The sequencer's logic is not simulated in transistors, so its share is the flow's estimate in the Sequencer section, to be added to the row's figure. With en low its clock gate stops the sequencer's clock, so clk may keep running in power-down.
+With en low every block is off, the ibias path is open, the LO drivers' rail is parked at vss, and the sequencer is held in reset. The off_current row gives the slice's supply current 1 us after en falls at ff_hot, with the LO and clk running. The sequencer's logic is not simulated in transistors, so its share is the flow's estimate in the Sequencer section, to be added to the row's figure. With en low its clock gate stops the sequencer's clock, so clk may keep running in power-down. The DAC must hold the baseband pins at their common mode while en is low, because the buffers' outputs follow them in power-down. A wake that starts with those outputs near vdd is not within 0.5 dB of its settled gain at READY at ss_cold.
 
 The bias loop closes through the mixer, so it is open while the LO is stopped. If the LO stops while en is high, the driver output drifts towards a rail and READY no longer means that the gain has settled. The LO must therefore run from before en rises until en falls, and en must be cycled after any stop of the LO. en must also be low while vdd ramps, so that the sequencer starts in reset.
 

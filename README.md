@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.rst, is the reference for users of the macro. It gi
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) | one supply for the analog blocks, the LO drivers and the logic |
-| bb_ip, bb_in, bb_qp, bb_qn | input | 0.6 V common mode (0.5 to 0.7 V) | I and Q baseband from the DAC |
+| bb_ip, bb_in, bb_qp, bb_qn | input | 0.6 V common mode (0.5 to 0.7 V) | I and Q baseband from the DAC, held at the common mode while en is low |
 | lo_0, lo_90, lo_180, lo_270 | input | CMOS, 25% duty, 0.7 to 1.0 GHz | LO phases, which must run from before en rises until en falls |
 | ibias | input | 20 uA sourced into the pin | bias reference current |
 | clk | input | CMOS, 50 MHz | sequencer clock |
@@ -35,7 +35,7 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit 767f324, which ended SIGNOFF PASS for both configurations. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. The sequencer and flow rows come from Icarus and from the routed sequencer, with no transistor netlist. The gain spread over the five corners is 2.49 dB against the goal's 4 dB. doc/datasheet.rst gives every row at every corner from the same run.
+The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit 767f324, which ended SIGNOFF PASS for both configurations. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. The sequencer and flow rows come from Icarus and from the routed sequencer, with no transistor netlist. The gain spread over the five corners is 2.49 dB against the goal's 4 dB. ss at 1.62 V and 85 C and ff at 1.98 V and -40 C are not run, and the spread over the whole supply and temperature range is larger. doc/datasheet.rst gives every row at every corner from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -130,7 +130,7 @@ CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of 
 
 The tt slice run stops at 332 ns, so its analysis time moves with the machine's state, and the multiple moves with it, since a tt run that happens to run faster or slower a point than the rest of the run moves it by as much. In the run at 767f324 the tt run took 2.88 ms for each of its 25,583 time points and the 35 slice runs 2.80 ms on average, and at that average the multiple would have been 89.6. The slice runs, the model bench's slice runs and the wake and wake_offset runs, which the locked rows set, hold most of the CPU time (see CI over its time budget in doc/notes.rst). The sequencer's flow took 53 s of CPU in that run (build/flow/stages.log), and its Icarus benches a few seconds.
 
-Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
+Conversion gain is 20 log10 of the 915 MHz fundamental of rf_p - rf_n, taken over the last 64 LO periods of the run, over the static differential I level of the bench's sources before their 500 ohm, 100 mV with Q at zero. The driver compresses at larger levels. The DC error is the mean of (rf_p + rf_n)/2 less the mean of vm over the same window. Supply power is the mean vdd current of the slice times vdd, without the bench's reference and LO sources. The slice run stops once the mean DC error and the gain of each of its last three windows of 32 LO periods agree within 0.5 mV and 0.01 dB, checked every 16 periods from 280 ns, and at 800 ns at most. The deck writes the end of those windows and the LO frequency into its raw file, and the measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. In the wake benches the gain is followed in windows of 32 LO periods from READY rising to the end of the run, the last three windows give the settled gain, and the largest difference is reported. The measure fails when those three windows differ by more than 0.05 dB, since the gain has then not settled. The wake deck runs four windows past READY, and six in the offset case. ravdrive/measure.py does these measurements on ngspice's raw files, and tests/ holds its pytest tests.
 
 The startup bench closes the loop in two slices with the LO held in phase 0, one with the low-pass capacitor starting at vss and one at vdd. Each start's recovery time is the time from which its DC error stays within 1 mV of vm, and its DC error is taken when the run stops. The run stops once both starts have stayed within that band for 1 us, at 12 us at most, so a start that has not settled reads a recovery time near 12 us. The startup_recovery row bounds the recovery time at 5 us, a project limit set from the low-pass time constant and the correction's limit (see Start-up from the low rail at ss_cold in doc/notes.rst). The Results above give its figures at the five corners.
 
