@@ -376,6 +376,9 @@ Resume kicks the held loop
 Slice run stopped in a state its measure refused
    The slice run stopped once the mean DC error of its last three windows of 32 periods agreed within 0.5 mV, while its measure also demanded the gain of the same span within 0.01 dB. At ff_hot with the baseband common mode at 0.5 V the DC error agreed within 0.40 mV at 280 ns, where the gain still moved by 0.0140 dB, and at 0.7 V within 0.37 mV at 315 ns, where the gain moved by 0.0108 dB (windows taken from slice bench runs at commit e7dc238, extracted core). The deck now stops only when both agree, the DC error within 0.5 mV and the gain within 0.01 dB, over its last three windows. It takes the windows on exact multiples of 16 LO periods, each running integral interpolated between the two points about the step as the measure interpolates, and writes the end of the windows (window_end) and the LO frequency into slice.raw. The measure checks the same windows with the same tolerances, so it fails only a run that reached 800 ns unsettled. The two ff_hot cases now stop at 315 and 332 ns and pass. At tt the run still stops at 297.5 ns, and every vector of slice.raw is the same bit for bit as at commit 7077b1d. A pytest test runs the deck's own control section on a stand-in circuit and checks that the run stops at the first window end that the measure accepts.
 
+Mixer fault patch out of date
+   The mixer_hold_small patch kept the mixer gate's comment for 50 um switches in its context after the switches went to 56 um, so it applied only with fuzz. It is now made from the present cell and applies exactly, with the same change to the hold capacitors.
+
 Model
 -----
 
