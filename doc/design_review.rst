@@ -163,7 +163,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - CI's CPU time is budgeted at 100 times the analysis time of the tt slice run of the same CI run, and .ci/run prints both and their ratio.
      - .ci/run on a clean clone, recorded with each landing (98.1, 72.5, 105.6, 77.6, 103.2, 91.6, 70.2, 96.3, 80.7 and 87.0 in ten runs, in the README). The last run, at commit 767f324, met the budget. The loop bench's correction sweep now takes 9 points instead of 21.
    * - 31
-     - The datasheet gave the gain rows without their level, left the baseband pins in power-down unstated, and took five corners for the whole supply and temperature range.
+     - The datasheet omitted the gain's level and the pins' power-down state, and took five corners as the full range.
      - minor
-     - Operating conditions, Power-down and both pin tables state each.
-     - Documents only.
+     - Datasheet and README state each.
+     - ``slice`` at 100 mV. Crossings and waking from outputs at vdd are not run.
