@@ -35,7 +35,7 @@ The bias loop closes through the mixer, so it is open while the LO is stopped. I
 
 ## Results
 
-The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit 767f324, which ended SIGNOFF PASS for both configurations. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. The sequencer and flow rows come from Icarus and from the routed sequencer, with no transistor netlist. The gain spread over the five corners is 2.49 dB against the goal's 4 dB. ss at 1.62 V and 85 C and ff at 1.98 V and -40 C are not run, and the spread over the whole supply and temperature range is larger. doc/datasheet.rst gives every row at every corner from the same run.
+The tables are spec/table.md of `signoff run` on signoff/ravdrive.toml and signoff/ravdrive_core.toml in a clean clone by .ci/run, at commit 767f324, which ended SIGNOFF PASS for both configurations. In the slice's table every bench simulates the four core cells extracted from their layout (Magic's capacitance extraction, with each device's parallel fingers merged) and the bias, buffers, LO drivers and mixer as schematics with estimated wire loads. signoff writes "on the schematic" for a row whose bench holds any schematic cell. The sequencer and flow rows come from Icarus and from the routed sequencer, with no transistor netlist. The gain spread over the five corners is 2.49 dB against the goal's 4 dB. ss at 1.62 V and 85 C and ff at 1.98 V and -40 C are not run, and the spread over the whole supply and temperature range is larger. doc/datasheet.rst gives every row at every corner from the same run. The core bench, the mixer bench and the model's block runs still put ideal sources in place of or between blocks, against the specification, and signoff/pending lists each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
